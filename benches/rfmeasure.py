@@ -1,0 +1,173 @@
+"""Shifter measurements from ngspice data files."""
+
+import glob
+import os
+import re
+
+import numpy as np
+import skrf
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """Read a wrdata file as rows of floats with exactly count columns."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing data file {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                values = [float(field) for field in line.split()]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not numeric: {line.strip()[:60]}")
+            if len(values) != count:
+                raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {count}")
+            rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path} holds no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a non-finite value")
+    return data
+
+
+def read_two_port(path):
+    """Read wrdata of s_1_1 s_2_1 s_1_2 s_2_2 into a scikit-rf network."""
+    data = read_columns(path, 12)
+    frequency = data[:, 0]
+    s = np.empty((len(frequency), 2, 2), complex)
+    for index, (row, col) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
+        s[:, row, col] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
+
+
+def read_code_sweep(folder, codes=64, prefix="code_"):
+    """Read one two-port file per code; every code must be there."""
+    networks = []
+    for code in range(codes):
+        networks.append(read_two_port(os.path.join(folder, f"{prefix}{code}.dat")))
+    reference = networks[0].f
+    for code, network in enumerate(networks):
+        if len(network.f) != len(reference) or not np.allclose(network.f, reference):
+            raise MeasurementError(f"code {code} has another frequency grid")
+    return networks
+
+
+def frequency_index(network, frequency, tolerance=1e6):
+    """Index of a grid point, which must exist."""
+    index = int(np.argmin(abs(network.f - frequency)))
+    if abs(network.f[index] - frequency) > tolerance:
+        raise MeasurementError(f"{frequency / 1e9:g} GHz is not on the grid")
+    return index
+
+
+def phase_by_code(networks, frequency):
+    """Unwrapped S21 phase in degrees against code at one frequency."""
+    index = frequency_index(networks[0], frequency)
+    s21 = np.array([network.s[index, 1, 0] for network in networks])
+    return np.degrees(np.unwrap(np.angle(s21)))
+
+
+def phase_range(phase):
+    """Span of an unwrapped phase curve."""
+    phase = np.asarray(phase, float)
+    if phase.size < 2:
+        raise MeasurementError("a phase curve needs two points")
+    return float(phase.max() - phase.min())
+
+
+def reversals(phase):
+    """Code steps whose phase moves against the end-to-end direction."""
+    steps = np.diff(np.asarray(phase, float))
+    direction = np.sign(steps.sum())
+    if direction == 0:
+        return len(steps)
+    return int(np.count_nonzero(steps * direction < 0))
+
+
+def insertion_loss_db(networks):
+    """Insertion loss in dB, codes by frequencies."""
+    return np.array([-network.s_db[:, 1, 0] for network in networks])
+
+
+def return_loss_db(networks):
+    """Input return loss in dB, codes by frequencies."""
+    return np.array([-network.s_db[:, 0, 0] for network in networks])
+
+
+def worst_high(values):
+    """Largest value, for a figure with a maximum."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to judge")
+    return float(values.max())
+
+
+def worst_low(values):
+    """Smallest value, for a figure with a minimum."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to judge")
+    return float(values.min())
+
+
+def local_slope(phase_low, phase_high, volts_low, volts_high):
+    """Phase slope in degrees per volt between two codes."""
+    if volts_high == volts_low:
+        raise MeasurementError("the two codes give the same control voltage")
+    return (phase_high - phase_low) / (volts_high - volts_low)
+
+
+def tone_amplitude(time, signal, frequency, settle):
+    """Peak amplitude of one tone, least squares over whole periods after settle."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    period = 1.0 / frequency
+    periods = int((time[-1] - settle) / period)
+    if periods < 1:
+        raise MeasurementError("less than one period after settling")
+    start = time[-1] - periods * period
+    keep = time >= start
+    t = time[keep]
+    if t.size < 8:
+        raise MeasurementError("too few samples in the fitted window")
+    basis = np.column_stack([np.sin(2 * np.pi * frequency * t), np.cos(2 * np.pi * frequency * t),
+                             np.ones_like(t), t - t[0]])
+    coefficients, *_ = np.linalg.lstsq(basis, signal[keep], rcond=None)
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def settling_time(time, phase, start, tolerance, hold):
+    """Time from start until the phase stays within tolerance of its final value.
+
+    The final value is the mean over the last hold seconds, and every sample of
+    that window must already be inside the tolerance.
+    """
+    time = np.asarray(time, float)
+    phase = np.asarray(phase, float)
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("no samples after the step")
+    t = time[keep]
+    p = phase[keep]
+    tail = t >= t[-1] - hold
+    if t[-1] - hold <= start or np.count_nonzero(tail) < 2:
+        raise MeasurementError("the hold window does not fit after the step")
+    error = abs(p - p[tail].mean())
+    if np.any(error[tail] > tolerance):
+        raise MeasurementError("the phase never settles inside the window")
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    return float(t[outside[-1] + 1] - start)
+
+
+def print_figure(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)

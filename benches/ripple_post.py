@@ -1,0 +1,60 @@
+"""Reduce the ripple bench."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeasure as rf
+
+
+def control_and_phase(folder, code):
+    row = rf.read_columns(os.path.join(folder, f"op_{code}.dat"), 4)[0]
+    network = rf.read_two_port(os.path.join(folder, f"sp_{code}.dat"))
+    return (row[1] + row[3]) / 2, float(np.degrees(np.angle(network.s[0, 1, 0])))
+
+
+def unwrap_pair(first, second):
+    return second - 360 * np.round((second - first) / 360)
+
+
+def ripple(folder, name, frequency, settle):
+    data = rf.read_columns(os.path.join(folder, name), 8)
+    time = data[:, 0]
+    amplitudes = {}
+    for label, column in [("vctla", 1), ("vctlb", 3), ("vbuf", 5), ("vdd", 7)]:
+        amplitudes[label] = rf.tone_amplitude(time, data[:, column], frequency, settle)
+    return amplitudes
+
+
+def main(folder):
+    print("reading phase points", flush=True)
+    points = {code: control_and_phase(folder, code) for code in (0, 31, 33, 63)}
+    v31, p31 = points[31]
+    v33, p33 = points[33]
+    v0, p0 = points[0]
+    v63, p63 = points[63]
+    local = abs(rf.local_slope(p31, unwrap_pair(p31, p33), v31, v33))
+    average = abs(rf.local_slope(p0, unwrap_pair(p0, p63), v0, v63))
+    rf.print_figure("slope_local_deg_per_v", local)
+    rf.print_figure("slope_average_deg_per_v", average)
+
+    for tag, name, frequency, settle in [("1mhz", "ripple_1mhz.dat", 1e6, 3e-6),
+                                         ("10mhz", "ripple_10mhz.dat", 10e6, 1.5e-6)]:
+        print(f"fitting the {tag} tone", flush=True)
+        amplitude = ripple(folder, name, frequency, settle)
+        if not 0.04 < amplitude["vdd"] < 0.06:
+            raise rf.MeasurementError(f"supply tone at {tag} is {amplitude['vdd']:.4g} V, not 50 mV")
+        control = rf.worst_high([amplitude["vctla"], amplitude["vctlb"]])
+        rf.print_figure(f"ripple_vctl_{tag}_uv", 1e6 * control)
+        rf.print_figure(f"ripple_vbuf_{tag}_uv", 1e6 * amplitude["vbuf"])
+        rf.print_figure(f"phase_{tag}_deg", local * control)
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except rf.MeasurementError as error:
+        print(f"ripple_post: {error}", file=sys.stderr)
+        sys.exit(1)

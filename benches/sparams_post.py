@@ -1,0 +1,51 @@
+"""Reduce the sparams bench."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeasure as rf
+
+
+def main(folder):
+    print("reading 64 codes", flush=True)
+    networks = rf.read_code_sweep(folder)
+
+    # steering
+    reversal_count = 0
+    for frequency, name in [(57e9, "57"), (60.5e9, "60p5"), (64e9, "64")]:
+        phase = rf.phase_by_code(networks, frequency)
+        rf.print_figure(f"range_{name}_deg", rf.phase_range(phase))
+        reversal_count += rf.reversals(phase)
+    rf.print_figure("reversals", reversal_count)
+
+    # loss and match
+    loss = rf.insertion_loss_db(networks)
+    rf.print_figure("il_max_db", rf.worst_high(loss))
+    index = rf.frequency_index(networks[0], 60e9)
+    rf.print_figure("il_spread_60_db", rf.worst_high(loss[:, index]) - rf.worst_low(loss[:, index]))
+    rf.print_figure("rl_min_db", rf.worst_low(rf.return_loss_db(networks)))
+
+    # gate bias against VGB
+    offsets, currents, controls = [], [], []
+    for code in range(64):
+        row = rf.read_columns(os.path.join(folder, f"op_{code}.dat"), 12)[0]
+        gate_a, gate_b, vgb, ivgb, vctla, vctlb = row[1::2]
+        offsets.append(max(abs(gate_a - vgb), abs(gate_b - vgb)))
+        currents.append(abs(ivgb))
+        controls.append((vctla, vctlb))
+    rf.print_figure("gate_offset_mv", 1e3 * rf.worst_high(offsets))
+    rf.print_figure("vgb_current_na", 1e9 * rf.worst_high(currents))
+    controls = np.array(controls)
+    rf.print_figure("vctl_code0_v", controls[0, 0])
+    rf.print_figure("vctl_code63_v", controls[63, 0])
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except rf.MeasurementError as error:
+        print(f"sparams_post: {error}", file=sys.stderr)
+        sys.exit(1)

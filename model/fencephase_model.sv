@@ -1,0 +1,279 @@
+// fencephase real-number model
+
+`timescale 1ns/1ps
+
+package fencephase_complex;
+
+    class complex_number;
+        real re;
+        real im;
+
+        function new(real re_part = 0.0, real im_part = 0.0);
+            re = re_part;
+            im = im_part;
+        endfunction
+    endclass
+
+    function automatic complex_number cx(real re_part, real im_part);
+        complex_number z = new(re_part, im_part);
+        return z;
+    endfunction
+
+    function automatic complex_number cadd(complex_number a, complex_number b);
+        return cx(a.re + b.re, a.im + b.im);
+    endfunction
+
+    function automatic complex_number csub(complex_number a, complex_number b);
+        return cx(a.re - b.re, a.im - b.im);
+    endfunction
+
+    function automatic complex_number cmul(complex_number a, complex_number b);
+        return cx(a.re * b.re - a.im * b.im, a.re * b.im + a.im * b.re);
+    endfunction
+
+    function automatic complex_number cdiv(complex_number a, complex_number b);
+        real norm = b.re * b.re + b.im * b.im;
+        return cx((a.re * b.re + a.im * b.im) / norm, (a.im * b.re - a.re * b.im) / norm);
+    endfunction
+
+    function automatic complex_number parallel(complex_number a, complex_number b);
+        return cdiv(cmul(a, b), cadd(a, b));
+    endfunction
+
+    function automatic real magnitude(complex_number z);
+        return $sqrt(z.re * z.re + z.im * z.im);
+    endfunction
+
+    function automatic real angle_deg(complex_number z);
+        return $atan2(z.im, z.re) * 180.0 / 3.14159265358979;
+    endfunction
+
+    // Wrap a phase difference into (-180, 180]
+    function automatic real wrap_deg(real phase);
+        while (phase > 180.0) phase -= 360.0;
+        while (phase <= -180.0) phase += 360.0;
+        return phase;
+    endfunction
+
+    // Gamma = (Z - Z0) / (Z + Z0)
+    function automatic complex_number reflection(complex_number z, real z0);
+        return cdiv(csub(z, cx(z0, 0.0)), cadd(z, cx(z0, 0.0)));
+    endfunction
+
+    // Four-port hybrid, ports 1 IN, 2 THRU, 3 CPL, 4 ISO
+    class hybrid_sparameters;
+        complex_number s21, s31, s41, s42, s43;
+        complex_number s22, s23, s32, s33;
+    endclass
+
+    // T = S41 + [S42 S43] Gamma (I - S_LL Gamma)^-1 [S21 S31]^T
+    // with Gamma = diag(gamma_a, gamma_b) on ports 2 and 3.
+    function automatic complex_number transmission(hybrid_sparameters s,
+                                                   complex_number gamma_a,
+                                                   complex_number gamma_b);
+        complex_number m11, m12, m21, m22, det, u2, u3;
+
+        // form M = I - S_LL Gamma
+        m11 = csub(cx(1.0, 0.0), cmul(s.s22, gamma_a));
+        m12 = csub(cx(0.0, 0.0), cmul(s.s23, gamma_b));
+        m21 = csub(cx(0.0, 0.0), cmul(s.s32, gamma_a));
+        m22 = csub(cx(1.0, 0.0), cmul(s.s33, gamma_b));
+        det = csub(cmul(m11, m22), cmul(m12, m21));
+
+        // solve M u = [S21 S31]^T
+        u2 = cdiv(csub(cmul(m22, s.s21), cmul(m12, s.s31)), det);
+        u3 = cdiv(csub(cmul(m11, s.s31), cmul(m21, s.s21)), det);
+
+        return cadd(s.s41, cadd(cmul(cmul(s.s42, gamma_a), u2),
+                                cmul(cmul(s.s43, gamma_b), u3)));
+    endfunction
+
+endpackage
+
+module fencephase_model #(
+    parameter string PARAM_FILE = "model/typical.params"
+) (
+    input  logic [5:0] code,
+    input  real        ripple_v,
+    input  real        ripple_hz,
+    output real        vctl,
+    output real        phase_deg,
+    output real        loss_db
+);
+
+    import fencephase_complex::*;
+
+    localparam real PI = 3.14159265358979;
+    localparam real Z0 = 50.0;
+    localparam int PARAM_COUNT = 38;
+
+    // Parameter names, one slot each
+    string names [0:PARAM_COUNT-1] = '{
+        "gain", "vrefh", "vrefl", "offset",
+        "vgb", "cv_min", "cv_max", "v0", "vw", "rs_at_cmin", "rs_at_cmax",
+        "l1", "c1", "l2", "cdc", "coil_q", "q_frequency",
+        "frequency", "ripple_h_1mhz", "ripple_h_10mhz",
+        "s21_re", "s21_im", "s31_re", "s31_im", "s41_re", "s41_im",
+        "s42_re", "s42_im", "s43_re", "s43_im",
+        "s22_re", "s22_im", "s23_re", "s23_im",
+        "s32_re", "s32_im", "s33_re", "s33_im"};
+    real values [0:PARAM_COUNT-1];
+    bit  seen [0:PARAM_COUNT-1];
+
+    real gain, vrefh, vrefl, offset;
+    real vgb, cv_min, cv_max, v0, vw, rs_at_cmin, rs_at_cmax;
+    real l1, c1, l2, cdc, coil_q, q_frequency;
+    real frequency, ripple_h_1mhz, ripple_h_10mhz;
+    hybrid_sparameters hybrid = new;
+    bit  loaded = 1'b0;
+
+    function automatic int slot_of(string name);
+        for (int i = 0; i < PARAM_COUNT; i++)
+            if (names[i] == name) return i;
+        return -1;
+    endfunction
+
+    function automatic complex_number sparameter(int slot);
+        return cx(values[slot], values[slot + 1]);
+    endfunction
+
+    // Read the parameter file
+    initial begin
+        string file_name, line, name;
+        int fd, slot, missing;
+        real value;
+
+        file_name = PARAM_FILE;
+        void'($value$plusargs("fencephase_params=%s", file_name));
+        fd = $fopen(file_name, "r");
+        if (fd == 0)
+            $fatal(1, "fencephase_model: cannot open %s", file_name);
+
+        while (!$feof(fd)) begin
+            line = "";
+            void'($fgets(line, fd));
+            name = "";
+            if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#")
+                continue;
+            if ($sscanf(line, "%s %f", name, value) != 2)
+                $fatal(1, "fencephase_model: garbled line in %s: %s", file_name, line);
+            slot = slot_of(name);
+            if (slot < 0)
+                $fatal(1, "fencephase_model: unknown parameter %s in %s", name, file_name);
+            if (seen[slot])
+                $fatal(1, "fencephase_model: %s given twice in %s", name, file_name);
+            values[slot] = value;
+            seen[slot] = 1'b1;
+        end
+        $fclose(fd);
+
+        missing = 0;
+        for (int i = 0; i < PARAM_COUNT; i++)
+            if (!seen[i]) begin
+                $display("fencephase_model: %s missing from %s", names[i], file_name);
+                missing++;
+            end
+        if (missing != 0)
+            $fatal(1, "fencephase_model: %0d parameters missing", missing);
+
+        gain = values[0];
+        vrefh = values[1];
+        vrefl = values[2];
+        offset = values[3];
+        vgb = values[4];
+        cv_min = values[5];
+        cv_max = values[6];
+        v0 = values[7];
+        vw = values[8];
+        rs_at_cmin = values[9];
+        rs_at_cmax = values[10];
+        l1 = values[11];
+        c1 = values[12];
+        l2 = values[13];
+        cdc = values[14];
+        coil_q = values[15];
+        q_frequency = values[16];
+        frequency = values[17];
+        ripple_h_1mhz = values[18];
+        ripple_h_10mhz = values[19];
+        hybrid.s21 = sparameter(20);
+        hybrid.s31 = sparameter(22);
+        hybrid.s41 = sparameter(24);
+        hybrid.s42 = sparameter(26);
+        hybrid.s43 = sparameter(28);
+        hybrid.s22 = sparameter(30);
+        hybrid.s23 = sparameter(32);
+        hybrid.s32 = sparameter(34);
+        hybrid.s33 = sparameter(36);
+        loaded = 1'b1;
+    end
+
+    // vctl = G (VREFL + code (VREFH - VREFL) / 64) + offset
+    function automatic real control_voltage(int code_value);
+        return gain * (vrefl + code_value * (vrefh - vrefl) / 64.0) + offset;
+    endfunction
+
+    // Share of the C-V transition, 0 at Cmin and 1 at Cmax
+    function automatic real transition(real v);
+        return 0.5 * (1.0 + $tanh((vgb - v - v0) / vw));
+    endfunction
+
+    // Cv = Cmin + (Cmax - Cmin)/2 (1 + tanh((VGB - vctl - V0)/Vw))
+    function automatic real varactor_c(real v);
+        return cv_min + (cv_max - cv_min) * transition(v);
+    endfunction
+
+    function automatic real varactor_r(real v);
+        return rs_at_cmin + (rs_at_cmax - rs_at_cmin) * transition(v);
+    endfunction
+
+    function automatic complex_number coil(real inductance);
+        return cx(2.0 * PI * q_frequency * inductance / coil_q, 2.0 * PI * frequency * inductance);
+    endfunction
+
+    function automatic complex_number capacitor(real capacitance);
+        return cx(0.0, -1.0 / (2.0 * PI * frequency * capacitance));
+    endfunction
+
+    // Load of equation (1) with lossy coils and varactor, behind the DC block
+    function automatic complex_number load_impedance(real v);
+        complex_number varactor, branch;
+        varactor = cadd(cx(varactor_r(v), 0.0), capacitor(varactor_c(v)));
+        branch = parallel(capacitor(c1), cadd(coil(l1), varactor));
+        return cadd(capacitor(cdc), cadd(coil(l2), branch));
+    endfunction
+
+    function automatic complex_number shifter_transmission(real v);
+        complex_number gamma;
+        gamma = reflection(load_impedance(v), Z0);
+        return transmission(hybrid, gamma, gamma);
+    endfunction
+
+    // Ripple transfer |H(f)| from VDD to the control node, log-log between 1 and 10 MHz
+    function automatic real ripple_transfer(real f);
+        real position;
+        if (f <= 1e6) return ripple_h_1mhz;
+        if (f >= 10e6) return ripple_h_10mhz;
+        position = $log10(f / 1e6);
+        return 10.0 ** ((1.0 - position) * $log10(ripple_h_1mhz) + position * $log10(ripple_h_10mhz));
+    endfunction
+
+    // Phase slope in deg/V at the control node
+    function automatic real phase_slope(real v);
+        real step = 1e-3;
+        return wrap_deg(angle_deg(shifter_transmission(v + step))
+                        - angle_deg(shifter_transmission(v - step))) / (2.0 * step);
+    endfunction
+
+    // Evaluate on every input change
+    always @(code or ripple_v or ripple_hz or loaded) begin
+        if (loaded) begin
+            complex_number t;
+            vctl = control_voltage(code);
+            t = shifter_transmission(vctl);
+            phase_deg = angle_deg(t) + phase_slope(vctl) * ripple_transfer(ripple_hz) * ripple_v;
+            loss_db = -20.0 * $log10(magnitude(t));
+        end
+    end
+
+endmodule

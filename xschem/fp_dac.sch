@@ -1,0 +1,77 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fp_dac} -400 -300 0 0 0.5 0.5 {}
+T {Code k selects tap k, so OUT = VREFL + k (VREFH - VREFL)/64. Tap 0 is VREFL itself, and the top resistor to VREFH is never tapped.} -400 120 0 0 0.2 0.2 {}
+T {Every on switch carries the logic rail on its gate, so supply ripple couples into the string through the gate capacitance.} -400 140 0 0 0.2 0.2 {}
+T {The low string impedance and the narrow switches keep that ripple at OUT near -59 dB at 1 MHz.} -400 160 0 0 0.2 0.2 {}
+T {456 ohm units, 29 k string, 8.2 uW charged at 1.2 V; a longer unit raises the coupled ripple} 30 -10 0 0 0.2 0.2 {}
+T {narrow switches, 0.78 V gate drive or more at 1.08 V; only a PMOS gate loads OUT} 360 -10 0 0 0.2 0.2 {}
+T {bit 1} 660 190 0 0 0.2 0.2 {}
+T {bit 2} 960 -10 0 0 0.2 0.2 {}
+T {bit 3} 1260 190 0 0 0.2 0.2 {}
+T {bit 4} 1560 -10 0 0 0.2 0.2 {}
+T {bit 5} 1860 190 0 0 0.2 0.2 {}
+T {complement drivers, at most 32 switch gates each} 360 490 0 0 0.2 0.2 {}
+T {complement drivers} 360 690 0 0 0.2 0.2 {}
+T {0.95 pF filters ripple coupled near OUT above a few MHz; the tree settles it in about 10 ns} 1030 490 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -140 0 0 {name=p3 lab=VREFH}
+C {iopin.sym} -400 -110 0 0 {name=p4 lab=VREFL}
+C {iopin.sym} -400 -80 0 0 {name=p5 lab=D0}
+C {iopin.sym} -400 -50 0 0 {name=p6 lab=D1}
+C {iopin.sym} -400 -20 0 0 {name=p7 lab=D2}
+C {iopin.sym} -400 10 0 0 {name=p8 lab=D3}
+C {iopin.sym} -400 40 0 0 {name=p9 lab=D4}
+C {iopin.sym} -400 70 0 0 {name=p10 lab=D5}
+C {iopin.sym} -400 100 0 0 {name=p11 lab=OUT}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RU[63:0] w=1e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=p12 lab=VREFH,T[63:1]}
+C {lab_pin.sym} 0 30 0 0 {name=p13 lab=T[63:1],VREFL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MS0[63:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=p14 lab=T[63],T[62],T[61],T[60],T[59],T[58],T[57],T[56],T[55],T[54],T[53],T[52],T[51],T[50],T[49],T[48],T[47],T[46],T[45],T[44],T[43],T[42],T[41],T[40],T[39],T[38],T[37],T[36],T[35],T[34],T[33],T[32],T[31],T[30],T[29],T[28],T[27],T[26],T[25],T[24],T[23],T[22],T[21],T[20],T[19],T[18],T[17],T[16],T[15],T[14],T[13],T[12],T[11],T[10],T[9],T[8],T[7],T[6],T[5],T[4],T[3],T[2],T[1],VREFL}
+C {lab_pin.sym} 280 0 0 0 {name=p15 lab=D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B}
+C {lab_pin.sym} 320 30 0 1 {name=p16 lab=N1[31],N1[31],N1[30],N1[30],N1[29],N1[29],N1[28],N1[28],N1[27],N1[27],N1[26],N1[26],N1[25],N1[25],N1[24],N1[24],N1[23],N1[23],N1[22],N1[22],N1[21],N1[21],N1[20],N1[20],N1[19],N1[19],N1[18],N1[18],N1[17],N1[17],N1[16],N1[16],N1[15],N1[15],N1[14],N1[14],N1[13],N1[13],N1[12],N1[12],N1[11],N1[11],N1[10],N1[10],N1[9],N1[9],N1[8],N1[8],N1[7],N1[7],N1[6],N1[6],N1[5],N1[5],N1[4],N1[4],N1[3],N1[3],N1[2],N1[2],N1[1],N1[1],N1[0],N1[0]}
+C {lab_pin.sym} 320 0 0 1 {name=p17 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS1[31:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=p18 lab=N1[31],N1[30],N1[29],N1[28],N1[27],N1[26],N1[25],N1[24],N1[23],N1[22],N1[21],N1[20],N1[19],N1[18],N1[17],N1[16],N1[15],N1[14],N1[13],N1[12],N1[11],N1[10],N1[9],N1[8],N1[7],N1[6],N1[5],N1[4],N1[3],N1[2],N1[1],N1[0]}
+C {lab_pin.sym} 580 200 0 0 {name=p19 lab=D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B,D1,D1B}
+C {lab_pin.sym} 620 230 0 1 {name=p20 lab=N2[15],N2[15],N2[14],N2[14],N2[13],N2[13],N2[12],N2[12],N2[11],N2[11],N2[10],N2[10],N2[9],N2[9],N2[8],N2[8],N2[7],N2[7],N2[6],N2[6],N2[5],N2[5],N2[4],N2[4],N2[3],N2[3],N2[2],N2[2],N2[1],N2[1],N2[0],N2[0]}
+C {lab_pin.sym} 620 200 0 1 {name=p21 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MS2[15:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=p22 lab=N2[15],N2[14],N2[13],N2[12],N2[11],N2[10],N2[9],N2[8],N2[7],N2[6],N2[5],N2[4],N2[3],N2[2],N2[1],N2[0]}
+C {lab_pin.sym} 880 0 0 0 {name=p23 lab=D2,D2B,D2,D2B,D2,D2B,D2,D2B,D2,D2B,D2,D2B,D2,D2B,D2,D2B}
+C {lab_pin.sym} 920 30 0 1 {name=p24 lab=N3[7],N3[7],N3[6],N3[6],N3[5],N3[5],N3[4],N3[4],N3[3],N3[3],N3[2],N3[2],N3[1],N3[1],N3[0],N3[0]}
+C {lab_pin.sym} 920 0 0 1 {name=p25 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MS3[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=p26 lab=N3[7],N3[6],N3[5],N3[4],N3[3],N3[2],N3[1],N3[0]}
+C {lab_pin.sym} 1180 200 0 0 {name=p27 lab=D3,D3B,D3,D3B,D3,D3B,D3,D3B}
+C {lab_pin.sym} 1220 230 0 1 {name=p28 lab=N4[3],N4[3],N4[2],N4[2],N4[1],N4[1],N4[0],N4[0]}
+C {lab_pin.sym} 1220 200 0 1 {name=p29 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MS4[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=p30 lab=N4[3],N4[2],N4[1],N4[0]}
+C {lab_pin.sym} 1480 0 0 0 {name=p31 lab=D4,D4B,D4,D4B}
+C {lab_pin.sym} 1520 30 0 1 {name=p32 lab=N5[1],N5[1],N5[0],N5[0]}
+C {lab_pin.sym} 1520 0 0 1 {name=p33 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MS5[1:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 1 {name=p34 lab=N5[1],N5[0]}
+C {lab_pin.sym} 1780 200 0 0 {name=p35 lab=D5,D5B}
+C {lab_pin.sym} 1820 230 0 1 {name=p36 lab=OUT,OUT}
+C {lab_pin.sym} 1820 200 0 1 {name=p37 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MIP[5:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 530 0 1 {name=p38 lab=D5B,D4B,D3B,D2B,D1B,D0B}
+C {lab_pin.sym} 280 500 0 0 {name=p39 lab=D5,D4,D3,D2,D1,D0}
+C {lab_pin.sym} 320 470 0 1 {name=p40 lab=VDD}
+C {lab_pin.sym} 320 500 0 1 {name=p41 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MIN[5:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 670 0 1 {name=p42 lab=D5B,D4B,D3B,D2B,D1B,D0B}
+C {lab_pin.sym} 280 700 0 0 {name=p43 lab=D5,D4,D3,D2,D1,D0}
+C {lab_pin.sym} 320 730 0 1 {name=p44 lab=VSS}
+C {lab_pin.sym} 320 700 0 1 {name=p45 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CO model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=p46 lab=OUT}
+C {lab_pin.sym} 1000 530 0 0 {name=p47 lab=VSS}
