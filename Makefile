@@ -7,9 +7,17 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 CELLS := $(basename $(notdir $(wildcard xschem/fp_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist clean
+.PHONY: all netlist test signoff clean
 
-all: netlist
+all: netlist ctrl_spice
+
+# measurement tests
+test:
+	$(PYTHON) -m pytest -v tests
+
+# the whole sign-off run
+signoff: all
+	signoff run signoff/fencephase.toml
 
 # netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -26,10 +34,7 @@ clean:
 
 # fencephase_ctrl logic, flow and gate-level co-simulation
 
-CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-COSIM_DIR := build/cosim
-
-.PHONY: logic flow cosim cosim_check
+.PHONY: logic flow ctrl_spice
 
 # run the logic benches
 logic:
@@ -39,27 +44,13 @@ logic:
 flow:
 	bash flow/run_flow.sh
 
-# build the gate netlist and the Icarus image that d_cosim loads
-cosim: $(COSIM_DIR)/fencephase_ctrl.vvp
+# controller gates as kit cells for the whole-circuit benches
+ctrl_spice: build/ctrl/fencephase_ctrl.spice
 
-$(COSIM_DIR)/fencephase_ctrl_gates.v: rtl/fencephase_ctrl.sv flow/gates.tcl
-	@mkdir -p $(COSIM_DIR)
-	TMPDIR=/tmp GATES_OUT=$@ yosys -q -c flow/gates.tcl -l $(COSIM_DIR)/gates.log >/dev/null
+build/ctrl/fencephase_ctrl_gates.v: rtl/fencephase_ctrl.sv flow/gates.tcl
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp GATES_OUT=$@ yosys -q -c flow/gates.tcl -l build/ctrl/gates.log >/dev/null
 	@grep -q '^module fencephase_ctrl' $@ || { echo "$@ has no fencephase_ctrl"; exit 1; }
 
-# Icarus cannot honour the cells' edge-sensitive ifnone paths, so the specify blocks are left out.
-$(COSIM_DIR)/fencephase_ctrl.vvp: tb/fencephase_ctrl_cosim.sv $(COSIM_DIR)/fencephase_ctrl_gates.v
-	iverilog -g2012 -gno-specify -s fencephase_ctrl_cosim -o $@ \
-	    tb/fencephase_ctrl_cosim.sv $(COSIM_DIR)/fencephase_ctrl_gates.v \
-	    $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v >$(COSIM_DIR)/iverilog.log 2>&1 \
-	    || { cat $(COSIM_DIR)/iverilog.log; exit 1; }
-
-# run the co-simulation example deck outside signoff, with $ROOT and vdd filled in
-cosim_check: cosim
-	sed -e '1a .param vdd=1.2' -e 's|\$$ROOT|$(CURDIR)|g' benches/ctrl_cosim_check.sp >$(COSIM_DIR)/ctrl_cosim_check.sp
-	cd $(COSIM_DIR) && ngspice -b ctrl_cosim_check.sp >ctrl_cosim_check.log 2>&1 \
-	    || { cat ctrl_cosim_check.log; exit 1; }
-	@! grep -E '^Error' $(COSIM_DIR)/ctrl_cosim_check.log
-	@grep -E '^code_after_update = [0-9]+$$' $(COSIM_DIR)/ctrl_cosim_check.log
-	@test $$(grep -c -E '^code_after_update = [0-9]+$$' $(COSIM_DIR)/ctrl_cosim_check.log) -eq 7 \
-	    || { echo "expected 7 code_after_update lines"; exit 1; }
+build/ctrl/fencephase_ctrl.spice: build/ctrl/fencephase_ctrl_gates.v flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@

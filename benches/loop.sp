@@ -86,7 +86,12 @@ while index < 3
     echo "error: loop gain never crosses 0 dB"
     quit 1
   end
+  * margin is defined modulo 360, so fold it into (-180, 180]
   let pm = 180 + phase_ugf
+  let pm = pm - 360 * floor((pm + 180) / 360)
+  if pm le -180
+    let pm = pm + 360
+  end
   let dc_db = gain_db[0]
 
   * keep the result in the constants plot

@@ -18,7 +18,8 @@ Vcode1 c1 0 dc 0
 Vcode2 c2 0 dc 0
 Vcode3 c3 0 dc 0
 Vcode4 c4 0 dc 0
-Vcode5 c5 0 dc 0
+* the top bit is high at mid code and then rides on the shared rail like any logic output
+Vcode5 c5 vdd dc 0
 Rcode0 c0 code0 1k
 Rcode1 c1 code1 1k
 Rcode2 c2 code2 1k
@@ -43,7 +44,7 @@ set vsupply = $&supply
   alter vcode2 dc = 0
   alter vcode3 dc = 0
   alter vcode4 dc = 0
-  alter vcode5 dc = 0
+  alter vcode5 dc = -$vsupply
   op
   wrdata op_0.dat v(xdut.vctla) v(xdut.vctlb)
   sp lin 1 60e9 60e9
@@ -53,7 +54,7 @@ set vsupply = $&supply
   alter vcode2 dc = $vsupply
   alter vcode3 dc = $vsupply
   alter vcode4 dc = $vsupply
-  alter vcode5 dc = 0
+  alter vcode5 dc = -$vsupply
   op
   wrdata op_31.dat v(xdut.vctla) v(xdut.vctlb)
   sp lin 1 60e9 60e9
@@ -63,7 +64,7 @@ set vsupply = $&supply
   alter vcode2 dc = 0
   alter vcode3 dc = 0
   alter vcode4 dc = 0
-  alter vcode5 dc = $vsupply
+  alter vcode5 dc = 0
   op
   wrdata op_33.dat v(xdut.vctla) v(xdut.vctlb)
   sp lin 1 60e9 60e9
@@ -73,7 +74,7 @@ set vsupply = $&supply
   alter vcode2 dc = $vsupply
   alter vcode3 dc = $vsupply
   alter vcode4 dc = $vsupply
-  alter vcode5 dc = $vsupply
+  alter vcode5 dc = 0
   op
   wrdata op_63.dat v(xdut.vctla) v(xdut.vctlb)
   sp lin 1 60e9 60e9
@@ -85,7 +86,7 @@ set vsupply = $&supply
   alter vcode2 dc = 0
   alter vcode3 dc = 0
   alter vcode4 dc = 0
-  alter vcode5 dc = $vsupply
+  alter vcode5 dc = 0
   alter @vdd[sin] = [ $vsupply 0.05 1e6 ]
   tran 5n 7u 0 5n
   wrdata ripple_1mhz.dat v(xdut.vctla) v(xdut.vctlb) v(xdut.vbuf) v(vdd)
