@@ -46,26 +46,25 @@ set vsupply = $&supply
   alter vcode4 dc = 0
   alter vcode5 dc = 0
   alter @vin[sin] = [ 0 0.20000 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
+  tran 0.5p 0.6n 0 0.5p
   wrdata p1db_0_0.dat v(rfout) v(xdut.xloada.gate) v(src)
-  alter @vin[sin] = [ 0 0.50238 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_0_1.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 0.79621 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_0_2.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_0_1.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 1.00237 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_0_3.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_0_2.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 1.26191 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_0_4.dat v(rfout) v(xdut.xloada.gate) v(src)
-  alter @vin[sin] = [ 0 1.58866 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_0_5.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_0_3.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 2.00000 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_0_6.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_0_4.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
 
 * code 32
   alter vcode0 dc = 0
@@ -75,26 +74,25 @@ set vsupply = $&supply
   alter vcode4 dc = 0
   alter vcode5 dc = $vsupply
   alter @vin[sin] = [ 0 0.20000 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
+  tran 0.5p 0.6n 0 0.5p
   wrdata p1db_32_0.dat v(rfout) v(xdut.xloada.gate) v(src)
-  alter @vin[sin] = [ 0 0.50238 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_32_1.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 0.79621 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_32_2.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_32_1.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 1.00237 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_32_3.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_32_2.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 1.26191 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_32_4.dat v(rfout) v(xdut.xloada.gate) v(src)
-  alter @vin[sin] = [ 0 1.58866 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_32_5.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_32_3.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 2.00000 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_32_6.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_32_4.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
 
 * code 63
   alter vcode0 dc = $vsupply
@@ -104,25 +102,24 @@ set vsupply = $&supply
   alter vcode4 dc = $vsupply
   alter vcode5 dc = $vsupply
   alter @vin[sin] = [ 0 0.20000 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
+  tran 0.5p 0.6n 0 0.5p
   wrdata p1db_63_0.dat v(rfout) v(xdut.xloada.gate) v(src)
-  alter @vin[sin] = [ 0 0.50238 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_63_1.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 0.79621 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_63_2.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_63_1.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 1.00237 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_63_3.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_63_2.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 1.26191 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_63_4.dat v(rfout) v(xdut.xloada.gate) v(src)
-  alter @vin[sin] = [ 0 1.58866 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_63_5.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_63_3.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
   alter @vin[sin] = [ 0 2.00000 60e9 ]
-  tran 0.75p 0.8n 0 0.75p
-  wrdata p1db_63_6.dat v(rfout) v(xdut.xloada.gate) v(src)
+  tran 0.5p 0.6n 0 0.5p
+  wrdata p1db_63_4.dat v(rfout) v(xdut.xloada.gate) v(src)
+  destroy all
 .endc
 .end

@@ -8,9 +8,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf
 
-POWERS_DBM = np.array([-10, -2, 2, 4, 6, 8, 10])
+POWERS_DBM = np.array([-10, 2, 4, 6, 10])
 FREQUENCY = 60e9
-WINDOW = 0.4e-9
+WINDOW = 0.3e-9
 
 
 def compression_point(powers_dbm, gain_db, drop_db=1.0):

@@ -62,6 +62,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 
   sp lin 15 57e9 64e9
   wrdata code_{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
+
+  * free the plots, which otherwise fill memory over 64 codes
+  destroy all
 end
 .endc
 .end

@@ -118,6 +118,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   wrdata curve_op_{$code}.dat v(xcurve.vctla) v(xcurve.vctlb)
   sp lin 1 60.5e9 60.5e9
   wrdata curve_sp_{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
+
+  * free the plots, which otherwise fill memory over 64 codes
+  destroy all
 end
 
 * the controller acting from the supply ramp on

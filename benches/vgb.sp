@@ -62,6 +62,7 @@ foreach limit 0.98 1.02
     op
     sp lin 3 57e9 64e9
     wrdata vgb_{$limit}_{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
+    destroy all
   end
 end
 .endc
