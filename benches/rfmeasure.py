@@ -1,8 +1,7 @@
 """Shifter measurements from ngspice data files."""
 
-import glob
 import os
-import re
+import sys
 
 import numpy as np
 import skrf
@@ -171,3 +170,12 @@ def print_figure(name, value):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def run(main, name):
+    """Run a post script's main on the run folder, failing on a measurement error."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

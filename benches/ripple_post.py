@@ -53,8 +53,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except rf.MeasurementError as error:
-        print(f"ripple_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    rf.run(main, "ripple_post")

@@ -79,8 +79,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except rf.MeasurementError as error:
-        print(f"step_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    rf.run(main, "step_post")

@@ -50,7 +50,7 @@ def step(folder, output):
     bottom.set_xlabel("time (us)")
     top.grid(True)
     bottom.grid(True)
-    top.set_title("codes 0 to 63 to 0 through the controller, schematic, typical (step bench)")
+    top.set_title("codes 0, 63, 0 via controller, schematic, typical (step)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}")

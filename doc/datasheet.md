@@ -67,6 +67,13 @@ Over the five corners the hybrid's isolation stays at 29.0 dB or more and its re
 
 The loop bench takes the buffer's loop gain from the error voltage of the closed loop (T = v(fb) / (v(inp) - v(fb))), because the divider tap has no port for a probe. A check with a large L/C break on a modified copy agreed within 0.6 degree at code 32.
 
+## Layout and extraction (not built yet)
+
+The drawn core will be both varactors, the buffer and the filter. Two rules hold for it:
+
+- The sparams and ripple benches must instantiate the extracted varactors, buffer and filter inside the schematic top level at every corner. Until they do, the steering and ripple rows are met on the schematic only.
+- The extracted varactors must simulate with rfmode=1, and the sparams bench must fail when either instance lacks it. A layout extracted as plain sg13_lv_nmos carries no rfmode and would read lossless. The extracted and schematic varactor Q are compared at 60 GHz.
+
 ## Known limits of this cut
 
 - The C-V transition sits near code 20 (0.49 V) rather than at mid code, so codes 35 to 63 cover only about 8 degrees. The ripple row is judged at mid code, where the slope is 70 deg/V at typical. At the steepest code the slope is 610 deg/V, which with the simulated control-node ripple gives about 0.08 degree, still within the 0.3 degree limit.
