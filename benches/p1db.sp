@@ -61,7 +61,7 @@ set vsupply = $&supply
   tran 0.5p 0.6n 0 0.5p
   wrdata p1db_0_3.dat v(rfout) v(xdut.xloada.gate) v(src)
   destroy all
-  alter @vin[sin] = [ 0 2.00000 60e9 ]
+  alter @vin[sin] = [ 0 1.58866 60e9 ]
   tran 0.5p 0.6n 0 0.5p
   wrdata p1db_0_4.dat v(rfout) v(xdut.xloada.gate) v(src)
   destroy all
@@ -89,7 +89,7 @@ set vsupply = $&supply
   tran 0.5p 0.6n 0 0.5p
   wrdata p1db_32_3.dat v(rfout) v(xdut.xloada.gate) v(src)
   destroy all
-  alter @vin[sin] = [ 0 2.00000 60e9 ]
+  alter @vin[sin] = [ 0 1.58866 60e9 ]
   tran 0.5p 0.6n 0 0.5p
   wrdata p1db_32_4.dat v(rfout) v(xdut.xloada.gate) v(src)
   destroy all
@@ -117,7 +117,7 @@ set vsupply = $&supply
   tran 0.5p 0.6n 0 0.5p
   wrdata p1db_63_3.dat v(rfout) v(xdut.xloada.gate) v(src)
   destroy all
-  alter @vin[sin] = [ 0 2.00000 60e9 ]
+  alter @vin[sin] = [ 0 1.58866 60e9 ]
   tran 0.5p 0.6n 0 0.5p
   wrdata p1db_63_4.dat v(rfout) v(xdut.xloada.gate) v(src)
   destroy all

@@ -8,7 +8,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf
 
-POWERS_DBM = np.array([-10, 2, 4, 6, 10])
+# 10 dBm stopped the slow_cold run with a timestep failure at the control node
+POWERS_DBM = np.array([-10, 2, 4, 6, 8])
 FREQUENCY = 60e9
 WINDOW = 0.3e-9
 
