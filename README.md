@@ -63,5 +63,5 @@ The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduc
 | rtl/, tb/, model/ | controller, its benches, the real-number model |
 | flow/ | OpenROAD configuration, run script, gate netlist scripts |
 | signoff/ | configuration, the copy of the locked limits, pending list |
-| tests/ | pytest tests, cases, fixtures and the planted fault |
+| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes |

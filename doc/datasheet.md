@@ -18,14 +18,14 @@ All figures here come from the schematic. No block is drawn or extracted yet.
 | VDD, VSS | 1.08 to 1.32 V | shared with the logic |
 | CODE[5:0] | VDD logic | from fencephase_ctrl |
 | VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches |
-| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (0.04 nA) |
+| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (0.24 nA at fast_hot) |
 | IBIAS | 10 uA | drawn out of the pin, so every PMOS bias tracks VDD |
 
 The controller (fencephase_ctrl) has a shadow and an active code register. CODE_IN is taken into the shadow register at a rising CLK edge while LOAD is high, and the shadow is copied to CODE at a rising edge while UPDATE is high. RST_N clears both registers asynchronously to code 0.
 
 ## Results over corners
 
-From one `signoff run signoff/fencephase.toml` (schematic, every corner of the specification). The step and p1db benches were re-run at single corners after a memory fix, with `signoff sim`.
+From one `bash .ci/run` in a clean clone, which runs `signoff run signoff/fencephase.toml` (schematic, every corner of the specification).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -38,14 +38,20 @@ From one `signoff run signoff/fencephase.toml` (schematic, every corner of the s
 | Input return loss (dB) | at least 10 | 20.4 | 20.4 | 20.3 | 19.1 | 19.0 |
 | Ripple phase at 1 MHz (deg) | at most 0.3 | 0.0093 | 0.0015 | 0.0064 | 0.019 | 0.058 |
 | Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.0044 | 0.0003 | 0.0020 | 0.016 | 0.050 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.68 | 1.19 | 0.91 | 0.45 | 0.37 |
+| Span, codes 0 and 63, controller acting (deg) | at least 80 | 91.7 | 93.8 | 93.1 | 88.8 | 88.5 |
+| Range with VGB at 0.98 V (deg, worst frequency) | at least 80 | 85.6 | 83.9 | 83.5 | 85.7 | 84.8 |
+| Range with VGB at 1.02 V (deg, worst frequency) | at least 80 | 88.3 | 89.3 | 87.7 | 87.1 | 86.1 |
+| Codes 1 to 32 through the controller, off by over half an LSB | 0 | 0 | 0 | 0 | 0 | 0 |
 | Buffer phase margin (deg) | at least 55 | 83.3 | 84.0 | 83.9 | 82.8 | 82.9 |
 | Power (mW) | at most 0.4 | 0.104 | | | | |
+| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | 5.3 | **-1.9** | **1.9** | 5.3 | 5.0 |
 
-The return loss with ten fixed mismatch seeds at typical is 20.3 dB at worst. Bold figures miss their limit and stand in `signoff/pending`. The insertion loss rises at the slow corners because the varactor's series loss rises there. Range at VGB = 0.98 V and 1.02 V is 85.6 and 88.3 degrees at typical, with no reversal (`vgb` bench).
+The return loss with ten fixed mismatch seeds at typical is 20.3 dB at worst. Bold figures miss their limit and stand in `signoff/pending`. The insertion loss rises at the slow corners because the varactor's series loss rises there. The VGB rows come from the `vgb` bench, which repeats the steering sweep at both limits of the VGB tolerance. None of its sweeps shows a reversal.
 
-At typical, a full-scale step through the controller settles to within 1 degree in 0.68 us and spans 91.7 degrees at 60.5 GHz. At fast_hot these are 0.37 us and 88.5 degrees. Codes 1, 2, 4, 8, 16 and 32 loaded through the controller's gates settle within 4 uV of their DC control voltage (`step` bench).
+The step bench drives the DAC through the controller's gate netlist, simulated as kit standard cells on the shared rail. Codes 1, 2, 4, 8, 16 and 32 loaded through it settle within 4 uV of their DC control voltage at typical.
 
-Input P1dB at 60 GHz is 5.3 dBm at typical. It is set by code 63, and codes 0 and 32 show under 1 dB of compression up to 10 dBm. The peak gate swing at 4 dBm is 0.64, 0.72 and 0.77 V at codes 0, 32 and 63 (`p1db` bench, typical).
+Input P1dB at typical is set by code 63, and codes 0 and 32 show under 1 dB of compression up to 8 dBm, the top of the sweep. At slow_cold code 32 compresses first. The sweep has no point between -10 and 2 dBm, so the -1.9 dBm there is a coarse interpolation. The peak gate swing at 4 dBm is 0.64, 0.72 and 0.77 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, which is why the stretch row is missed at the slow corners (`p1db` bench).
 
 ## Block figures at typical
 
@@ -77,7 +83,7 @@ The drawn core will be both varactors, the buffer and the filter. Two rules hold
 ## Known limits of this cut
 
 - The C-V transition sits near code 20 (0.49 V) rather than at mid code, so codes 35 to 63 cover only about 8 degrees. The ripple row is judged at mid code, where the slope is 70 deg/V at typical. At the steepest code the slope is 610 deg/V, which with the simulated control-node ripple gives about 0.08 degree, still within the 0.3 degree limit.
-- Insertion loss misses its limit at the slow corners.
+- Insertion loss misses its limit at the slow corners, and the stretch P1dB row misses at the slow corners.
 - The model's parameters are placeholders, so its agreement row is open.
 - No block is drawn. Every row is met on the schematic only.
 
