@@ -55,6 +55,8 @@ Input P1dB at typical is set by code 63, and codes 0 and 32 show under 1 dB of c
 
 ## Block figures at typical
 
+These come from the block benches on the schematic, each run with `signoff sim signoff/fencephase.toml BENCH --corner typical`.
+
 | Block | Figure | Value | Bench |
 |---|---|---|---|
 | fp_hybrid | return loss, worst port, 57 to 64 GHz | 23.0 dB | hybrid |
