@@ -1,0 +1,299 @@
+# fp_buffer layout
+
+# Start from an empty cell, because an old fp_buffer.mag brings back its
+# generated subcells as empty cells of the same names
+drc off
+file delete -force fp_buffer.mag
+load fp_buffer -silent
+
+# Paint one box
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Draw a cut with a square pad on each metal
+proc via {cut lower upper x y pad} {
+    set h [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc via1 {x y} { via via1 metal1 metal2 $x $y 0.3 }
+proc via2 {x y} { via via2 metal2 metal3 $x $y 0.4 }
+proc via3 {x y} { via via3 metal3 metal4 $x $y 0.4 }
+proc via4 {x y} { via via4 metal4 metal5 $x $y 0.4 }
+
+# Draw a tap strip with one row of contacts
+proc tap {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Draw wires 0.3 um wide
+proc hwire {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
+proc vwire {layer x y1 y2} { rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
+
+# List the generators, each with its origin's offset from the corner of its paint
+set mos {nf 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+array set kind [list \
+    punit [list sg13g2::sg13_lv_pmos [concat $mos w 4 l 1 botc 0] -1.15 -2.405] \
+    ptop  [list sg13g2::sg13_lv_pmos [concat $mos w 5 l 0.5 botc 0] -0.9 -2.905] \
+    pbot  [list sg13g2::sg13_lv_pmos [concat $mos w 5 l 0.5 topc 0 botc 1] -0.9 -2.775] \
+    nunit [list sg13g2::sg13_lv_nmos [concat $mos w 4 l 1 botc 0] -0.84 -2.275] \
+    nout  [list sg13g2::sg13_lv_nmos [concat $mos w 16 l 1 botc 0] -0.84 -8.275] \
+    rdiv  [list sg13g2::rppd {w 0.5 l 19 guard 0 bar 0 doports 0} -0.25 -9.93] \
+    rnull [list sg13g2::rppd {w 0.5 l 2 guard 0 bar 0 doports 0} -0.25 -1.43] \
+    cmim  [list sg13g2::cap_cmim {w 16 l 16 doports 0} -8.6 -8.6] \
+]
+
+# Place one generated device by its origin
+proc place {name type x y} {
+    global kind
+    lassign $kind($type) generator parameters dx dy
+    box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    magic::gencell $generator $name {*}$parameters
+}
+
+# Tie the substrate along the bottom
+set right 48.6
+tap psd psc 0.3 0.3 $right 0.9
+
+# Draw the nMOS mirror: dummy, MN1, MN2, dummy
+set yn 3.5
+set xn {1.2 3.2 5.2 7.2}
+set yn_a [expr {$yn - 0.5}]
+set yn_x [expr {$yn + 0.9}]
+lassign $xn xd0 xmn1 xmn2 xd1
+foreach x $xn name {DN0 MN1 MN2 DN1} {
+    place $name nunit $x $yn
+    rect metal1 [expr {$x + 0.56}] 0.6 [expr {$x + 0.82}] [expr {$yn - 1.9}]
+}
+
+# Short the dummies to VSS
+foreach x [list $xd0 $xd1] {
+    rect metal1 [expr {$x - 0.82}] [expr {$yn + 1.7}] [expr {$x + 0.82}] [expr {$yn + 2.205}]
+}
+
+# Join both gates to the MN1 drain
+rect metal1 [expr {$xmn1 - 0.82}] [expr {$yn + 2.045}] [expr {$xmn2 + 0.48}] [expr {$yn + 2.35}]
+rect metal1 [expr {$xmn1 - 0.82}] [expr {$yn + 1.7}] [expr {$xmn1 - 0.56}] [expr {$yn + 2.35}]
+via1 [expr {$xmn1 - 0.69}] $yn_a
+via1 [expr {$xmn2 - 0.69}] $yn_x
+
+# Draw the input pair in common centroid: dummy, M1, M2, M2, M1, dummy
+# M1 fingers take the gate at the top (INP), M2 fingers at the bottom (FB),
+# so that both buses stay on Metal1.
+set yi 6.5
+set xi {2.2 4.0 5.8 7.6 9.4 11.2}
+set yi_tail 7.4
+set yi_x 9.0
+set yi_a 10.6
+rect nwell 0.2 [expr {$yi - 0.5}] 12.2 [expr {$yi + 5.7}]
+tap nsd nsc 0.5 $yi 0.9 [expr {$yi + 5.0}]
+via1 0.7 $yi_tail
+foreach x $xi name {DI0 M1a M2a M2b M1b DI1} type {ptop ptop pbot pbot ptop ptop} {
+    if {$type eq "ptop"} {
+        place $name $type $x [expr {$yi + 2.595}]
+    } else {
+        place $name $type $x [expr {$yi + 2.405}]
+    }
+    via1 [expr {$x + 0.44}] $yi_tail
+}
+lassign $xi xd0 xm1a xm2a xm2b xm1b xd1
+
+# Tie the dummies to TAIL
+foreach x [list $xd0 $xd1] {
+    rect metal1 [expr {$x - 0.57}] [expr {$yi + 4.8}] [expr {$x + 0.57}] [expr {$yi + 5.3}]
+}
+
+# Connect drains and gates
+via1 [expr {$xm1a - 0.44}] $yi_x
+via1 [expr {$xm1b - 0.44}] $yi_x
+via1 [expr {$xm2a - 0.44}] $yi_a
+via1 [expr {$xm2b - 0.44}] $yi_a
+hwire metal2 0.55 [expr {$xd1 + 0.59}] $yi_tail
+hwire metal2 [expr {$xm1a - 0.59}] 9.55 $yi_x
+hwire metal2 [expr {$xm2a - 0.59}] 10.45 $yi_a
+set inp_bus [list [expr {$xm1a - 0.23}] [expr {$yi + 5.14}] [expr {$xm1b + 0.23}] [expr {$yi + 5.44}]]
+rect metal1 {*}$inp_bus
+rect metal1 [expr {$xm2a - 0.23}] [expr {$yi - 0.44}] 12.2 [expr {$yi - 0.14}]
+
+# Run X and A between the pair and the mirror
+set xx 9.4
+set xa 10.3
+hwire metal2 [expr {$xmn2 - 0.84}] [expr {$xx + 0.15}] $yn_x
+hwire metal2 [expr {$xmn1 - 0.84}] [expr {$xa + 0.15}] $yn_a
+via2 $xx $yn_x
+via2 $xx $yi_x
+via2 $xa $yn_a
+via2 $xa $yi_a
+vwire metal3 $xa [expr {$yn_a - 0.15}] [expr {$yi_a + 0.15}]
+
+# Draw the output device MN3
+set xm 13.5
+set ym 9.5
+place MN3 nout $xm $ym
+rect metal1 [expr {$xm + 0.56}] 0.6 [expr {$xm + 0.82}] [expr {$ym - 7.9}]
+
+# Put the gate via above the thin gate contact
+set yx [expr {$ym + 8.23}]
+rect metal1 [expr {$xm - 0.15}] [expr {$ym + 8.045}] [expr {$xm + 0.15}] [expr {$ym + 8.405}]
+via1 $xm $yx
+via2 $xm $yx
+vwire metal3 $xx [expr {$yn_x - 0.15}] [expr {$yx + 0.15}]
+
+# Place RZ and CC beside MN3
+set xz 15.6
+set yz 15.5
+set xc 25.2
+set yc 10.5
+place RZ rnull $xz $yz
+place CC cmim $xc $yc
+
+# Route X to the top of RZ
+hwire metal3 [expr {$xx - 0.15}] [expr {$xz + 0.15}] $yx
+vwire metal3 $xz [expr {$yz + 1.1}] [expr {$yx + 0.15}]
+via2 $xz [expr {$yz + 1.24}]
+
+# Stack Z from the foot of RZ up to the bottom plate
+set yzb [expr {$yz - 1.24}]
+via2 $xz $yzb
+via3 $xz $yzb
+via4 $xz $yzb
+rect metal5 [expr {$xz - 0.2}] [expr {$yzb - 0.3}] [expr {$xc - 8.0}] [expr {$yzb + 0.3}]
+
+# Bring the top plate down through TopVia1 to the OUT trunk
+set xo 34.6
+rect metal6 [expr {$xc + 7.0}] [expr {$yc - 0.82}] [expr {$xo + 0.82}] [expr {$yc + 0.82}]
+rect metal5 [expr {$xo - 0.45}] [expr {$yc - 0.45}] [expr {$xo + 0.45}] [expr {$yc + 0.45}]
+rect via5 [expr {$xo - 0.31}] [expr {$yc - 0.31}] [expr {$xo + 0.31}] [expr {$yc + 0.31}]
+via4 $xo $yc
+via3 $xo $yc
+
+# Connect the MN3 drain
+via1 [expr {$xm - 0.69}] 2.2
+hwire metal2 [expr {$xm - 0.84}] [expr {$xo + 0.15}] 2.2
+via2 $xo 2.2
+
+# Draw the divider: dummy, RT3, RT2, RT1, RT0, RB1, RB0, dummy
+set yr 11.6
+set xr {}
+for {set j 0} {$j < 8} {incr j} { lappend xr [expr {38.4 + 1.4 * $j}] }
+foreach x $xr name {DR0 RT3 RT2 RT1 RT0 RB1 RB0 DR1} {
+    place $name rdiv $x $yr
+}
+set ytop [expr {$yr + 9.74}]
+set ybot [expr {$yr - 9.74}]
+
+# Widen the end pads, which are under the Metal2 minimum area
+foreach x $xr {
+    rect metal2 [expr {$x - 0.18}] [expr {$yr + 9.555}] [expr {$x + 0.18}] [expr {$yr + 10.0}]
+    rect metal2 [expr {$x - 0.18}] [expr {$yr - 10.0}] [expr {$x + 0.18}] [expr {$yr - 9.555}]
+}
+
+# Join the strips in series, leaving OUT, FB and VSS at the foot
+foreach {a b} {1 2 3 4 5 6} {
+    hwire metal1 [expr {[lindex $xr $a] - 0.23}] [expr {[lindex $xr $b] + 0.23}] $ytop
+}
+foreach {a b} {2 3 4 5} {
+    hwire metal1 [expr {[lindex $xr $a] - 0.23}] [expr {[lindex $xr $b] + 0.23}] $ybot
+}
+
+# Short the dummies and tie them and RB0 to VSS
+foreach j {0 7} {
+    set x [lindex $xr $j]
+    rect metal1 [expr {$x - 0.23}] 0.6 [expr {$x + 0.23}] [expr {$ytop + 0.15}]
+}
+set x [lindex $xr 6]
+rect metal1 [expr {$x - 0.23}] 0.6 [expr {$x + 0.23}] [expr {$ybot + 0.15}]
+
+# Run OUT to RT3
+hwire metal3 [expr {$xo - 0.15}] [expr {[lindex $xr 1] + 0.15}] $ybot
+via2 [lindex $xr 1] $ybot
+
+# Return FB from the tap to the M2 gates
+set yfb [expr {$yi - 0.29}]
+set xfb [expr {([lindex $xr 4] + [lindex $xr 5]) / 2.0}]
+via1 12.05 $yfb
+hwire metal2 11.9 [expr {$xfb + 0.15}] $yfb
+vwire metal2 $xfb [expr {$ybot - 0.15}] [expr {$yfb + 0.15}]
+via1 $xfb $ybot
+
+# Draw the pMOS mirror row: dummy, 16 units of MB, MT and MO, dummy
+set yp 23.0
+set xp0 1.4
+set pitch 2.0
+set order {D O O T O O T O B B O T O O T O O D}
+set yp_out [expr {$yp - 1.0}]
+set yp_tail [expr {$yp + 0.6}]
+set xp_end [expr {$xp0 + $pitch * ([llength $order] - 1)}]
+set vdd_tap [list 0.5 [expr {$yp - 3.1}] [expr {$xp_end + 0.9}] [expr {$yp - 2.7}]]
+rect nwell 0.2 [expr {$yp - 3.4}] [expr {$xp_end + 1.5}] [expr {$yp + 2.6}]
+tap nsd nsc {*}$vdd_tap
+set count 0
+foreach unit $order {
+    set x [expr {$xp0 + $pitch * $count}]
+    place MP$count punit $x $yp
+    rect metal1 [expr {$x + 0.56}] [expr {$yp - 2.9}] [expr {$x + 0.82}] [expr {$yp - 1.9}]
+    switch $unit {
+        D { rect metal1 [expr {$x - 0.82}] [expr {$yp + 1.7}] [expr {$x + 0.82}] [expr {$yp + 2.205}] }
+        B { rect metal1 [expr {$x - 0.82}] [expr {$yp + 1.7}] [expr {$x - 0.56}] [expr {$yp + 2.35}] }
+        T { via1 [expr {$x - 0.69}] $yp_tail; set xp_tail $x }
+        O { via1 [expr {$x - 0.69}] $yp_out }
+    }
+    incr count
+}
+
+# Join the gates to IBIAS, the drains to TAIL and OUT
+set ibias_bus [list [expr {$xp0 + $pitch - 0.48}] [expr {$yp + 2.045}] [expr {$xp_end - $pitch + 0.48}] [expr {$yp + 2.35}]]
+rect metal1 {*}$ibias_bus
+hwire metal2 [expr {$xp0 + $pitch - 0.84}] [expr {$xo + 0.2}] $yp_out
+hwire metal2 1.15 [expr {$xp_tail - 0.54}] $yp_tail
+vwire metal3 $xo [expr {$ybot - 0.15}] [expr {$yp_out + 0.2}]
+via2 $xo $yp_out
+
+# Run TAIL down to the pair
+vwire metal3 1.3 [expr {$yi_tail - 0.15}] [expr {$yp_tail + 0.15}]
+via2 1.3 $yi_tail
+via2 1.3 $yp_tail
+
+# Label the ports on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+pin VDD metal1 {*}$vdd_tap
+pin VSS metal1 0.3 0.3 $right 0.9
+pin IBIAS metal1 {*}$ibias_bus
+pin INP metal1 {*}$inp_bus
+pin OUT metal3 [expr {$xo - 0.15}] 12.0 [expr {$xo + 0.15}] 20.0
+
+# Write the cell and its generated devices
+select top cell
+writeall force
+gds write fp_buffer
+
+# Add the resistors' EXTBlock (111/0), which Magic leaves out of the GDS
+set python python3
+if {[info exists env(PYTHON_EXE)]} { set python $env(PYTHON_EXE) }
+set count [exec $python - << {
+import klayout.db as db
+layout = db.Layout()
+layout.read("fp_buffer.gds")
+poly = layout.layer(5, 0)
+body = layout.layer(128, 0)
+block = layout.layer(111, 0)
+for cell in layout.each_cell():
+    resistor = db.Region(cell.shapes(body))
+    if resistor.is_empty():
+        continue
+    resistor += db.Region(cell.shapes(poly)).interacting(resistor)
+    cell.shapes(block).insert(resistor.merged().sized(round(0.18 / layout.dbu)))
+    print(cell.name)
+layout.write("fp_buffer.gds")
+}]
+puts "fp_buffer.gds: EXTBlock added to [llength $count] resistor cells"
+quit -noprompt
