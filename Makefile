@@ -6,10 +6,13 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 
 CELLS := $(basename $(notdir $(wildcard xschem/fp_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := $(basename $(notdir $(wildcard layout/fp_*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist layout test signoff crossings clean
 
-all: netlist ctrl_spice
+all: netlist ctrl_spice layout
 
 # measurement tests
 test:
@@ -28,6 +31,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) spic
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@ names a missing symbol"; exit 1; }
+
+# draw the core blocks, one Magic script each
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# shortest benches at the crossings outside the corners, recorded whatever they give
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_lowv_hot
+CROSSING_BENCHES := hybrid varactor dac loop psrr sparams ripple step
+
+crossings: all
+	@mkdir -p doc/runs
+	{ echo "# Written by make crossings: signoff sim crossings/fencephase_crossings.toml at $(CROSSINGS)"; \
+	  signoff sim crossings/fencephase_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings 2>&1; \
+	  echo "# exit status $$?"; } > doc/runs/crossings.txt
+	@tail -3 doc/runs/crossings.txt
 
 clean:
 	rm -rf build

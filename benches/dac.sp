@@ -74,10 +74,19 @@ let dac_monotonic = 0
 if vecmin(step) > 0
   let dac_monotonic = 1
 end
+let dac_reversals = 0
+let index = 0
+while index < 63
+  if step[index] le 0
+    let dac_reversals = dac_reversals + 1
+  end
+  let index = index + 1
+end
 echo "dac_min_v = $&dac_min_v"
 echo "dac_max_v = $&dac_max_v"
 echo "dac_dnl_lsb = $&dac_dnl_lsb"
 echo "dac_monotonic = $&dac_monotonic"
+echo "dac_reversals = $&dac_reversals"
 echo "string_uw = $&string_uw"
 .endc
 .end

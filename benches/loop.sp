@@ -2,7 +2,10 @@ fp_buffer loop gain into the filter and both varactors
 
 * feed supply, bias and references
 Vdd vdd 0 {vdd}
-Ibias ibias 0 10u
+* draw IBIAS through a kit nMOS mirror referred to VSS
+Iref 0 nref dc 10u
+XMref nref nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMbias ibias nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 Vrefh refh_src 0 dc 0.30 ac 1
 Rrefh refh_src vrefh 100
 Vrefl refl_src 0 dc 0.10 ac 1

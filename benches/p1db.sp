@@ -10,7 +10,10 @@ Rrefh refh_src vrefh 100
 Vrefl refl_src 0 dc 0.10
 Rrefl refl_src vrefl 100
 Vgb vgb 0 dc 1.00
-Ibias ibias 0 dc 10u
+* draw IBIAS through a kit nMOS mirror referred to VSS
+Iref 0 nref dc 10u
+XMref nref nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMbias ibias nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * code bits through 1 kohm
 Vcode0 c0 0 dc 0
@@ -37,89 +40,32 @@ Xdut rfin rfout vdd 0 code0 code1 code2 code3 code4 code5 vrefh vrefl vgb ibias 
 op
 let supply = v(vdd)
 set vsupply = $&supply
+setplot const
+compose amplitudes values 0.20000 0.39905 0.44774 0.50238 0.56368 0.63246 0.70963 0.79621 0.89337 1.00237 1.12468 1.26191 1.41589 1.58866
 
-* code 0
-  alter vcode0 dc = 0
-  alter vcode1 dc = 0
-  alter vcode2 dc = 0
-  alter vcode3 dc = 0
-  alter vcode4 dc = 0
-  alter vcode5 dc = 0
-  alter @vin[sin] = [ 0 0.20000 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_0_0.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 0.79621 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_0_1.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.00237 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_0_2.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.26191 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_0_3.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.58866 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_0_4.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-
-* code 32
-  alter vcode0 dc = 0
-  alter vcode1 dc = 0
-  alter vcode2 dc = 0
-  alter vcode3 dc = 0
-  alter vcode4 dc = 0
-  alter vcode5 dc = $vsupply
-  alter @vin[sin] = [ 0 0.20000 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_32_0.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 0.79621 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_32_1.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.00237 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_32_2.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.26191 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_32_3.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.58866 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_32_4.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-
-* code 63
-  alter vcode0 dc = $vsupply
-  alter vcode1 dc = $vsupply
-  alter vcode2 dc = $vsupply
-  alter vcode3 dc = $vsupply
-  alter vcode4 dc = $vsupply
-  alter vcode5 dc = $vsupply
-  alter @vin[sin] = [ 0 0.20000 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_63_0.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 0.79621 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_63_1.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.00237 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_63_2.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.26191 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_63_3.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
-  alter @vin[sin] = [ 0 1.58866 60e9 ]
-  tran 0.5p 0.6n 0 0.5p
-  wrdata p1db_63_4.dat v(rfout) v(xdut.xloada.gate) v(src)
-  destroy all
+* codes 0, 32 and 63, each over the input powers of p1db_post.py
+* The amplitudes are the source peaks for -10 dBm, then -4 to 8 dBm in 1 dB steps.
+foreach code 0 32 63
+  let level0 = (floor($code/1) - 2*floor($code/2))*$vsupply
+  let level1 = (floor($code/2) - 2*floor($code/4))*$vsupply
+  let level2 = (floor($code/4) - 2*floor($code/8))*$vsupply
+  let level3 = (floor($code/8) - 2*floor($code/16))*$vsupply
+  let level4 = (floor($code/16) - 2*floor($code/32))*$vsupply
+  let level5 = (floor($code/32) - 2*floor($code/64))*$vsupply
+  alter vcode0 dc = $&level0
+  alter vcode1 dc = $&level1
+  alter vcode2 dc = $&level2
+  alter vcode3 dc = $&level3
+  alter vcode4 dc = $&level4
+  alter vcode5 dc = $&level5
+  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+    let amplitude = amplitudes[$index]
+    alter @vin[sin] = [ 0 $&amplitude 60e9 ]
+    tran 0.5p 0.6n 0 0.5p
+    wrdata p1db_{$code}_{$index}.dat v(rfout) v(xdut.xloada.gate) v(src)
+    destroy all
+  end
+  echo "code $code swept"
+end
 .endc
 .end

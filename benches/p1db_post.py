@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf
 
 # 10 dBm stopped the slow_cold run with a timestep failure at the control node
-POWERS_DBM = np.array([-10, 2, 4, 6, 8])
+POWERS_DBM = np.array([-10] + list(range(-4, 9)))
 FREQUENCY = 60e9
 WINDOW = 0.3e-9
 

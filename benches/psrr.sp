@@ -2,7 +2,15 @@ fp_buffer and fp_filter supply rejection at mid code
 
 * feed the supply with 1 V of ripple, bias and references
 Vdd vdd 0 dc {vdd} ac 1
-Ibias ibias 0 10u
+* draw IBIAS through a kit nMOS mirror referred to VSS
+Iref 0 nref dc 10u
+XMref nref nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMbias ibias nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+
+* ideal bias with an AC-only shunt, off until the sweep of source resistance
+Iideal ibias 0 dc 0
+Rshunt ibias shunt 1e12
+Cshunt shunt 0 1u
 Vrefh refh_src 0 0.30
 Rrefh refh_src vrefh 100
 Vrefl refl_src 0 0.10
@@ -39,5 +47,20 @@ echo "psrr_1mhz_db = $&psrr_1mhz_db"
 echo "psrr_10mhz_db = $&psrr_10mhz_db"
 echo "buffer_psrr_1mhz_db = $&buffer_psrr_1mhz_db"
 echo "buffer_psrr_10mhz_db = $&buffer_psrr_10mhz_db"
+
+* read the bench mirror's output resistance
+op
+let ibias_mirror_rout_kohm = 1e-3 / @n.xmbias.nsg13_lv_nmos[gds]
+echo "ibias_mirror_rout_kohm = $&ibias_mirror_rout_kohm"
+
+* sweep the IBIAS source resistance with an ideal 10 uA in place of the mirror
+alter iref dc = 0
+alter iideal dc = 10u
+foreach shunt 10k 30k 100k 300k 1meg
+  alter rshunt = $shunt
+  ac lin 1 1meg 1meg
+  let rejection = -db(v(out))
+  echo "buffer_psrr_rout_$shunt = $&rejection"
+end
 .endc
 .end

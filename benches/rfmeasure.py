@@ -89,6 +89,14 @@ def reversals(phase):
     return int(np.count_nonzero(steps * direction < 0))
 
 
+def largest_step(phase):
+    """Largest phase change between adjacent codes, either sign."""
+    phase = np.asarray(phase, float)
+    if phase.size < 2 or not np.all(np.isfinite(phase)):
+        raise MeasurementError("a phase curve needs two finite points")
+    return float(np.max(np.abs(np.diff(phase))))
+
+
 def insertion_loss_db(networks):
     """Insertion loss in dB, codes by frequencies."""
     return np.array([-network.s_db[:, 1, 0] for network in networks])

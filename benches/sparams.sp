@@ -10,7 +10,10 @@ Rrefh refh_src vrefh 100
 Vrefl refl_src 0 dc 0.10
 Rrefl refl_src vrefl 100
 Vgb vgb 0 dc 1.00
-Ibias ibias 0 dc 10u
+* draw IBIAS through a kit nMOS mirror referred to VSS
+Iref 0 nref dc 10u
+XMref nref nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMbias ibias nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * code bits through 1 kohm
 Vcode0 c0 0 dc 0

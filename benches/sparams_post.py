@@ -21,6 +21,11 @@ def main(folder):
         reversal_count += rf.reversals(phase)
     rf.print_figure("reversals", reversal_count)
 
+    # code step and mid-code phase at 60.5 GHz
+    phase = rf.phase_by_code(networks, 60.5e9)
+    rf.print_figure("max_step_deg", rf.largest_step(phase))
+    rf.print_figure("phase_code32_deg", phase[32] - phase[0])
+
     # loss and match
     loss = rf.insertion_loss_db(networks)
     rf.print_figure("il_max_db", rf.worst_high(loss))
@@ -40,6 +45,7 @@ def main(folder):
     rf.print_figure("vgb_current_na", 1e9 * rf.worst_high(currents))
     controls = np.array(controls)
     rf.print_figure("vctl_code0_v", controls[0, 0])
+    rf.print_figure("vctl_code32_v", controls[32, 0])
     rf.print_figure("vctl_code63_v", controls[63, 0])
 
 

@@ -11,11 +11,14 @@ Rrefh refh_src vrefh 100
 Vrefl refl_src 0 dc 0.10
 Rrefl refl_src vrefl 100
 Vgb vgb 0 dc 1.00
-Ibias ibias 0 dc 10u
+* draw IBIAS through a kit nMOS mirror referred to VSS
+Iref 0 nref dc 10u
+XMref nref nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMbias ibias nref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * controller inputs, changed between clock edges
 * The clock runs in bursts of three edges around each load, to keep the run short.
-Vclk clk 0 pwl(0 0
+Vclk clk_drive 0 pwl(0 0
 + 3010n 0 3010.1n {vdd} 3020n {vdd} 3020.1n 0
 + 3030n 0 3030.1n {vdd} 3040n {vdd} 3040.1n 0
 + 3050n 0 3050.1n {vdd} 3060n {vdd} 3060.1n 0
@@ -40,8 +43,8 @@ Vclk clk 0 pwl(0 0
 + 21010n 0 21010.1n {vdd} 21020n {vdd} 21020.1n 0
 + 21030n 0 21030.1n {vdd} 21040n {vdd} 21040.1n 0
 + 21050n 0 21050.1n {vdd} 21060n {vdd} 21060.1n 0)
-Vrst rst_n 0 pwl(0 0 1.5u 0 1.5001u {vdd})
-Vload load 0 pwl(0 0
+Vrst rst_n_drive 0 pwl(0 0 1.5u 0 1.5001u {vdd})
+Vload load_drive 0 pwl(0 0
 + 3u 0 3.0001u {vdd} 3.02u {vdd} 3.0201u 0
 + 7u 0 7.0001u {vdd} 7.02u {vdd} 7.0201u 0
 + 11u 0 11.0001u {vdd} 11.02u {vdd} 11.0201u 0
@@ -50,7 +53,7 @@ Vload load 0 pwl(0 0
 + 17u 0 17.0001u {vdd} 17.02u {vdd} 17.0201u 0
 + 19u 0 19.0001u {vdd} 19.02u {vdd} 19.0201u 0
 + 21u 0 21.0001u {vdd} 21.02u {vdd} 21.0201u 0)
-Vupdate update 0 pwl(0 0
+Vupdate update_drive 0 pwl(0 0
 + 3.02u 0 3.0201u {vdd} 3.04u {vdd} 3.0401u 0
 + 7.02u 0 7.0201u {vdd} 7.04u {vdd} 7.0401u 0
 + 11.02u 0 11.0201u {vdd} 11.04u {vdd} 11.0401u 0
@@ -61,12 +64,24 @@ Vupdate update 0 pwl(0 0
 + 21.02u 0 21.0201u {vdd} 21.04u {vdd} 21.0401u 0)
 
 * codes 63, 0, then one bit at a time: 1, 2, 4, 8, 16, 32
-Vcode_in0 code_in0 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 11u 0 11.0001u {vdd} 13u {vdd} 13.0001u 0)
-Vcode_in1 code_in1 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 13u 0 13.0001u {vdd} 15u {vdd} 15.0001u 0)
-Vcode_in2 code_in2 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 15u 0 15.0001u {vdd} 17u {vdd} 17.0001u 0)
-Vcode_in3 code_in3 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 17u 0 17.0001u {vdd} 19u {vdd} 19.0001u 0)
-Vcode_in4 code_in4 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 19u 0 19.0001u {vdd} 21u {vdd} 21.0001u 0)
-Vcode_in5 code_in5 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 21u 0 21.0001u {vdd})
+Vcode_in0 code_in0_drive 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 11u 0 11.0001u {vdd} 13u {vdd} 13.0001u 0)
+Vcode_in1 code_in1_drive 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 13u 0 13.0001u {vdd} 15u {vdd} 15.0001u 0)
+Vcode_in2 code_in2_drive 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 15u 0 15.0001u {vdd} 17u {vdd} 17.0001u 0)
+Vcode_in3 code_in3_drive 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 17u 0 17.0001u {vdd} 19u {vdd} 19.0001u 0)
+Vcode_in4 code_in4_drive 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 19u 0 19.0001u {vdd} 21u {vdd} 21.0001u 0)
+Vcode_in5 code_in5_drive 0 pwl(0 0 3u 0 3.0001u {vdd} 7u {vdd} 7.0001u 0 21u 0 21.0001u {vdd})
+
+* controller inputs through 1 kohm from 100 ps edges, as a logic driver gives them
+Rdrive_clk clk_drive clk 1k
+Rdrive_rst_n rst_n_drive rst_n 1k
+Rdrive_load load_drive load 1k
+Rdrive_update update_drive update 1k
+Rdrive_code_in0 code_in0_drive code_in0 1k
+Rdrive_code_in1 code_in1_drive code_in1 1k
+Rdrive_code_in2 code_in2_drive code_in2 1k
+Rdrive_code_in3 code_in3_drive code_in3 1k
+Rdrive_code_in4 code_in4_drive code_in4 1k
+Rdrive_code_in5 code_in5_drive code_in5 1k
 
 * controller gates on the shared rail
 Xctrl clk rst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 load update

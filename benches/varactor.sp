@@ -8,31 +8,27 @@ Vctl ctl 0 dc 0.3
 Vgb vgb 0 dc 1.0
 Xvar gate ctl vgb 0 fp_varactor
 
-* same 20 units with the quasi-static model
+* same 16 units with the quasi-static model
 Vrf0 rf0 0 dc 0 ac 1
 Cblock0 rf0 gate0 10u
-Rbias0 vgb gate0 59k
+Rbias0 vgb gate0 54k
 Vctl0 ctl0 0 dc 0.3
-Xq0 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq1 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq2 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq3 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq4 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq5 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq6 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq7 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq8 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq9 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq10 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq11 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq12 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq13 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq14 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq15 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq16 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq17 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq18 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
-Xq19 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 rfmode=0
+Xq0 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq1 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq2 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq3 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq4 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq5 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq6 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq7 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq8 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq9 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq10 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq11 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq12 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq13 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq14 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
+Xq15 ctl0 gate0 ctl0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 rfmode=0
 
 .control
 let fq = 60.5e9
@@ -49,6 +45,8 @@ foreach v 0.3 0.6 0.9
   echo "varactor_c_ff_$&tag = $&c_ff"
   echo "varactor_q_rfmode1_$&tag = $&q1"
   echo "varactor_q_rfmode0_$&tag = $&q0"
+  let ratio = q1/q0
+  echo "varactor_q_ratio_$&tag = $&ratio"
 end
 .endc
 .end

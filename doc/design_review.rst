@@ -72,3 +72,53 @@ The plan was reviewed before design work by readers who had the requirements and
      - blocks function
      - The step bench drives the DAC through the controller's gate netlist and also loads codes 1, 2, 4, 8, 16 and 32.
      - ``step`` prints ``code_check_errors``, the codes whose settled control voltage misses the DC value by over half an LSB, held to zero by the project's row ``code_map``.
+   * - 13
+     - At the fast corners the range at 64 GHz falls by about 4 deg for each fF at the varactor's RF node, so 2 fF of drawn gate wiring would take fast_cold from 87.3 to about 79 deg.
+     - blocks steering after layout
+     - The drawn cell's RF-node wiring is held to 1 fF on top of the 3 fF estimate, which stays in fp_load for the trace from L1 to the cell. The load was sized for steering first over the nine cases, with 4 fF at the gate.
+     - ``sparams`` runs on the extracted varactors at every corner, and ``signoff/fp_varactor.toml`` reports the cell's wiring.
+   * - 14
+     - Capacitance-only extraction gives the cuts of the RF path 0 ohm, while each ohm in series with the varactor costs about 0.5 dB.
+     - blocks loss_max as measured
+     - ``layout/fp_varactor.tcl`` counts the cuts of the gate stack and of the return to the control capacitor, computes their resistance from the kit's Magic extraction values, and writes it as ``rcut_varactor``, which fp_load places in series with the varactor in every bench.
+     - ``sparams`` on the extracted core. The datasheet gives the cut count and resistance.
+   * - 15
+     - The locked corners pair the ss varactor with wcs capacitors, whose effects on tuning cancel. The crossings do not: ss with bcs passives gave 79.0 and 78.1 deg at 57 GHz and ff with wcs passives gave 9.50 dB on the landed schematic.
+     - blocks steering at a crossing
+     - The load is sized over nine cases, the five corners and four crossings, which ``crossings/fencephase_crossings.toml`` defines outside CI.
+     - ``make crossings`` records every block's shortest bench and the whole-circuit benches at the four crossings in ``doc/runs/crossings.txt``, failures included.
+   * - 16
+     - Re-sizing L1, C1, L2 and the unit count of the landed cell reaches at best 82.3 deg at 9.0 dB and 78.1 deg at 8.5 dB over the nine cases.
+     - blocks loss_max or steering
+     - The varactor cell was changed to a 0.5 um channel (16 units of 1 um), whose wider capacitance swing outweighs its lower Q. One attempt met every loss and steering row at the nine cases on the schematic.
+     - ``doc/notes/loss_rows_varactor_channel.md`` records the search and the nine cases. ``sparams`` holds the rows at every corner.
+   * - 17
+     - A model fitted on the bare varactor misses the wire loads and the corner values of C1 and Cdc, and a blended R(V) misses the resistance peak of the transition.
+     - blocks the model row
+     - The model is fitted on the whole load as a one-port against control voltage, with R(V) given its peak, and compares absolute phase.
+     - Not built. The model bench stands in ``signoff/pending``.
+   * - 18
+     - Centring the C-V transition with VGB needs about 1.15 V, above the 1.08 V rail, and would not shrink the largest step between codes.
+     - costs margin
+     - VGB stays 1.00 V.
+     - ``sparams`` prints ``max_step_deg`` at 60.5 GHz, shown in the datasheet at each corner.
+   * - 19
+     - CI never ran the hybrid, psrr, varactor and dac benches, because no row used them, so the covers of findings 2, 4 and 6 gated nothing.
+     - covers gate nothing
+     - The project's own rows ``hybrid_isolation`` (at least 27 dB), ``buffer_rejection`` (at least 38 dB at 1 MHz), ``dac_monotonic`` (no falling step) and ``varactor_rfmode`` (Q at most half that of a quasi-static copy).
+     - ``signoff run signoff/fencephase.toml`` at every corner.
+   * - 20
+     - The p1db sweep had no point between -10 and 2 dBm, so a slow-corner P1dB was a coarse interpolation.
+     - stretch row read coarsely
+     - The sweep runs in 1 dB steps from -4 to 8 dBm after a -10 dBm reference.
+     - ``p1db`` at every corner.
+   * - 21
+     - The ripple and psrr benches drew IBIAS through an ideal current source, whose infinite impedance hid the path from VDD through the bias.
+     - hides a ripple path
+     - Every bench draws IBIAS through a kit nMOS mirror referred to VSS. The psrr bench also sweeps an AC shunt on an ideal bias to find the output resistance the pin needs.
+     - ``psrr`` and ``ripple`` at every corner. The datasheet's port table gives the resistance.
+   * - 22
+     - The step bench drove the controller's inputs straight from ideal sources.
+     - bench too ideal
+     - CLK, RST_N, LOAD, UPDATE and CODE_IN come through 1 kohm from 100 ps edges.
+     - ``step`` at every corner.

@@ -2,13 +2,14 @@
 
 .subckt fp_load RF CTL VGB VSS
 
-* dc block, its 2.6 ohm absorbed into L2
-Xcdc RF blocked cap_cmim w=25.8u l=25.8u
+* dc block, its 2 ohm absorbed into L2
+Xcdc RF blocked cap_cmim w=30u l=30u
 
 * matching network
-Xl2 blocked mid fp_coil inductance=20p
-Xc1 mid VSS cap_cmim w=4u l=4u
-Xl1 mid gate fp_coil inductance=200p
+* C1 sets the impedance step, and 0.2 um on its side moves the worst loss by about 0.3 dB.
+Xl2 blocked mid fp_coil inductance=110p
+Xc1 mid VSS cap_cmim w=4.9u l=4.9u
+Xl1 mid gate fp_coil inductance=190p
 
 * varactor, gate at VGB through its own rhigh
 Xvar gate CTL VGB VSS fp_varactor

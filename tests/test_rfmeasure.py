@@ -53,6 +53,20 @@ def test_reversal_counted_against_direction():
     assert rf.reversals([0, 10, 20, 30]) == 0
 
 
+def test_largest_step_either_sign():
+    print("largest code step, falling and rising curves")
+    assert rf.largest_step([0, -1.5, -9.0, -10.0]) == pytest.approx(7.5)
+    assert rf.largest_step([0, 1.5, 9.0, 10.0]) == pytest.approx(7.5)
+    assert rf.largest_step([0, 7.5, 8.0, 1.0]) == pytest.approx(7.5)
+
+
+def test_largest_step_refuses_short_or_garbled_curves():
+    with pytest.raises(rf.MeasurementError):
+        rf.largest_step([3.0])
+    with pytest.raises(rf.MeasurementError):
+        rf.largest_step([0.0, float("nan"), 2.0])
+
+
 def test_worst_of_in_both_orders():
     assert rf.worst_high([3.0, 9.5]) == 9.5
     assert rf.worst_high([9.5, 3.0]) == 9.5

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {fp_varactor} -160 -260 0 0 0.5 0.5 {}
-T {one-finger w=1u units have the best rfmode=1 Q (5 to 10) of the geometries swept} 60 -60 0 0 0.2 0.2 {}
-T {20 units (52 to 29 fF over the window) give the widest range within 6.5 dB of load loss} 60 -40 0 0 0.2 0.2 {}
+T {l=0.5u: the NQS channel raises Cmax/Cmin to about 4, which buys more range than its lower Q costs} 60 -60 0 0 0.2 0.2 {}
+T {16 one-finger units of 1u (about 100 to 28 fF over the window), the count barely matters once L1 follows} 60 -40 0 0 0.2 0.2 {}
 T {rfmode=1 so the gate and bulk resistance are in the loss} 60 -20 0 0 0.2 0.2 {}
 T {rhigh bias feed, 54 k is over 500 times the load impedance at 60 GHz} 260 60 0 0 0.2 0.2 {}
 T {local RF ground of the control node, 2.6 ohm at 60 GHz} 460 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[19:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[15:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=CTL}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=RF}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=CTL}
