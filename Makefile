@@ -33,12 +33,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) spic
 	@! grep -n 'IS MISSING' $@ || { echo "$@ names a missing symbol"; exit 1; }
 
 # draw the core blocks, one Magic script each
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/extracted/fp_varactor_rf.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# extract the varactor and mark its units rfmode=1; the empty rf_netlist lets
+# signoff extract run before the marked netlist exists
+build/extracted/fp_varactor_rf.spice: build/layout/fp_varactor.gds layout/add_rfmode.py
+	signoff extract signoff/fp_varactor.toml fp_varactor -D rf_netlist=
+	$(PYTHON) layout/add_rfmode.py build/extracted/fp_varactor.spice $@
 
 # shortest benches at the crossings outside the corners, recorded whatever they give
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_lowv_hot

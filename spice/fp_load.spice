@@ -12,9 +12,12 @@ Xc1 mid VSS cap_cmim w=4.9u l=4.9u
 Xl1 mid gate fp_coil inductance=190p
 
 * varactor, gate at VGB through its own rhigh
-Xvar gate CTL VGB VSS fp_varactor
+* rcut_varactor is the drawn cell's cut resistance, gate stack and control return,
+* which the capacitance-only extraction leaves out; layout/fp_varactor.tcl writes it.
+Rcut gate cell {rcut_varactor}
+Xvar cell CTL VGB VSS fp_varactor
 
-* estimated wire loads
+* estimated wire loads, the gate one for the trace from L1 to the drawn cell
 Cwire_mid mid VSS 2f
 Cwire_gate gate VSS 3f
 
