@@ -55,13 +55,13 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 9
      - The steering row must hold with the drawn core, but the sparams and ripple benches name no extracted netlist, so a range lost to drawn gate wiring would not show.
      - blocks steering and ripple after layout
-     - Both benches must instantiate the extracted varactors, buffer and filter inside the schematic top level at every corner once the core is drawn.
-     - Not built. The layout rows stand in ``signoff/pending``.
+     - ``signoff/fencephase.toml`` gives fp_varactor, fp_buffer and fp_filter their ``layout`` keys, so every bench simulates their extraction inside the schematic top level.
+     - ``sparams``, ``ripple``, ``step`` and the other benches at every corner, on the extracted core.
    * - 10
      - An extracted varactor netlist carries geometry but no rfmode, so it simulates lossless and the loss row reads about 3 dB low.
      - blocks loss rows after layout
-     - The extracted varactor must simulate with rfmode=1, and the sparams bench must fail when either instance lacks it. Extracted and schematic Q are compared at 60 GHz.
-     - Not built. Open in ``signoff/pending``.
+     - Both loads place one drawn cell, signed off on ``build/extracted/fp_varactor_rf.spice``, which ``layout/add_rfmode.py`` makes from Magic's extraction with rfmode=1 on each unit. The generator stops unless it marks exactly 16 units.
+     - The project's row ``varactor_rfmode`` holds the cell's Q at 0.3 V to at most half that of a quasi-static copy at every corner, in ``signoff/fencephase.toml`` and ``signoff/fp_varactor.toml``. The datasheet compares extracted and schematic C and Q at 60.5 GHz.
    * - 11
      - VGB had a permitted range of 0.8 to 1.08 V. At 0.8 V the C-V transition leaves the control window and the range drops to about 60 deg, while a per-corner VGB would be a trim the chip doesn't have.
      - blocks steering
@@ -75,12 +75,12 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 13
      - At the fast corners the range at 64 GHz falls by about 4 deg for each fF at the varactor's RF node, so 2 fF of drawn gate wiring would take fast_cold from 87.3 to about 79 deg.
      - blocks steering after layout
-     - The drawn cell's RF-node wiring is held to 1 fF on top of the 3 fF estimate, which stays in fp_load for the trace from L1 to the cell. The load was sized for steering first over the nine cases, with 4 fF at the gate.
+     - The load was sized for steering first over the nine cases, with 4 fF at the gate. The 3 fF estimate stays in fp_load for the trace from L1 to the cell. The drawn cell extracts 8.3 fF on RF, but its devices lose the 7.3 to 8.0 fF of fringe that the kit model adds before layout, so the cell reads 0.4 to 1.1 fF above the schematic at 60.5 GHz.
      - ``sparams`` runs on the extracted varactors at every corner, and ``signoff/fp_varactor.toml`` reports the cell's wiring.
    * - 14
      - Capacitance-only extraction gives the cuts of the RF path 0 ohm, while each ohm in series with the varactor costs about 0.5 dB.
      - blocks loss_max as measured
-     - ``layout/fp_varactor.tcl`` counts the cuts of the gate stack and of the return to the control capacitor, computes their resistance from the kit's Magic extraction values, and writes it as ``rcut_varactor``, which fp_load places in series with the varactor in every bench.
+     - ``layout/fp_varactor.tcl`` counts the cuts of the gate stack and of the return to the control capacitor, computes their resistance from the kit's Magic extraction values, and writes it as ``rcut_varactor``, which fp_load places in series with the varactor in every bench. The gate stack reads 1.63 ohm, over its 0.5 ohm budget, because the 36 gate contacts alone give 0.42 ohm and more cuts would add RF wiring. The return reads 0.19 ohm. The loss rows are judged with the full 1.82 ohm in series.
      - ``sparams`` on the extracted core. The datasheet gives the cut count and resistance.
    * - 15
      - The locked corners pair the ss varactor with wcs capacitors, whose effects on tuning cancel. The crossings do not: ss with bcs passives gave 79.0 and 78.1 deg at 57 GHz and ff with wcs passives gave 9.50 dB on the landed schematic.
