@@ -2,7 +2,8 @@ fencephase full-scale code step through the controller gates
 .include spice/fp_load.spice
 .include spice/fencephase.spice
 .include build/ctrl/fencephase_ctrl.spice
-.option num_threads=1 method=gear reltol=1e-4
+* Looser absolute tolerances carry the slow_cold supply ramp past a timestep failure at VREFH.
+.option num_threads=1 method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 
 * supply ramp, shared by the analog blocks and the logic levels
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})

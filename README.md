@@ -13,32 +13,32 @@ fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz re
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the typical corner (tt, 1.20 V, 27 C), from `signoff sim signoff/fencephase.toml BENCH --corner typical`. The bench is named in the second column. Corner results are in `doc/datasheet.md`.
+The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. Figures are at the typical corner (tt, 1.20 V, 27 C). The extracted column is from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, and the schematic column from `signoff sim signoff/fencephase.toml sparams ripple step --schematic`. Corner, mismatch and crossing results are in `doc/datasheet.md`.
 
-| Row | Bench | Limit | Typical (schematic) |
-|---|---|---|---|
-| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 87.1 / 91.8 / 91.9 deg |
-| Steps against the phase direction | sparams | 0 | 0 |
-| Insertion loss, worst code, 57 to 64 GHz | sparams | at most 9 dB | 8.86 dB |
-| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 3.61 dB |
-| Input return loss, every code | sparams | at least 10 dB | 20.4 dB (20.3 dB worst of 10 mismatch seeds) |
-| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.0093 deg |
-| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.0044 deg |
-| Full-scale settling to 1 deg | step | at most 2 us | 0.68 us |
-| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 91.7 deg |
-| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.3 deg |
-| Power, string current included | power | at most 0.4 mW | 0.104 mW |
-| Input P1dB at 60 GHz (stretch) | p1db | at least 4 dBm | 5.3 dBm (code 63) |
+| Row | Bench | Limit | Extracted core | Schematic |
+|---|---|---|---|---|
+| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 105.9 / 101.1 / 98.3 deg | 110.1 / 105.2 / 102.3 deg |
+| Steps against the phase direction | sparams | 0 | 0 | 0 |
+| Insertion loss, worst code, 57 to 64 GHz | sparams | at most 9 dB | 8.06 dB | 8.51 dB |
+| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 2.43 dB | 2.70 dB |
+| Input return loss, every code | sparams | at least 10 dB | 21.5 dB (21.4 dB worst of 10 mismatch seeds) | 21.6 dB |
+| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.069 deg | 0.078 deg |
+| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.035 deg | 0.043 deg |
+| Full-scale settling to 1 deg | step | at most 2 us | 0.65 us | 0.58 us |
+| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 101.1 deg | 105.1 deg |
+| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.0 deg | |
+| Power, string current included | power | at most 0.4 mW | 0.108 mW | |
+| Input P1dB at 60 GHz (stretch) | p1db | at least 4 dBm | 3.0 dBm (missed, code 63) | |
 
-The real-number model is a first cut with placeholder parameters, so its agreement row is open. Layout, extraction and the model row stand in `signoff/pending` with their reasons.
+Every binding row holds at all five corners on the extracted core. The real-number model is a first cut with placeholder parameters, so its agreement row stands in `signoff/pending` with its reason.
 
 ## Setting up
 
-The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus Verilog, OpenROAD with its flow in `$FLOW_HOME`, and the IHP SG13G2 PDK in `$PDK_ROOT`. The Python scripts need scikit-rf and pytest (`python3 -m pip install scikit-rf pytest`).
+The tools come with the machine image: ngspice 45, xschem, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, Yosys, Icarus Verilog, OpenROAD with its flow in `$FLOW_HOME`, and the IHP SG13G2 PDK in `$PDK_ROOT`. The Python scripts need scikit-rf and pytest (`python3 -m pip install scikit-rf pytest`).
 
-`signoff` is required. It is the project's sign-off tool, and it judges every row of `signoff/fencephase.toml` at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff` is required. It is the project's sign-off tool, and it judges every row of `signoff/fencephase.toml` at every corner, and the DRC, LVS and own row of each drawn block in `signoff/fp_varactor.toml`, `signoff/fp_buffer.toml` and `signoff/fp_filter.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the main job (netlists, controller gates, then the whole sign-off run):
+Run the main job (netlists, controller gates, layouts, then the whole sign-off run of `signoff/fencephase.toml`):
 
     make signoff
 
@@ -53,15 +53,19 @@ Run the tests of the measurement code:
 
 The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. `make logic` runs the controller benches in Icarus and `make flow` takes the controller through the OpenROAD flow.
 
+`make layout` runs the Magic scripts in `layout/` into `build/layout/`, and makes the varactor's rfmode=1 extraction in `build/extracted/`. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics (fp_varactor, fp_hybrid, fp_dac, fp_buffer, fp_filter) |
+| layout/ | Magic scripts of the drawn core (fp_varactor, fp_buffer, fp_filter) and the rfmode=1 marker of the varactor's extraction |
 | spice/ | fp_load, the fencephase top level and the coil models |
 | benches/ | ngspice decks and post scripts |
 | rtl/, tb/, model/ | controller, its benches, the real-number model |
 | flow/ | OpenROAD configuration, run script, gate netlist scripts |
-| signoff/ | configuration, the copy of the locked limits, pending list |
+| signoff/ | configurations, the copy of the locked limits, pending list |
+| crossings/ | configuration of the crossings outside CI |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, plots, recorded crossing runs |

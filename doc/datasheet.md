@@ -1,14 +1,14 @@
-# fencephase datasheet (first cut)
+# fencephase datasheet
 
-fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over about 90 degrees from a 6-bit code. The signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. The code sets a DAC voltage, which a ground-referenced two-stage buffer amplifies by 3 and an rhigh/cap_cmim filter smooths before it reaches the source and drain of both varactors. Every analog block runs from the 1.2 V rail that the digital logic shares.
+fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over about 100 degrees from a 6-bit code. The signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. The code sets a DAC voltage, which a ground-referenced two-stage buffer amplifies by 3 and an rhigh/cap_cmim filter smooths before it reaches the source and drain of both varactors. Every analog block runs from the 1.2 V rail that the digital logic shares.
 
-All figures here come from the schematic. No block is drawn or extracted yet.
+The core is drawn: the varactor cell (placed by both loads), the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, and every bench simulates their extraction inside the schematic top level. The hybrid, the DAC and the lumped coils stay schematic. A figure below says which netlist and which run it comes from.
 
 ## Design choices
 
-- **Hybrid.** The hybrid is a lumped coupled-coil quadrature hybrid: two coupled coils of 180 pH, 12 fF of cap_cmim from each coil end to ground and 33 fF across the pair. A branch-line hybrid of lumped parts moves in frequency with the cap_cmim corner, while the coupled-coil form keeps its match above 21 dB over the band at both capacitor corners. The coupling factor k = 0.75 is a model assumption for stacked thick-metal coils. The isolation limit of 27 dB holds for k of 0.72 or more, and at k = 0.70 it falls to 25.3 dB at the slow capacitor corner. Every coil is a lumped model with Q = 15 at 60.5 GHz (L in series with R = 2 pi 60.5 GHz L / 15) and is not drawn.
-- **Varactor.** Each load holds 20 sg13_lv nMOS units (w = 1 um, l = 0.13 um, one finger) with source and drain on the control node and the gate on the RF node. The gate is held at VGB through a 59 kohm rhigh. The units are simulated with rfmode=1, because the default model has no gate or bulk resistance and would read lossless. One-finger units of 1 um gave the highest Q of the geometries swept. Over the control window the cell spans 52 to 30 fF with a Q of 5 to 10 at 60.5 GHz.
-- **Loads.** Each load is a 1 pF cap_cmim DC block, L2 = 20 pH, C1 = 24.6 fF to ground and L1 = 200 pH to the varactor gate. The DC block lets the gate sit at VGB while the hybrid stays at ground. L1, C1 and L2 were chosen by sweeping the load over the simulated varactor admittance for the widest phase range within about 7 dB of reflection loss. The varactor's loss, not its capacitance ratio, sets the trade between range and loss.
+- **Hybrid.** The hybrid is a lumped coupled-coil quadrature hybrid: two coupled coils of 180 pH, 12 fF of cap_cmim from each coil end to ground and 33 fF across the pair. A branch-line hybrid of lumped parts moves in frequency with the cap_cmim corner, while the coupled-coil form keeps its match above 21 dB over the band at both capacitor corners. The coupling factor k = 0.75 is a model assumption for stacked thick-metal coils. The isolation of 27 dB that the loss budget needs holds for k of 0.72 or more. Every coil is a lumped model with Q = 15 at 60.5 GHz (L in series with R = 2 pi 60.5 GHz L / 15) and is not drawn.
+- **Varactor.** Each load holds 16 sg13_lv nMOS units (w = 1 um, l = 0.5 um, one finger) with source and drain on the control node and the gate on the RF node. The gate is held at VGB through a 54 kohm rhigh, so that the C-V transition falls inside the buffer's 0.3 to 0.88 V output. The units are simulated with rfmode=1, because the default model has no gate, channel or bulk resistance and would read lossless. The 0.5 um channel was chosen over the 0.13 um of the first cut because its non-quasi-static channel roughly doubles the capacitance swing at 60 GHz, which outweighs its lower Q (`doc/notes/loss_rows_varactor_channel.md`).
+- **Loads.** Each load is a 30 um square cap_cmim DC block (Cdc), L2 = 110 pH, C1 = 4.9 um square cap_cmim to ground and L1 = 190 pH to the varactor gate. Cdc lets the gate sit at VGB while the hybrid stays at ground. The load was sized for the widest worst-case range under the loss limits over the five corners and the four crossings, with the gate trace and the drawn cell's cut resistance counted.
 
 ## Ports and conditions
 
@@ -18,75 +18,79 @@ All figures here come from the schematic. No block is drawn or extracted yet.
 | VDD, VSS | 1.08 to 1.32 V | shared with the logic |
 | CODE[5:0] | VDD logic | from fencephase_ctrl |
 | VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches |
-| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (0.24 nA at fast_hot) |
-| IBIAS | 10 uA | drawn out of the pin, so every PMOS bias tracks VDD |
+| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (2.6 nA at fast_hot) |
+| IBIAS | 10 uA | drawn out of the pin, so every PMOS bias tracks VDD; the source must show at least 300 kohm at 1 MHz |
+
+The IBIAS source resistance matters because a finite resistance lets VDD ripple move the bias current. The `psrr` bench replaces the testbench mirror with an ideal 10 uA and an AC shunt. With 100 kohm the buffer's rejection at 1 MHz falls to 36.8 dB at slow_hot, under the 38 dB that the ripple budget needs, and with 300 kohm it stays at 41.9 dB or more at every corner and crossing. The testbench mirror (two 2u/2u sg13_lv nMOS) shows 415 to 690 kohm.
 
 The controller (fencephase_ctrl) has a shadow and an active code register. CODE_IN is taken into the shadow register at a rising CLK edge while LOAD is high, and the shadow is copied to CODE at a rising edge while UPDATE is high. RST_N clears both registers asynchronously to code 0.
 
+## Drawn core
+
+| Block | Size (um) | Matching | Wiring from extraction | Own row, three corners |
+|---|---|---|---|---|
+| fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split | 8.3 fF on RF (see below) | Q ratio 0.098 to 0.101 (at most 0.5) |
+| fp_buffer | 48.5 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror between dummies, divider strips with end dummies | 85.8 fF, all nets | rejection at 1 MHz 56.2 to 57.2 dB (at least 38) |
+| fp_filter | 50.7 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
+
+Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The plots `doc/plots/layout_fp_varactor.png`, `layout_fp_buffer.png` and `layout_fp_filter.png` are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes.
+
+Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies the varactor's extraction with rfmode=1 on each of its 16 units, and both configurations sign the cell off on that copy. The project's row `varactor_rfmode` fails if a lossless model is in effect. Extracted and schematic C and Q of the cell at 60.5 GHz, typical, from the `varactor` bench (`signoff sim signoff/fencephase.toml varactor --corner typical`, with and without `--schematic`):
+
+| Control voltage | C schematic | C extracted | Q schematic | Q extracted |
+|---|---|---|---|---|
+| 0.3 V | 81.8 fF | 82.9 fF | 1.48 | 1.60 |
+| 0.6 V | 42.3 fF | 42.7 fF | 2.43 | 2.66 |
+| 0.9 V | 27.8 fF | 28.6 fF | 4.27 | 4.96 |
+
+The extraction finds 8.3 fF of wiring on the RF net, but the extracted units lose the 7.3 to 8.0 fF of fringe that the kit model adds before layout (`pre_layout=0`), so the cell reads 0.4 to 1.1 fF above the schematic. The 3 fF estimate for the trace from L1 to the cell stays in fp_load.
+
+The extraction is capacitance only, so `layout/fp_varactor.tcl` counts the cuts of the RF path and writes their resistance, from the kit's Magic extraction values, as `rcut_varactor`, which fp_load puts in series with the cell in every bench. The gate stack (TopMetal2 to the 36 gate contacts) is 1.63 ohm and the return from source and drain to the control capacitor is 0.19 ohm, 1.82 ohm in all. The gate stack misses its 0.5 ohm budget, because the gate contacts alone give 0.42 ohm and a wider stack would add more RF wiring than the loss it saves (`doc/notes/varactor_cut_resistance.md`). The loss rows below include it.
+
+Magic gives the first varactor unit the whole CTL Metal1 area as its source area, which adds about 0.23 pF of junction capacitance to each control node that the layout does not have (`doc/notes/magic_shared_source_area.md`). It slows the extracted settling slightly and is left in as a conservative error.
+
 ## Results over corners
 
-From one `bash .ci/run` in a clean clone, which runs `signoff run signoff/fencephase.toml` (schematic, every corner of the specification).
+The extracted figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, with the varactor, buffer and filter extracted and the hybrid, DAC and coils schematic. The schematic figures come from `signoff sim signoff/fencephase.toml sparams ripple step --schematic` at the five corners, with `rcut_varactor` in series as well. Each cell gives extracted / schematic.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Range at 57 GHz (deg) | at least 80 | 87.1 | 87.0 | 85.8 | 86.4 | 85.5 |
-| Range at 60.5 GHz (deg) | at least 80 | 91.8 | 94.0 | 93.2 | 89.0 | 88.7 |
-| Range at 64 GHz (deg) | at least 80 | 91.9 | 95.9 | 95.8 | 87.3 | 87.7 |
-| Steps against the phase direction | 0 | 0 | 0 | 0 | 0 | 0 |
-| Insertion loss, worst (dB) | at most 9 | 8.86 | **9.91** | **9.21** | 8.67 | 8.14 |
-| Loss variation at 60 GHz (dB) | at most 4 | 3.61 | **4.65** | 3.98 | 3.39 | 2.93 |
-| Input return loss (dB) | at least 10 | 20.4 | 20.4 | 20.3 | 19.1 | 19.0 |
-| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.0093 | 0.0015 | 0.0064 | 0.019 | 0.058 |
-| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.0044 | 0.0003 | 0.0020 | 0.016 | 0.050 |
-| Full-scale settling to 1 deg (us) | at most 2 | 0.68 | 1.19 | 0.91 | 0.45 | 0.37 |
-| Span, codes 0 and 63, controller acting (deg) | at least 80 | 91.7 | 93.8 | 93.1 | 88.8 | 88.5 |
-| Range with VGB at 0.98 V (deg, worst frequency) | at least 80 | 85.6 | 83.9 | 83.5 | 85.7 | 84.8 |
-| Range with VGB at 1.02 V (deg, worst frequency) | at least 80 | 88.3 | 89.3 | 87.7 | 87.1 | 86.1 |
-| Codes 1 to 32 through the controller, off by over half an LSB | 0 | 0 | 0 | 0 | 0 | 0 |
-| Buffer phase margin (deg) | at least 55 | 83.3 | 84.0 | 83.9 | 82.8 | 82.9 |
-| Power (mW) | at most 0.4 | 0.104 | | | | |
-| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | 5.3 | **-1.9** | **1.9** | 5.3 | 5.0 |
+| Range at 57 GHz (deg) | at least 80 | 105.9 / 110.1 | 108.0 / 112.7 | 104.5 / 109.7 | 104.5 / 107.5 | 102.1 / 105.7 |
+| Range at 60.5 GHz (deg) | at least 80 | 101.1 / 105.2 | 104.5 / 109.2 | 100.8 / 105.9 | 98.8 / 101.6 | 96.2 / 99.6 |
+| Range at 64 GHz (deg) | at least 80 | 98.3 / 102.3 | 103.4 / 108.1 | 99.5 / 104.7 | 94.7 / 97.5 | 92.0 / 95.3 |
+| Steps against the phase direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Insertion loss, worst (dB) | at most 9 | 8.06 / 8.51 | 8.31 / 8.78 | 8.33 / 8.83 | 7.82 / 8.24 | 7.85 / 8.31 |
+| Loss variation at 60 GHz (dB) | at most 4 | 2.43 / 2.70 | 2.27 / 2.52 | 2.15 / 2.13 | 2.99 / 3.27 | 2.37 / 2.67 |
+| Input return loss (dB) | at least 10 | 21.5 / 21.6 | 23.3 / 23.3 | 23.3 / 23.2 | 18.9 / 19.1 | 18.9 / 19.2 |
+| Largest step between codes at 60.5 GHz (deg, printed) | | 4.6 / 4.9 | 5.5 / 5.8 | 3.9 / 4.1 | 5.3 / 5.6 | 3.8 / 4.0 |
+| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.069 / 0.078 | 0.063 / 0.074 | 0.077 / 0.089 | 0.057 / 0.060 | 0.039 / 0.041 |
+| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.035 / 0.043 | 0.019 / 0.024 | 0.029 / 0.036 | 0.045 / 0.052 | 0.032 / 0.038 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.65 / 0.58 | 1.12 / 1.00 | 0.92 / 0.82 | 0.42 / 0.37 | 0.47 / 0.42 |
+| Span, codes 0 and 63, controller acting (deg) | at least 80 | 101.1 / 105.1 | 104.5 / 109.1 | 100.8 / 105.9 | 98.7 / 101.6 | 95.9 / 99.3 |
+| Buffer phase margin (deg) | at least 55 | 83.0 | 83.7 | 83.7 | 82.6 | 82.6 |
+| Power (mW) | at most 0.4 | 0.108 | | | | |
+| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | **3.0** | **1.2** | **3.5** | **2.5** | **2.1** |
 
-The return loss with ten fixed mismatch seeds at typical is 20.3 dB at worst. Bold figures miss their limit and stand in `signoff/pending`. The insertion loss rises at the slow corners because the varactor's series loss rises there. The VGB rows come from the `vgb` bench, which repeats the steering sweep at both limits of the VGB tolerance. None of its sweeps shows a reversal.
+The phase margin, power and P1dB come from the extracted run only. Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.47 and 0.58 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. At slow_cold code 32 compresses first (`p1db` bench, 1 dB steps from -4 to 8 dBm).
 
-The step bench drives the DAC through the controller's gate netlist, simulated as kit standard cells on the shared rail. Codes 1, 2, 4, 8, 16 and 32 loaded through it settle within 4 uV of their DC control voltage at typical.
+The largest step between adjacent codes is the slope of the C-V transition times one LSB, against an ideal 1.5 degrees. Centring the transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the step, so VGB stays at 1.00 V.
 
-Input P1dB at typical is set by code 63, and codes 0 and 32 show under 1 dB of compression up to 8 dBm, the top of the sweep. At slow_cold code 32 compresses first. The sweep has no point between -10 and 2 dBm, so the -1.9 dBm there is a coarse interpolation. The peak gate swing at 4 dBm is 0.64, 0.72 and 0.77 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, which is why the stretch row is missed at the slow corners (`p1db` bench).
+The project's own rows hold at every corner on the extracted run as well: gate bias within 0.06 mV of VGB, VGB current at most 2.6 nA, range at least 91.9 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 43.6 dB, no falling DAC step, the varactor's Q ratio at most 0.11, and no code off by over half an LSB through the controller gates.
 
-## Block figures at typical
+## Mismatch
 
-These come from the block benches on the schematic, each run with `signoff sim signoff/fencephase.toml BENCH --corner typical`.
+Ten fixed-seed samples at typical (`signoff run`, extracted) give ranges of 105.4 to 106.4, 100.6 to 101.7 and 97.7 to 99.0 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 8.05 to 8.09 dB and a return loss of 21.4 dB or more.
 
-| Block | Figure | Value | Bench |
-|---|---|---|---|
-| fp_hybrid | return loss, worst port, 57 to 64 GHz | 23.0 dB | hybrid |
-| fp_hybrid | isolation, 57 to 64 GHz | 33.9 dB | hybrid |
-| fp_hybrid | pass loss | 0.45 dB | hybrid |
-| fp_hybrid | quadrature error | 3.2 deg | hybrid |
-| fp_varactor | C at 0.3 / 0.6 / 0.9 V | 51.9 / 31.2 / 30.1 fF | varactor |
-| fp_varactor | Q at 0.3 / 0.6 / 0.9 V, rfmode=1 | 5.0 / 9.4 / 10.4 | varactor |
-| fp_varactor | Q at 0.3 / 0.6 / 0.9 V, rfmode=0 | 13.8 / 19.1 / 19.7 | varactor |
-| fp_dac | output span | 0.1007 to 0.2962 V, monotonic | dac |
-| fp_dac | string power | 8.2 uW | dac |
-| fp_buffer with fp_filter | rejection of VDD at 1 / 10 MHz, control node | 51.5 / 57.9 dB | psrr |
-| fp_buffer | rejection of VDD at 1 / 10 MHz, buffer output | 48.3 / 37.0 dB | psrr |
+The buffer offset is untrimmed. Over the same ten samples the control voltage at code 32 lies between 0.581 and 0.614 V (nominal 0.593 V, standard deviation 9.2 mV), which moves the phase at code 32 relative to code 0 between 43.4 and 56.8 deg at 60.5 GHz (nominal 48.5 deg, standard deviation 3.6 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
 
-Over the five corners the hybrid's isolation stays at 29.0 dB or more and its return loss at 21.7 dB or more (`hybrid` bench at each corner). The buffer has no start-up circuit because every bias comes from the IBIAS current.
+## Crossings
 
-The loop bench takes the buffer's loop gain from the error voltage of the closed loop (T = v(fb) / (v(inp) - v(fb))), because the divider tap has no port for a probe. A check with a large L/C break on a modified copy agreed within 0.6 degree at code 32.
+`make crossings` runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. Every row holds there. The worst figures are a range of 90.5 deg (ss_bcs_hot, 64 GHz), a loss of 8.17 dB (ff_wcs_cold), a ripple phase of 0.096 deg (ss_bcs_hot), a settling time of 0.84 us (ff_wcs_cold) and a buffer rejection of 44.3 dB (ss_bcs_hot).
 
-## Layout and extraction (not built yet)
+## Known limits of this release
 
-The drawn core will be both varactors, the buffer and the filter. Two rules hold for it:
-
-- The sparams and ripple benches must instantiate the extracted varactors, buffer and filter inside the schematic top level at every corner. Until they do, the steering and ripple rows are met on the schematic only.
-- The extracted varactors must simulate with rfmode=1, and the sparams bench must fail when either instance lacks it. A layout extracted as plain sg13_lv_nmos carries no rfmode and would read lossless. The extracted and schematic varactor Q are compared at 60 GHz.
-
-## Known limits of this cut
-
-- The C-V transition sits near code 20 (0.49 V) rather than at mid code, so codes 35 to 63 cover only about 8 degrees. The ripple row is judged at mid code, where the slope is 70 deg/V at typical. At the steepest code the slope is 610 deg/V, which with the simulated control-node ripple gives about 0.08 degree, still within the 0.3 degree limit.
-- Insertion loss misses its limit at the slow corners, and the stretch P1dB row misses at the slow corners.
-- The model's parameters are placeholders, so its agreement row is open.
-- No block is drawn. Every row is met on the schematic only.
+- The stretch P1dB row is missed at every corner (1.2 to 3.5 dBm).
+- The varactor's gate stack is 1.63 ohm against its 0.5 ohm budget. The loss rows are met with it included.
+- The real-number model's parameters are placeholders, so its agreement row is open in `signoff/pending`.
 
 The plots `doc/plots/phase_loss.png` and `doc/plots/step.png` are drawn by `doc/plots/make_plots.py` from the run folders of the typical sparams and step benches.

@@ -1,0 +1,5 @@
+# Step bench stopped in the supply ramp at slow_cold
+
+With every block on its schematic, the step bench stopped at slow_cold with "Timestep too small; time = 4.83677e-07 ... trouble with node vrefh", 0.48 us into the supply ramp, where VDD is near 0.5 V and the DAC switches and the controller's cells are half on. The same deck ran at every corner with the drawn core. Neither `gmin=1e-13` nor `itl4=100` helped, and `rshunt=1e12` cured slow_cold but stopped the other four corners at their first timestep.
+
+The deck now sets `abstol=1e-11 vntol=1e-5` (ten times the defaults). It then runs at all five corners on the schematic and on the drawn core, and the drawn-core figures agree with those of the default tolerances within 0.2 ns of settling and 0.001 degree of span. A volt tolerance of 10 uV is far below the 2 mV that one degree of phase takes at the steepest slope, and below the half-LSB code check.
