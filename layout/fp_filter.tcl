@@ -72,16 +72,5 @@ writeall force
 gds write fp_filter_magic
 
 # Add nSD and EXTBlock over each rhigh, which Magic leaves out of its GDS
-exec $::env(PYTHON_EXE) -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-psd = layout.layer(14, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rhigh"):
-        for marker in (layout.layer(7, 0), layout.layer(111, 0)):
-            cell.shapes(marker).insert(cell.shapes(psd))
-layout.write(sys.argv[2])
-} fp_filter_magic.gds fp_filter.gds
+puts [exec $::env(PYTHON_EXE) ../../layout/rhigh_layers.py fp_filter_magic.gds fp_filter.gds]
 quit -noprompt

@@ -161,18 +161,7 @@ writeall force
 gds write fp_varactor_magic
 
 # Add nSD and EXTBlock over the rhigh, which Magic leaves out of its GDS
-exec $::env(PYTHON_EXE) -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-psd = layout.layer(14, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rhigh"):
-        for marker in (layout.layer(7, 0), layout.layer(111, 0)):
-            cell.shapes(marker).insert(cell.shapes(psd))
-layout.write(sys.argv[2])
-} fp_varactor_magic.gds fp_varactor.gds
+puts [exec $::env(PYTHON_EXE) ../../layout/rhigh_layers.py fp_varactor_magic.gds fp_varactor.gds]
 
 # Read the typical resistance of each cut from the kit's extraction rules (milliohm)
 set rules [open $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech]
