@@ -65,7 +65,7 @@ The extracted figures come from `signoff run signoff/fencephase.toml`, the run t
 | Largest step between codes at 60.5 GHz (deg, printed) | | 4.6 / 4.9 | 5.5 / 5.8 | 3.9 / 4.1 | 5.3 / 5.6 | 3.8 / 4.0 |
 | Ripple phase at 1 MHz (deg) | at most 0.3 | 0.069 / 0.078 | 0.063 / 0.074 | 0.077 / 0.089 | 0.057 / 0.060 | 0.039 / 0.041 |
 | Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.035 / 0.043 | 0.019 / 0.024 | 0.029 / 0.036 | 0.045 / 0.052 | 0.032 / 0.038 |
-| Full-scale settling to 1 deg (us) | at most 2 | 0.65 / 0.58 | 1.12 / 1.00 | 0.92 / 0.82 | 0.42 / 0.37 | 0.47 / 0.42 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.65 / 0.58 | 1.12 / 1.00 | 0.91 / 0.82 | 0.42 / 0.37 | 0.47 / 0.42 |
 | Span, codes 0 and 63, controller acting (deg) | at least 80 | 101.1 / 105.1 | 104.5 / 109.1 | 100.8 / 105.9 | 98.7 / 101.6 | 95.9 / 99.3 |
 | Buffer phase margin (deg) | at least 55 | 83.0 | 83.7 | 83.7 | 82.6 | 82.6 |
 | Power (mW) | at most 0.4 | 0.108 | | | | |
