@@ -49,6 +49,21 @@ The extraction is capacitance only, so `layout/fp_varactor.tcl` counts the cuts 
 
 Magic gives the first varactor unit the whole CTL Metal1 area as its source area, which adds about 0.23 pF of junction capacitance to each control node that the layout does not have (`doc/notes/magic_shared_source_area.md`). It slows the extracted settling slightly and is left in as a conservative error.
 
+## Undrawn blocks at typical
+
+From the block benches in the same `signoff run` at typical (the hybrid and DAC are schematic, the buffer and filter extracted).
+
+| Block | Figure | Value | Bench |
+|---|---|---|---|
+| fp_hybrid | return loss, worst port, 57 to 64 GHz | 23.0 dB | hybrid |
+| fp_hybrid | isolation, 57 to 64 GHz | 33.9 dB (29.0 dB or more at every corner) | hybrid |
+| fp_hybrid | pass loss | 0.45 dB | hybrid |
+| fp_hybrid | quadrature error | 3.2 deg | hybrid |
+| fp_dac | output span | 0.1007 to 0.2962 V, no falling step | dac |
+| fp_dac | string power | 8.2 uW | dac |
+| fp_buffer with fp_filter | rejection of VDD at 1 / 10 MHz, control node | 49.8 / 55.5 dB | psrr |
+| fp_buffer | rejection of VDD at 1 / 10 MHz, buffer output | 46.0 / 33.2 dB | psrr |
+
 ## Results over corners
 
 The extracted figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, with the varactor, buffer and filter extracted and the hybrid, DAC and coils schematic. The schematic figures come from `signoff sim signoff/fencephase.toml sparams ripple step --schematic` at the five corners, with `rcut_varactor` in series as well. Each cell gives extracted / schematic.
