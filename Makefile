@@ -10,16 +10,16 @@ DRAWN := $(basename $(notdir $(wildcard layout/fp_*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout test signoff crossings clean
+.PHONY: all netlist layout test signoff crossings model_params plots clean
 
 all: netlist ctrl_spice layout
 
 # measurement tests
-test:
+test: python_packages
 	$(PYTHON) -m pytest -v tests
 
 # the whole sign-off run
-signoff: all
+signoff: all python_packages
 	signoff run signoff/fencephase.toml
 
 # netlist the leaf schematics
@@ -50,12 +50,27 @@ build/extracted/fp_varactor_rf.spice: build/layout/fp_varactor.gds layout/add_rf
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_lowv_hot
 CROSSING_BENCHES := hybrid varactor dac loop psrr sparams ripple step
 
-crossings: all
+crossings: all python_packages
 	@mkdir -p doc/runs
 	{ echo "# Written by make crossings: signoff sim crossings/fencephase_crossings.toml at $(CROSSINGS)"; \
 	  signoff sim crossings/fencephase_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings 2>&1; \
 	  echo "# exit status $$?"; } > doc/runs/crossings.txt
 	@tail -3 doc/runs/crossings.txt
+
+# fit the model at typical for the logic bench
+MODEL_RUN := build/model_params
+
+model_params: all python_packages
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/fencephase.toml model --corner typical --samples 0 --out $(MODEL_RUN)
+	{ echo "# Written by make model_params, a copy of the model bench's fit at typical on the"; \
+	  echo "# extracted core (signoff sim signoff/fencephase.toml model --corner typical)."; \
+	  echo "#"; cat $(MODEL_RUN)/spec/model/typical/fencephase_typical.params; } > model/typical.params
+
+# datasheet plots from the last signoff run
+plots: plot_packages
+	$(PYTHON) doc/plots/make_plots.py build/signoff/fencephase/spec
+	$(PYTHON_EXE) doc/plots/layout_plots.py
 
 clean:
 	rm -rf build
@@ -82,3 +97,39 @@ build/ctrl/fencephase_ctrl_gates.v: rtl/fencephase_ctrl.sv flow/gates.tcl
 
 build/ctrl/fencephase_ctrl.spice: build/ctrl/fencephase_ctrl_gates.v flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+# Python packages and Touchstone files
+
+.PHONY: python_packages plot_packages touchstone
+
+# module:package pairs that the scripts import
+PYTHON_MODULES := skrf:scikit-rf numpy:numpy scipy:scipy pytest:pytest
+PLOT_MODULES := matplotlib:matplotlib
+PIP_FLAGS ?=
+
+# install only the packages whose module does not import
+define install_missing
+@missing=; \
+for pair in $(1); do \
+  $(PYTHON) -c "import $${pair%%:*}" 2>/dev/null || missing="$$missing $${pair#*:}"; \
+done; \
+if [ -n "$$missing" ]; then \
+  echo "installing$$missing for $(PYTHON)"; \
+  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_FLAGS) $$missing; \
+fi
+endef
+
+python_packages:
+	$(call install_missing,$(PYTHON_MODULES))
+
+plot_packages: python_packages
+	$(call install_missing,$(PLOT_MODULES))
+
+# one .s2p file per code from the sparams bench at one corner
+CORNER ?= typical
+TOUCHSTONE_RUN := build/touchstone/run
+
+touchstone: all python_packages
+	rm -rf $(TOUCHSTONE_RUN)
+	signoff sim signoff/fencephase.toml sparams --corner $(CORNER) --samples 0 --out $(TOUCHSTONE_RUN)
+	$(PYTHON) benches/touchstone.py $(TOUCHSTONE_RUN)/spec/sparams/$(CORNER) build/touchstone --corner $(CORNER)

@@ -105,25 +105,29 @@ module fencephase_model #(
 
     localparam real PI = 3.14159265358979;
     localparam real Z0 = 50.0;
-    localparam int PARAM_COUNT = 38;
+    localparam int PARAM_COUNT = 46;
 
-    // Parameter names, one slot each
+    // Parameter names, in the order of the file that benches/model_bench.py writes
     string names [0:PARAM_COUNT-1] = '{
-        "gain", "vrefh", "vrefl", "offset",
-        "vgb", "cv_min", "cv_max", "v0", "vw", "rs_at_cmin", "rs_at_cmax",
-        "l1", "c1", "l2", "cdc", "coil_q", "q_frequency",
-        "frequency", "ripple_h_1mhz", "ripple_h_10mhz",
+        "dac_zero", "dac_lsb", "gain", "offset",
+        "vgb", "cv_min", "cv_slope", "cv_channel", "v0", "vw", "q_knee",
+        "rs_on", "rs_off", "rs_peak", "v_peak", "w_peak",
+        "c_dispersion", "r_dispersion", "fit_frequency",
+        "l1", "c1", "l2", "cdc", "coil_q", "q_frequency", "frequency",
         "s21_re", "s21_im", "s31_re", "s31_im", "s41_re", "s41_im",
         "s42_re", "s42_im", "s43_re", "s43_im",
         "s22_re", "s22_im", "s23_re", "s23_im",
-        "s32_re", "s32_im", "s33_re", "s33_im"};
+        "s32_re", "s32_im", "s33_re", "s33_im",
+        "ripple_h_1mhz", "ripple_h_10mhz"};
     real values [0:PARAM_COUNT-1];
     bit  seen [0:PARAM_COUNT-1];
 
-    real gain, vrefh, vrefl, offset;
-    real vgb, cv_min, cv_max, v0, vw, rs_at_cmin, rs_at_cmax;
-    real l1, c1, l2, cdc, coil_q, q_frequency;
-    real frequency, ripple_h_1mhz, ripple_h_10mhz;
+    real dac_zero, dac_lsb, gain, offset;
+    real vgb, cv_min, cv_slope, cv_channel, v0, vw, q_knee;
+    real rs_on, rs_off, rs_peak, v_peak, w_peak;
+    real c_dispersion, r_dispersion, fit_frequency;
+    real l1, c1, l2, cdc, coil_q, q_frequency, frequency;
+    real ripple_h_1mhz, ripple_h_10mhz;
     hybrid_sparameters hybrid = new;
     bit  loaded = 1'b0;
 
@@ -133,8 +137,12 @@ module fencephase_model #(
         return -1;
     endfunction
 
-    function automatic complex_number sparameter(int slot);
-        return cx(values[slot], values[slot + 1]);
+    function automatic real value_of(string name);
+        return values[slot_of(name)];
+    endfunction
+
+    function automatic complex_number sparameter(string name);
+        return cx(value_of({name, "_re"}), value_of({name, "_im"}));
     endfunction
 
     // Read the parameter file
@@ -176,55 +184,72 @@ module fencephase_model #(
         if (missing != 0)
             $fatal(1, "fencephase_model: %0d parameters missing", missing);
 
-        gain = values[0];
-        vrefh = values[1];
-        vrefl = values[2];
-        offset = values[3];
-        vgb = values[4];
-        cv_min = values[5];
-        cv_max = values[6];
-        v0 = values[7];
-        vw = values[8];
-        rs_at_cmin = values[9];
-        rs_at_cmax = values[10];
-        l1 = values[11];
-        c1 = values[12];
-        l2 = values[13];
-        cdc = values[14];
-        coil_q = values[15];
-        q_frequency = values[16];
-        frequency = values[17];
-        ripple_h_1mhz = values[18];
-        ripple_h_10mhz = values[19];
-        hybrid.s21 = sparameter(20);
-        hybrid.s31 = sparameter(22);
-        hybrid.s41 = sparameter(24);
-        hybrid.s42 = sparameter(26);
-        hybrid.s43 = sparameter(28);
-        hybrid.s22 = sparameter(30);
-        hybrid.s23 = sparameter(32);
-        hybrid.s32 = sparameter(34);
-        hybrid.s33 = sparameter(36);
+        dac_zero = value_of("dac_zero");
+        dac_lsb = value_of("dac_lsb");
+        gain = value_of("gain");
+        offset = value_of("offset");
+        vgb = value_of("vgb");
+        cv_min = value_of("cv_min");
+        cv_slope = value_of("cv_slope");
+        cv_channel = value_of("cv_channel");
+        v0 = value_of("v0");
+        vw = value_of("vw");
+        q_knee = value_of("q_knee");
+        rs_on = value_of("rs_on");
+        rs_off = value_of("rs_off");
+        rs_peak = value_of("rs_peak");
+        v_peak = value_of("v_peak");
+        w_peak = value_of("w_peak");
+        c_dispersion = value_of("c_dispersion");
+        r_dispersion = value_of("r_dispersion");
+        fit_frequency = value_of("fit_frequency");
+        l1 = value_of("l1");
+        c1 = value_of("c1");
+        l2 = value_of("l2");
+        cdc = value_of("cdc");
+        coil_q = value_of("coil_q");
+        q_frequency = value_of("q_frequency");
+        frequency = value_of("frequency");
+        ripple_h_1mhz = value_of("ripple_h_1mhz");
+        ripple_h_10mhz = value_of("ripple_h_10mhz");
+        hybrid.s21 = sparameter("s21");
+        hybrid.s31 = sparameter("s31");
+        hybrid.s41 = sparameter("s41");
+        hybrid.s42 = sparameter("s42");
+        hybrid.s43 = sparameter("s43");
+        hybrid.s22 = sparameter("s22");
+        hybrid.s23 = sparameter("s23");
+        hybrid.s32 = sparameter("s32");
+        hybrid.s33 = sparameter("s33");
         loaded = 1'b1;
     end
 
-    // vctl = G (VREFL + code (VREFH - VREFL) / 64) + offset
+    // vctl = G (Vzero + code LSB) + offset
     function automatic real control_voltage(int code_value);
-        return gain * (vrefl + code_value * (vrefh - vrefl) / 64.0) + offset;
+        return gain * (dac_zero + code_value * dac_lsb) + offset;
     endfunction
 
-    // Share of the C-V transition, 0 at Cmin and 1 at Cmax
-    function automatic real transition(real v);
-        return 0.5 * (1.0 + $tanh((vgb - v - v0) / vw));
+    // Channel share q / (q_knee + q), q = ln(1 + exp((VGS - V0) / Vw))
+    function automatic real channel_share(real v);
+        real x, charge;
+        x = (vgb - v - v0) / vw;
+        charge = x > 30.0 ? x : $ln(1.0 + $exp(x));
+        return charge / (q_knee + charge);
     endfunction
 
-    // Cv = Cmin + (Cmax - Cmin)/2 (1 + tanh((VGB - vctl - V0)/Vw))
+    // Cv = (Cmin + slope VGS + Cch share) (1 + kc (f / ffit - 1))
     function automatic real varactor_c(real v);
-        return cv_min + (cv_max - cv_min) * transition(v);
+        return (cv_min + cv_slope * (vgb - v) + cv_channel * channel_share(v))
+               * (1.0 + c_dispersion * (frequency / fit_frequency - 1.0));
     endfunction
 
+    // Rv = (Roff + (Ron - Roff) share + Rpeak sech^2((VGS - Vpeak) / Wpeak)) (1 + kr (f / ffit - 1))
     function automatic real varactor_r(real v);
-        return rs_at_cmin + (rs_at_cmax - rs_at_cmin) * transition(v);
+        real share, peak;
+        share = channel_share(v);
+        peak = rs_peak / ($cosh((vgb - v - v_peak) / w_peak) ** 2);
+        return (rs_off + (rs_on - rs_off) * share + peak)
+               * (1.0 + r_dispersion * (frequency / fit_frequency - 1.0));
     endfunction
 
     function automatic complex_number coil(real inductance);
@@ -235,7 +260,7 @@ module fencephase_model #(
         return cx(0.0, -1.0 / (2.0 * PI * frequency * capacitance));
     endfunction
 
-    // Load of equation (1) with lossy coils and varactor, behind the DC block
+    // Zload = Zcdc + ZL2 + (ZC1 || (ZL1 + Rv + ZCv))
     function automatic complex_number load_impedance(real v);
         complex_number varactor, branch;
         varactor = cadd(cx(varactor_r(v), 0.0), capacitor(varactor_c(v)));

@@ -1,4 +1,4 @@
-"""Draw the datasheet plots from a typical sparams run and a typical step run."""
+"""Datasheet plots"""
 
 import os
 import sys
@@ -29,7 +29,51 @@ def phase_and_loss(folder, output):
     top.legend()
     top.grid(True)
     bottom.grid(True)
-    top.set_title("fencephase, extracted core, typical corner (sparams bench)")
+    top.set_title("fencephase, extracted core, typical corner (sparams bench, signoff run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}")
+
+
+def ripple(folder, output):
+    data = rf.read_columns(os.path.join(folder, "ripple_1mhz.dat"), 8)
+    time = data[:, 0]
+    keep = time > 3e-6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(1e6 * time[keep], data[keep, 7])
+    for column, label in ((1, "vctla"), (3, "vctlb")):
+        trace = data[keep, column]
+        bottom.plot(1e6 * time[keep], 1e6 * (trace - np.mean(trace)), label=label)
+    top.set_ylabel("VDD (V)")
+    bottom.set_ylabel("control node, AC part (uV)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend()
+    top.grid(True)
+    bottom.grid(True)
+    top.set_title("50 mV at 1 MHz on VDD, code 32, extracted core, typical (ripple bench, signoff run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}")
+
+
+def model(folders, output):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner, folder in folders:
+        table = np.loadtxt(os.path.join(folder, "model_against_circuit.txt"), skiprows=1)
+        if table.shape != (64, 7):
+            raise rf.MeasurementError(f"{folder}: model_against_circuit.txt is not 64 codes")
+        codes, model_phase, circuit_phase = table[:, 0], table[:, 3], table[:, 4]
+        line, = top.plot(codes, circuit_phase, label=corner)
+        top.plot(codes, model_phase, ":", color=line.get_color())
+        error = (model_phase - circuit_phase + 180) % 360 - 180
+        bottom.plot(codes, error, color=line.get_color(), label=corner)
+    top.set_ylabel("S21 phase at 60 GHz (deg)")
+    bottom.set_ylabel("model minus transistors (deg)")
+    bottom.set_xlabel("code")
+    top.legend(fontsize=8)
+    top.grid(True)
+    bottom.grid(True)
+    top.set_title("model (dotted) and transistors, extracted core (model bench, signoff run)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}")
@@ -50,13 +94,23 @@ def step(folder, output):
     bottom.set_xlabel("time (us)")
     top.grid(True)
     bottom.grid(True)
-    top.set_title("codes 0, 63, 0 via controller, extracted core, typical (step)")
+    top.set_title("codes 0, 63, 0 via controller, extracted core, typical (step bench, signoff run)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}")
 
 
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+
 if __name__ == "__main__":
-    sparams_folder, step_folder = sys.argv[1:3]
-    phase_and_loss(sparams_folder, os.path.join(here, "phase_loss.png"))
-    step(step_folder, os.path.join(here, "step.png"))
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_plots.py SPEC_FOLDER (build/signoff/fencephase/spec of a signoff run)")
+    spec = sys.argv[1]
+    try:
+        phase_and_loss(os.path.join(spec, "sparams", "typical"), os.path.join(here, "phase_loss.png"))
+        step(os.path.join(spec, "step", "typical"), os.path.join(here, "step.png"))
+        ripple(os.path.join(spec, "ripple", "typical"), os.path.join(here, "ripple.png"))
+        model([(corner, os.path.join(spec, "model", corner)) for corner in CORNERS],
+              os.path.join(here, "model.png"))
+    except (rf.MeasurementError, OSError) as error:
+        sys.exit(f"make_plots: {error}")

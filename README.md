@@ -34,7 +34,9 @@ Every binding row holds at all five corners on the extracted core. The real-numb
 
 ## Setting up
 
-The tools come with the machine image: ngspice 45, xschem, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, Yosys, Icarus Verilog, OpenROAD with its flow in `$FLOW_HOME`, and the IHP SG13G2 PDK in `$PDK_ROOT`. The Python scripts need scikit-rf and pytest (`python3 -m pip install scikit-rf pytest`).
+The tools come with the machine image: ngspice 45, xschem, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, Yosys, Icarus Verilog, OpenROAD with its flow in `$FLOW_HOME`, and the IHP SG13G2 PDK in `$PDK_ROOT`.
+
+The Python scripts need scikit-rf, SciPy and pytest. The make targets that run them install whichever of these are missing into `python3` with pip, so nothing has to be installed by hand. `make python_packages` does only that step, and `make plot_packages` adds matplotlib for `doc/plots/make_plots.py`. If your `python3` is an externally managed system Python, activate a virtual environment first or pass `PIP_FLAGS=--break-system-packages`.
 
 `signoff` is required. It is the project's sign-off tool, and it judges every row of `signoff/fencephase.toml` at every corner, and the DRC, LVS and own row of each drawn block in `signoff/fp_varactor.toml`, `signoff/fp_buffer.toml` and `signoff/fp_filter.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -48,12 +50,31 @@ Run the tests of the measurement code:
 
 ## Working on one bench
 
-    make all
+    make all python_packages
     signoff sim signoff/fencephase.toml sparams --corner typical
 
 The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. `make logic` runs the controller benches in Icarus and `make flow` takes the controller through the OpenROAD flow.
 
 `make layout` runs the Magic scripts in `layout/` into `build/layout/`, and makes the varactor's rfmode=1 extraction in `build/extracted/`. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
+
+## Touchstone files
+
+The S-parameters of every code can be written as Touchstone files for a system simulator:
+
+    make touchstone CORNER=typical
+
+The target builds the design as `make all` does, runs the sparams bench through `signoff sim` at the corner into `build/touchstone/run/`, and converts each code with `benches/touchstone.py` into `build/touchstone/fencephase_typical_code00.s2p` to `fencephase_typical_code63.s2p`. CORNER defaults to typical and takes any corner of `signoff/fencephase.limits.toml`. The simulation takes about half a minute. The target fails if a code is missing or its data cannot be read.
+
+| Property | Value |
+|---|---|
+| Network | two-port S-parameters, real and imaginary parts |
+| Port 1 | RFIN |
+| Port 2 | RFOUT |
+| Reference impedance | 50 ohm |
+| Frequency | 57 to 64 GHz in 15 points, written in GHz |
+| Circuit | the extracted core as signoff simulates it (varactor, buffer and filter extracted, hybrid, DAC and coils schematic) |
+
+The first comment line of each file names the code, the corner and the run folder. The files stay in `build/` and are not kept in the repository.
 
 ## Repository
 
