@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had the requirements and
      - The lossless reflection-phase formula of the reference letter misses the varactor loss and the hybrid's own S-parameters by several degrees near the transition.
      - blocks the model row
      - The model uses the complex reflection coefficient, a fitted R(V) and the four-port hybrid with S41.
-     - Unit cases in the logic bench: 19 + j20.7 ohm gives 129.6 deg and 252 - j87 ohm gives -7.2 deg. Model fitting is open.
+     - Unit cases in the logic bench: 19 + j20.7 ohm gives 129.6 deg and 252 - j87 ohm gives -7.2 deg. The ``model`` bench holds the fitted model's absolute S21 phase at 60 GHz to the whole circuit over 64 codes at every corner (row ``model``, at most 4 deg).
    * - 4
      - With the default rfmode=0 the varactor has no gate or bulk resistance and the loss rows read optimistic.
      - blocks loss rows as measured
@@ -95,8 +95,8 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 17
      - A model fitted on the bare varactor misses the wire loads and the corner values of C1 and Cdc, and a blended R(V) misses the resistance peak of the transition.
      - blocks the model row
-     - The model is fitted on the whole load as a one-port against control voltage, with R(V) given its peak, and compares absolute phase.
-     - Not built. The model bench stands in ``signoff/pending``.
+     - The model is fitted on the whole load as a one-port against control voltage, with R(V) given its peak, and compares absolute phase. Cdc and C1 are read from the load's probed nodes at each corner.
+     - ``model`` at every corner prints ``load_fit_error_deg`` and ``phase_error_deg`` (row ``model``). ``doc/notes/model_load_fit.md`` records the forms that missed.
    * - 18
      - Centring the C-V transition with VGB needs about 1.15 V, above the 1.08 V rail, and would not shrink the largest step between codes.
      - costs margin

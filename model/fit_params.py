@@ -133,7 +133,9 @@ def varactor_c(params, vctl, frequency):
 def varactor_r(params, vctl, frequency):
     vgs = params["vgb"] - np.asarray(vctl, float)
     share = channel_share(params, vctl)
-    peak = params["rs_peak"] / np.cosh((vgs - params["v_peak"]) / params["w_peak"]) ** 2
+    # sech^2 written with exp(-2|x|), which cannot overflow
+    decay = np.exp(-2 * np.abs((vgs - params["v_peak"]) / params["w_peak"]))
+    peak = params["rs_peak"] * 4 * decay / (1 + decay) ** 2
     spread = 1 + params["r_dispersion"] * (np.asarray(frequency) / params["fit_frequency"] - 1)
     return (params["rs_off"] + (params["rs_on"] - params["rs_off"]) * share + peak) * spread
 

@@ -13,7 +13,7 @@ fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz re
 
 ## Results
 
-The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. Figures are at the typical corner (tt, 1.20 V, 27 C). The extracted column is from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, and the schematic column from `signoff sim signoff/fencephase.toml sparams ripple step --schematic`. Corner, mismatch and crossing results are in `doc/datasheet.md`.
+The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. Figures are at the typical corner (tt, 1.20 V, 27 C). The extracted column is from `signoff run signoff/fencephase.toml` at commit 001e097, the run that `.ci/run` makes, and the schematic column from `signoff sim signoff/fencephase.toml sparams ripple step model --schematic` on the same commit. These are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts.
 
 | Row | Bench | Limit | Extracted core | Schematic |
 |---|---|---|---|---|
@@ -26,11 +26,12 @@ The varactor, buffer and filter are drawn in Magic and simulated as their extrac
 | Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.035 deg | 0.043 deg |
 | Full-scale settling to 1 deg | step | at most 2 us | 0.65 us | 0.58 us |
 | Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 101.1 deg | 105.1 deg |
+| Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.64 deg (0.89 deg worst corner) | 0.62 deg |
 | Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.0 deg | |
 | Power, string current included | power | at most 0.4 mW | 0.108 mW | |
 | Input P1dB at 60 GHz (stretch) | p1db | at least 4 dBm | 3.0 dBm (missed, code 63) | |
 
-Every binding row holds at all five corners on the extracted core. The real-number model is a first cut with placeholder parameters, so its agreement row stands in `signoff/pending` with its reason.
+Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The stretch row on P1dB is missed at every corner and gates nothing.
 
 ## Setting up
 
@@ -38,7 +39,7 @@ The tools come with the machine image: ngspice 45, xschem, Magic, Netgen, KLayou
 
 The Python scripts need scikit-rf, SciPy and pytest. The make targets that run them install whichever of these are missing into `python3` with pip, so nothing has to be installed by hand. `make python_packages` does only that step, and `make plot_packages` adds matplotlib for `doc/plots/make_plots.py`. If your `python3` is an externally managed system Python, activate a virtual environment first or pass `PIP_FLAGS=--break-system-packages`.
 
-`signoff` is required. It is the project's sign-off tool, and it judges every row of `signoff/fencephase.toml` at every corner, and the DRC, LVS and own row of each drawn block in `signoff/fp_varactor.toml`, `signoff/fp_buffer.toml` and `signoff/fp_filter.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff` is required. It is the project's sign-off tool, and it judges every row of `signoff/fencephase.toml` at every corner (the model's agreement and the planted faults included), and the DRC, LVS and own row of each drawn block in `signoff/fp_varactor.toml`, `signoff/fp_buffer.toml` and `signoff/fp_filter.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main job (netlists, controller gates, layouts, then the whole sign-off run of `signoff/fencephase.toml`):
 
@@ -54,6 +55,8 @@ Run the tests of the measurement code:
     signoff sim signoff/fencephase.toml sparams --corner typical
 
 The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. `make logic` runs the controller benches in Icarus and `make flow` takes the controller through the OpenROAD flow.
+
+The `model` bench is a command (`benches/model_bench.py`) that simulates the blocks, fits the real-number model at the corner, writes the corner's parameter file into its run folder and compares the model with the whole circuit. `make model_params` refits `model/typical.params`, which the logic bench reads, and `make plots` draws the datasheet's plots from the folders of the last `signoff run`.
 
 `make layout` runs the Magic scripts in `layout/` into `build/layout/`, and makes the varactor's rfmode=1 extraction in `build/extracted/`. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
 
@@ -83,8 +86,8 @@ The first comment line of each file names the code, the corner and the run folde
 | xschem/ | leaf schematics (fp_varactor, fp_hybrid, fp_dac, fp_buffer, fp_filter) |
 | layout/ | Magic scripts of the drawn core (fp_varactor, fp_buffer, fp_filter) and the rfmode=1 marker of the varactor's extraction |
 | spice/ | fp_load, the fencephase top level and the coil models |
-| benches/ | ngspice decks and post scripts |
-| rtl/, tb/, model/ | controller, its benches, the real-number model |
+| benches/ | ngspice decks, their post scripts, the model bench and the Touchstone writer |
+| rtl/, tb/, model/ | controller, its benches, the real-number model, its fitting code and its typical parameters |
 | flow/ | OpenROAD configuration, run script, gate netlist scripts |
 | signoff/ | configurations, the copy of the locked limits, pending list |
 | crossings/ | configuration of the crossings outside CI |

@@ -2,13 +2,9 @@
 
 fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over about 100 degrees from a 6-bit code. The signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. The code sets a DAC voltage, which a ground-referenced two-stage buffer amplifies by 3 and an rhigh/cap_cmim filter smooths before it reaches the source and drain of both varactors. Every analog block runs from the 1.2 V rail that the digital logic shares.
 
-The core is drawn: the varactor cell (placed by both loads), the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, and every bench simulates their extraction inside the schematic top level. The hybrid, the DAC and the lumped coils stay schematic. A figure below says which netlist and which run it comes from.
+The core is drawn: the varactor cell (placed by both loads), the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, and every bench simulates their extraction inside the schematic top level. The hybrid, the DAC and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog model `fencephase_model`, which is fitted to the block runs at each corner and agrees with the transistors within 0.9 deg. Every figure below says which netlist and which run it comes from.
 
-## Design choices
-
-- **Hybrid.** The hybrid is a lumped coupled-coil quadrature hybrid: two coupled coils of 180 pH, 12 fF of cap_cmim from each coil end to ground and 33 fF across the pair. A branch-line hybrid of lumped parts moves in frequency with the cap_cmim corner, while the coupled-coil form keeps its match above 21 dB over the band at both capacitor corners. The coupling factor k = 0.75 is a model assumption for stacked thick-metal coils. The isolation of 27 dB that the loss budget needs holds for k of 0.72 or more. Every coil is a lumped model with Q = 15 at 60.5 GHz (L in series with R = 2 pi 60.5 GHz L / 15) and is not drawn.
-- **Varactor.** Each load holds 16 sg13_lv nMOS units (w = 1 um, l = 0.5 um, one finger) with source and drain on the control node and the gate on the RF node. The gate is held at VGB through a 54 kohm rhigh, so that the C-V transition falls inside the buffer's 0.3 to 0.88 V output. The units are simulated with rfmode=1, because the default model has no gate, channel or bulk resistance and would read lossless. The 0.5 um channel was chosen over the 0.13 um of the first cut because its non-quasi-static channel roughly doubles the capacitance swing at 60 GHz, which outweighs its lower Q (`doc/notes/loss_rows_varactor_channel.md`).
-- **Loads.** Each load is a 30 um square cap_cmim DC block (Cdc), L2 = 110 pH, C1 = 4.9 um square cap_cmim to ground and L1 = 190 pH to the varactor gate. Cdc lets the gate sit at VGB while the hybrid stays at ground. The load was sized for the widest worst-case range under the loss limits over the five corners and the four crossings, with the gate trace and the drawn cell's cut resistance counted.
+The extracted figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here at commit 001e097 (SIGNOFF PASS). The schematic figures come from `signoff sim signoff/fencephase.toml sparams ripple step model --schematic --samples 0` at the five corners on the same commit. Both include the drawn varactor's 1.82 ohm cut resistance.
 
 ## Ports and conditions
 
@@ -25,6 +21,59 @@ The IBIAS source resistance matters because a finite resistance lets VDD ripple 
 
 The controller (fencephase_ctrl) has a shadow and an active code register. CODE_IN is taken into the shadow register at a rising CLK edge while LOAD is high, and the shadow is copied to CODE at a rising edge while UPDATE is high. RST_N clears both registers asynchronously to code 0.
 
+## Design choices
+
+- **Hybrid.** The hybrid is a lumped coupled-coil quadrature hybrid: two coupled coils of 180 pH, 12 fF of cap_cmim from each coil end to ground and 33 fF across the pair. A branch-line hybrid of lumped parts moves in frequency with the cap_cmim corner, while the coupled-coil form keeps its match above 21 dB over the band at both capacitor corners. The coupling factor k = 0.75 is a model assumption for stacked thick-metal coils. The isolation of 27 dB that the loss budget needs holds for k of 0.72 or more. Every coil is a lumped model with Q = 15 at 60.5 GHz (L in series with R = 2 pi 60.5 GHz L / 15) and is not drawn.
+- **Varactor.** Each load holds 16 sg13_lv nMOS units (w = 1 um, l = 0.5 um, one finger) with source and drain on the control node and the gate on the RF node. The gate is held at VGB through a 54 kohm rhigh, so that the C-V transition falls inside the buffer's 0.3 to 0.88 V output. The units are simulated with rfmode=1, because the default model has no gate, channel or bulk resistance and would read lossless. The 0.5 um channel was chosen over the 0.13 um of the first cut because its non-quasi-static channel roughly doubles the capacitance swing at 60 GHz, which outweighs its lower Q (`doc/notes/loss_rows_varactor_channel.md`).
+- **Loads.** Each load is a 30 um square cap_cmim DC block (Cdc), L2 = 110 pH, C1 = 4.9 um square cap_cmim to ground and L1 = 190 pH to the varactor gate. Cdc lets the gate sit at VGB while the hybrid stays at ground. The load was sized for the widest worst-case range under the loss limits over the five corners and the four crossings, with the gate trace and the drawn cell's cut resistance counted.
+
+## Results over corners
+
+Each cell gives extracted / schematic, from the two runs named at the top. The corners are tt at 1.20 V and 27 C (typical), ss with wcs passives at 1.08 V and -20 or 85 C (slow_cold, slow_hot), and ff with bcs passives at 1.32 V and -20 or 85 C (fast_cold, fast_hot).
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Range at 57 GHz (deg) | at least 80 | 105.9 / 110.1 | 108.0 / 112.7 | 104.5 / 109.7 | 104.5 / 107.5 | 102.1 / 105.7 |
+| Range at 60.5 GHz (deg) | at least 80 | 101.1 / 105.2 | 104.5 / 109.2 | 100.8 / 105.9 | 98.8 / 101.6 | 96.2 / 99.6 |
+| Range at 64 GHz (deg) | at least 80 | 98.3 / 102.3 | 103.4 / 108.1 | 99.5 / 104.7 | 94.7 / 97.5 | 92.0 / 95.3 |
+| Steps against the phase direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Insertion loss, worst (dB) | at most 9 | 8.06 / 8.51 | 8.31 / 8.78 | 8.33 / 8.83 | 7.82 / 8.24 | 7.85 / 8.31 |
+| Loss variation at 60 GHz (dB) | at most 4 | 2.43 / 2.70 | 2.27 / 2.52 | 2.15 / 2.13 | 2.99 / 3.27 | 2.37 / 2.67 |
+| Input return loss (dB) | at least 10 | 21.5 / 21.6 | 23.3 / 23.3 | 23.3 / 23.2 | 18.9 / 19.1 | 18.9 / 19.2 |
+| Largest step between codes at 60.5 GHz (deg, printed) | | 4.6 / 4.9 | 5.5 / 5.8 | 3.9 / 4.1 | 5.3 / 5.6 | 3.8 / 4.0 |
+| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.069 / 0.078 | 0.063 / 0.074 | 0.077 / 0.089 | 0.057 / 0.060 | 0.039 / 0.041 |
+| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.035 / 0.043 | 0.019 / 0.024 | 0.029 / 0.036 | 0.045 / 0.052 | 0.032 / 0.038 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.65 / 0.58 | 1.12 / 1.00 | 0.91 / 0.82 | 0.42 / 0.37 | 0.47 / 0.42 |
+| Span, codes 0 and 63, controller acting (deg) | at least 80 | 101.1 / 105.1 | 104.5 / 109.1 | 100.8 / 105.9 | 98.7 / 101.6 | 95.9 / 99.3 |
+| Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.64 / 0.62 | 0.73 / 0.70 | 0.44 / 0.41 | 0.89 / 0.88 | 0.49 / 0.48 |
+| Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.975 / 2.975 | 2.979 / 2.979 | 2.972 / 2.972 | 2.978 / 2.978 | 2.970 / 2.970 |
+| Buffer phase margin (deg) | at least 55 | 83.0 | 83.7 | 83.7 | 82.6 | 82.6 |
+| Power (mW) | at most 0.4 | 0.108 | | | | |
+| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | **3.0** | **1.2** | **3.5** | **2.5** | **2.1** |
+
+The phase margin, power and P1dB come from the extracted run only. Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.47 and 0.58 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. At slow_cold code 32 compresses first (`p1db` bench, 1 dB steps from -4 to 8 dBm).
+
+The largest step between adjacent codes is the slope of the C-V transition times one LSB, against an ideal 1.5 degrees. Centring the transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the step, so VGB stays at 1.00 V.
+
+The project's own rows hold at every corner on the extracted run as well: gate bias within 0.06 mV of VGB, VGB current at most 2.6 nA, range at least 91.9 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 43.6 dB, no falling DAC step, the varactor's Q ratio at most 0.11, and no code off by over half an LSB through the controller gates.
+
+![Relative phase and insertion loss against code at typical](plots/phase_loss.png)
+
+The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 160 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 001e097 by `make plots` (`doc/plots/make_plots.py`).
+
+![Full-scale step through the controller at typical](plots/step.png)
+
+![Control-node ripple for 50 mV on VDD at 1 MHz](plots/ripple.png)
+## Mismatch
+
+Ten fixed-seed samples at typical (`signoff run`, extracted) give ranges of 105.4 to 106.4, 100.6 to 101.7 and 97.7 to 99.0 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 8.05 to 8.09 dB and a return loss of 21.4 dB or more.
+
+The buffer offset is untrimmed. Over the same ten samples the control voltage at code 32 lies between 0.581 and 0.614 V (nominal 0.593 V, standard deviation 9.2 mV), which moves the phase at code 32 relative to code 0 between 43.4 and 56.8 deg at 60.5 GHz (nominal 48.5 deg, standard deviation 3.6 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. Every row holds there. The worst figures are a range of 90.5 deg (ss_bcs_hot, 64 GHz), a loss of 8.17 dB (ff_wcs_cold), a ripple phase of 0.096 deg (ss_bcs_hot), a settling time of 0.84 us (ff_wcs_cold) and a buffer rejection of 44.3 dB (ss_bcs_hot).
+
 ## Drawn core
 
 | Block | Size (um) | Matching | Wiring from extraction | Own row, three corners |
@@ -33,7 +82,13 @@ The controller (fencephase_ctrl) has a shadow and an active code register. CODE_
 | fp_buffer | 48.5 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror between dummies, divider strips with end dummies | 85.8 fF, all nets | rejection at 1 MHz 56.2 to 57.2 dB (at least 38) |
 | fp_filter | 50.7 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
 
-Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The plots `doc/plots/layout_fp_varactor.png`, `layout_fp_buffer.png` and `layout_fp_filter.png` are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes.
+Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at commit 001e097.
+
+![fp_varactor layout](plots/layout_fp_varactor.png)
+
+![fp_buffer layout](plots/layout_fp_buffer.png)
+
+![fp_filter layout](plots/layout_fp_filter.png)
 
 Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies the varactor's extraction with rfmode=1 on each of its 16 units, and both configurations sign the cell off on that copy. The project's row `varactor_rfmode` fails if a lossless model is in effect. Extracted and schematic C and Q of the cell at 60.5 GHz, typical, from the `varactor` bench (`signoff sim signoff/fencephase.toml varactor --corner typical`, with and without `--schematic`):
 
@@ -45,7 +100,7 @@ Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies 
 
 The extraction finds 8.3 fF of wiring on the RF net, but the extracted units lose the 7.3 to 8.0 fF of fringe that the kit model adds before layout (`pre_layout=0`), so the cell reads 0.4 to 1.1 fF above the schematic. The 3 fF estimate for the trace from L1 to the cell stays in fp_load.
 
-The extraction is capacitance only, so `layout/fp_varactor.tcl` counts the cuts of the RF path and writes their resistance, from the kit's Magic extraction values, as `rcut_varactor`, which fp_load puts in series with the cell in every bench. The gate stack (TopMetal2 to the 36 gate contacts) is 1.63 ohm and the return from source and drain to the control capacitor is 0.19 ohm, 1.82 ohm in all. The gate stack misses its 0.5 ohm budget, because the gate contacts alone give 0.42 ohm and a wider stack would add more RF wiring than the loss it saves (`doc/notes/varactor_cut_resistance.md`). The loss rows below include it.
+The extraction is capacitance only, so `layout/fp_varactor.tcl` counts the cuts of the RF path and writes their resistance, from the kit's Magic extraction values, as `rcut_varactor`, which fp_load puts in series with the cell in every bench. The gate stack (TopMetal2 to the 36 gate contacts) is 1.63 ohm and the return from source and drain to the control capacitor is 0.19 ohm, 1.82 ohm in all. The gate stack misses its 0.5 ohm budget, because the gate contacts alone give 0.42 ohm and a wider stack would add more RF wiring than the loss it saves (`doc/notes/varactor_cut_resistance.md`). The loss rows include it.
 
 Magic gives the first varactor unit the whole CTL Metal1 area as its source area, which adds about 0.23 pF of junction capacitance to each control node that the layout does not have (`doc/notes/magic_shared_source_area.md`). It slows the extracted settling slightly and is left in as a conservative error.
 
@@ -64,48 +119,116 @@ From the block benches in the same `signoff run` at typical (the hybrid and DAC 
 | fp_buffer with fp_filter | rejection of VDD at 1 / 10 MHz, control node | 49.8 / 55.5 dB | psrr |
 | fp_buffer | rejection of VDD at 1 / 10 MHz, buffer output | 46.0 / 33.2 dB | psrr |
 
-## Results over corners
+## Real-number model
 
-The extracted figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, with the varactor, buffer and filter extracted and the hybrid, DAC and coils schematic. The schematic figures come from `signoff sim signoff/fencephase.toml sparams ripple step --schematic` at the five corners, with `rcut_varactor` in series as well. Each cell gives extracted / schematic.
+`model/fencephase_model.sv` models the shifter for chip-level simulation in SystemVerilog with real numbers. It maps the code and the supply ripple to the control voltage, the S21 phase and the insertion loss at 60 GHz. It follows the signal path: the DAC and buffer give the control voltage, the control voltage and VGB give the varactor branch, the branch completes the load, the load gives its reflection, and the hybrid's four-port with both reflections gives the transmission.
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| Range at 57 GHz (deg) | at least 80 | 105.9 / 110.1 | 108.0 / 112.7 | 104.5 / 109.7 | 104.5 / 107.5 | 102.1 / 105.7 |
-| Range at 60.5 GHz (deg) | at least 80 | 101.1 / 105.2 | 104.5 / 109.2 | 100.8 / 105.9 | 98.8 / 101.6 | 96.2 / 99.6 |
-| Range at 64 GHz (deg) | at least 80 | 98.3 / 102.3 | 103.4 / 108.1 | 99.5 / 104.7 | 94.7 / 97.5 | 92.0 / 95.3 |
-| Steps against the phase direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Insertion loss, worst (dB) | at most 9 | 8.06 / 8.51 | 8.31 / 8.78 | 8.33 / 8.83 | 7.82 / 8.24 | 7.85 / 8.31 |
-| Loss variation at 60 GHz (dB) | at most 4 | 2.43 / 2.70 | 2.27 / 2.52 | 2.15 / 2.13 | 2.99 / 3.27 | 2.37 / 2.67 |
-| Input return loss (dB) | at least 10 | 21.5 / 21.6 | 23.3 / 23.3 | 23.3 / 23.2 | 18.9 / 19.1 | 18.9 / 19.2 |
-| Largest step between codes at 60.5 GHz (deg, printed) | | 4.6 / 4.9 | 5.5 / 5.8 | 3.9 / 4.1 | 5.3 / 5.6 | 3.8 / 4.0 |
-| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.069 / 0.078 | 0.063 / 0.074 | 0.077 / 0.089 | 0.057 / 0.060 | 0.039 / 0.041 |
-| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.035 / 0.043 | 0.019 / 0.024 | 0.029 / 0.036 | 0.045 / 0.052 | 0.032 / 0.038 |
-| Full-scale settling to 1 deg (us) | at most 2 | 0.65 / 0.58 | 1.12 / 1.00 | 0.91 / 0.82 | 0.42 / 0.37 | 0.47 / 0.42 |
-| Span, codes 0 and 63, controller acting (deg) | at least 80 | 101.1 / 105.1 | 104.5 / 109.1 | 100.8 / 105.9 | 98.7 / 101.6 | 95.9 / 99.3 |
-| Buffer phase margin (deg) | at least 55 | 83.0 | 83.7 | 83.7 | 82.6 | 82.6 |
-| Power (mW) | at most 0.4 | 0.108 | | | | |
-| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | **3.0** | **1.2** | **3.5** | **2.5** | **2.1** |
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| code | input | logic [5:0] | CODE from fencephase_ctrl |
+| ripple_v | input | real | VDD ripple voltage at this moment (V) |
+| ripple_hz | input | real | ripple frequency (Hz) |
+| vctl | output | real | control voltage of both varactors (V) |
+| phase_deg | output | real | absolute S21 phase, RFIN to RFOUT, at 60 GHz (deg) |
+| loss_db | output | real | insertion loss at 60 GHz (dB) |
 
-The phase margin, power and P1dB come from the extracted run only. Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.47 and 0.58 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. At slow_cold code 32 compresses first (`p1db` bench, 1 dB steps from -4 to 8 dBm).
+The parameter file is named by the module parameter PARAM_FILE (default `model/typical.params`), or by the plusarg `+fencephase_params=FILE`, which takes precedence. The model stops with an error on a file that is missing, garbled, repeats a name or lacks one.
 
-The largest step between adjacent codes is the slope of the C-V transition times one LSB, against an ideal 1.5 degrees. Centring the transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the step, so VGB stays at 1.00 V.
+### Equations
 
-The project's own rows hold at every corner on the extracted run as well: gate bias within 0.06 mV of VGB, VGB current at most 2.6 nA, range at least 91.9 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 43.6 dB, no falling DAC step, the varactor's Q ratio at most 0.11, and no code off by over half an LSB through the controller gates.
+| Step | Equation |
+|---|---|
+| control voltage | vctl = gain (dac_zero + code dac_lsb) + offset |
+| channel charge | q = ln(1 + exp((VGS - v0) / vw)), with VGS = vgb - vctl |
+| channel share | s = q / (q_knee + q) |
+| varactor capacitance | Cv = (cv_min + cv_slope VGS + cv_channel s) (1 + c_dispersion (f / fit_frequency - 1)) |
+| varactor resistance | Rv = (rs_off + (rs_on - rs_off) s + rs_peak sech^2((VGS - v_peak) / w_peak)) (1 + r_dispersion (f / fit_frequency - 1)) |
+| coil | ZL = 2 pi q_frequency L / coil_q + j 2 pi f L |
+| load | Zload = 1 / (j 2 pi f cdc) + ZL2 + (1 / (j 2 pi f c1)) parallel (ZL1 + Rv + 1 / (j 2 pi f Cv)) |
+| reflection | Gamma = (Zload - 50) / (Zload + 50), the same for both loads |
+| transmission | T = S41 + [S42 S43] Gamma (I - S_LL Gamma)^-1 [S21 S31]^T, S_LL = [S22 S23; S32 S33] |
+| outputs | phase_deg = arg T + (d arg T / d vctl) H(ripple_hz) ripple_v, loss_db = -20 log10 abs(T) |
 
-## Mismatch
+H is the magnitude of the transfer from VDD to the control node, interpolated log-log between its values at 1 and 10 MHz and held outside them. The ripple term is quasi-static. It scales ripple_v by the rejection at ripple_hz but ignores the filter's delay, so drive ripple_v with the peak to read the peak deviation, as the logic bench does. The resistance peak in the C-V transition is a term of its own. Refitted with rs_peak held at 0, so that the resistance only blends its end values, the model errs by 0.67 to 1.75 deg over the corners instead of 0.44 to 0.89 deg (`doc/notes/model_load_fit.md`).
 
-Ten fixed-seed samples at typical (`signoff run`, extracted) give ranges of 105.4 to 106.4, 100.6 to 101.7 and 97.7 to 99.0 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 8.05 to 8.09 dB and a return loss of 21.4 dB or more.
+### Parameters
 
-The buffer offset is untrimmed. Over the same ten samples the control voltage at code 32 lies between 0.581 and 0.614 V (nominal 0.593 V, standard deviation 9.2 mV), which moves the phase at code 32 relative to code 0 between 43.4 and 56.8 deg at 60.5 GHz (nominal 48.5 deg, standard deviation 3.6 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
+The model bench writes one parameter file per corner. The values below are from the five files of the `signoff run` at commit 001e097 (extracted core).
 
-## Crossings
+| Parameter | Unit | Typical | Over the corners | Taken from |
+|---|---|---|---|---|
+| dac_zero | V | 0.1007 | 0.1006 to 0.1007 | DC sweep of DAC, buffer and filter over 64 codes |
+| dac_lsb | mV | 3.104 | 3.102 to 3.105 | same sweep |
+| gain | | 2.975 | 2.970 to 2.979 | same sweep |
+| offset | mV | -1.80 | -2.11 to -1.43 | same sweep, offset untrimmed |
+| vgb | V | 1.00 | 1.00 | bench condition |
+| cv_min, cv_slope, cv_channel, v0, vw, q_knee | | | | fit of the whole load, below |
+| rs_on, rs_off, rs_peak, v_peak, w_peak | ohm, V | 9.9, 16.1, 5.1, 0.48, 0.14 | rs_peak 4.4 to 5.6 | fit of the whole load |
+| c_dispersion, r_dispersion | | -0.19, -0.60 | -0.21 to -0.17, -0.64 to -0.56 | fit over 57, 60.5 and 64 GHz |
+| fit_frequency | GHz | 60.5 | 60.5 | fixed |
+| l1, l2 | pH | 190, 110 | drawn | `spice/fp_load.spice` |
+| cdc | pF | 1.355 | 1.220 to 1.490 | probed nodes of the load |
+| c1 | fF | 38.8 | 35.2 to 42.4 | probed nodes of the load, cap_cmim and wire |
+| coil_q, q_frequency | | 15 at 60.5 GHz | fixed | coil model |
+| frequency | GHz | 60 | 60 | fixed |
+| s21 ... s43, s22, s23, s32, s33 | | | | hybrid four-port at 60 GHz with the top level's wire loads |
+| ripple_h_1mhz, ripple_h_10mhz | | 0.0032, 0.0017 | 0.0029 to 0.0038, 0.0009 to 0.0031 | AC run from VDD to both control nodes at code 32 |
 
-`make crossings` runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. Every row holds there. The worst figures are a range of 90.5 deg (ss_bcs_hot, 64 GHz), a loss of 8.17 dB (ff_wcs_cold), a ripple phase of 0.096 deg (ss_bcs_hot), a settling time of 0.84 us (ff_wcs_cold) and a buffer rejection of 44.3 dB (ss_bcs_hot).
+The varactor parameters are fitted together and trade against each other from corner to corner, so read them as a set rather than one by one. The fitted load reproduces the whole load's reflection phase within 1.4 deg at 57, 60.5 and 64 GHz over the control voltages that the codes reach, plus 30 mV on either side.
+
+### Fitting and agreement
+
+The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits and checks the model at the corner that signoff gives it, on the same cells as every other bench (varactor, buffer and filter extracted). It runs four decks. `model_control.sp` sweeps the DAC, buffer and filter into both loads over 64 codes and takes the VDD transfer at code 32. `model_load.sp` drives both whole loads at their RF pins against control voltage from 0.10 to 1.10 V at 57, 60.5 and 64 GHz, and probes the nodes between Cdc, L2, C1 and L1 so that Cdc and C1 are read at the corner and not assumed. `model_hybrid.sp` takes the hybrid's four-port with the wire loads of the top level. `model_circuit.sp` simulates the whole circuit over all 64 codes at 60 GHz. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus over all 64 codes (`tb/fencephase_model_sweep_tb.sv`) and compares its absolute phase with that of the transistors.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Phase error, worst of 64 codes (deg), extracted / schematic | 0.64 / 0.62 | 0.73 / 0.70 | 0.44 / 0.41 | 0.89 / 0.88 | 0.49 / 0.48 |
+| Loss error, worst of 64 codes (dB), extracted | 0.11 | 0.12 | 0.08 | 0.13 | 0.08 |
+| Worst loss at 60 GHz, model / transistors (dB), extracted | 7.59 / 7.64 | 7.99 / 8.00 | 8.04 / 8.02 | 7.22 / 7.32 | 7.31 / 7.35 |
+| Ripple phase at 1 MHz, model / `ripple` bench (deg), extracted | 0.073 / 0.069 | 0.061 / 0.063 | 0.078 / 0.077 | 0.059 / 0.057 | 0.039 / 0.039 |
+| Ripple phase at 10 MHz, model / `ripple` bench (deg), extracted | 0.037 / 0.035 | 0.018 / 0.019 | 0.029 / 0.029 | 0.047 / 0.045 | 0.032 / 0.032 |
+
+The specification holds the phase error to 4 deg at every corner. The loss and ripple comparisons are printed by the bench and gate nothing. The model's ripple figure uses the local slope at the control voltage of code 32 and the AC rejection, while the `ripple` bench uses the slope between codes 31 and 33 and the transient amplitude, which explains the few percent between them.
+
+![Model and transistors over the codes at the five corners](plots/model.png)
+
+### Using the model in a chip-level bench
+
+Make the parameter file of the corner you need, then compile the model with your bench and name the file at run time:
+
+    make all
+    signoff sim signoff/fencephase.toml model --corner slow_hot --out build/model_slow_hot
+    iverilog -g2012 -o chip.vvp model/fencephase_model.sv chip_tb.sv
+    vvp -n chip.vvp +fencephase_params=build/model_slow_hot/spec/model/slow_hot/fencephase_slow_hot.params
+
+```systemverilog
+fencephase_model #(.PARAM_FILE("fencephase_slow_hot.params")) shifter (
+    .code(code), .ripple_v(vdd_ripple), .ripple_hz(1e6),
+    .vctl(vctl), .phase_deg(phase_deg), .loss_db(loss_db)
+);
+```
+
+`model/typical.params` is the typical file, copied by `make model_params` from the model bench's run. The logic bench (`tb/fencephase_ctrl_tb.sv`) reads it. Fit again with `make model_params` after any change to a block.
+
+For array simulation at RF, `make touchstone CORNER=typical` writes the two-port S-parameters of every code from the sparams bench as Touchstone files in `build/touchstone/` (see the README).
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The three faults of `signoff/fencephase.toml` were caught in its run at commit 001e097, with the figures below. The layout fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/miller_on_mirror.patch` | Miller capacitor returned to the mirror node instead of the nulling resistor, schematic and layout | row buffer_pm, -77.5 to -72.2 deg at the five corners |
+| `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain, 2.476 to 2.484 at the five corners; the model bench's fitted gain moves with it, so the model row alone cannot see it |
+| `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
+| `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 68 failures in the logic bench |
 
 ## Known limits of this release
 
-- The stretch P1dB row is missed at every corner (1.2 to 3.5 dBm).
+- The stretch row on input P1dB is missed at every corner, at 1.2 to 3.5 dBm against 4 dBm. The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
 - The varactor's gate stack is 1.63 ohm against its 0.5 ohm budget. The loss rows are met with it included.
-- The real-number model's parameters are placeholders, so its agreement row is open in `signoff/pending`.
+- The largest step between adjacent codes is 3.8 to 5.5 deg at 60.5 GHz (extracted), over the 3 deg that the plan aimed at. It is printed and is not a row of the specification.
+- The model gives phase and loss at 60 GHz only, and its ripple term is quasi-static. Use the Touchstone files for other frequencies.
+- The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
 
-The plots `doc/plots/phase_loss.png` and `doc/plots/step.png` are drawn by `doc/plots/make_plots.py` from the run folders of the typical sparams and step benches.
+No row of the specification is open. `signoff/pending` is empty, and `signoff run` ends in SIGNOFF PASS for all four configurations.
