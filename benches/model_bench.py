@@ -57,7 +57,7 @@ def control(folder):
     dc = rf.read_columns(os.path.join(folder, "control_dc.dat"), 5)
     if len(dc) != 64:
         raise rf.MeasurementError(f"control_dc.dat holds {len(dc)} codes, not 64")
-    vdac, vbuf, vctla, vctlb = dc[:, 1], dc[:, 2], dc[:, 3], dc[:, 4]
+    vdac, vctla, vctlb = dc[:, 1], dc[:, 3], dc[:, 4]
     params, residual = fit.fit_control(vdac, 0.5 * (vctla + vctlb))
     ripple = rf.read_columns(os.path.join(folder, "control_ripple.dat"), 7)
     if len(ripple) != 2 or abs(ripple[0, 0] - 1e6) > 1 or abs(ripple[1, 0] - 10e6) > 1:
@@ -138,6 +138,7 @@ def run_model(folder, params_path):
 
 
 def main(folder):
+    environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     corner = environment("SIGNOFF_CORNER")
@@ -202,7 +203,7 @@ def main(folder):
 
 def checked(folder):
     try:
-        main(environment("SIGNOFF_DIR"))
+        main(folder)
     except fit.FitError as error:
         raise rf.MeasurementError(str(error))
 

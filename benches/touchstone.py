@@ -39,8 +39,11 @@ def main(arguments):
     parser.add_argument("--corner", help="corner name for the files (default: the run folder's name)")
     options = parser.parse_args(arguments)
     corner = options.corner or os.path.basename(os.path.normpath(options.run))
-    os.environ["SIGNOFF_DIR"] = options.run
-    rf.run(lambda folder: write_codes(folder, options.out, corner), "touchstone")
+    try:
+        write_codes(options.run, options.out, corner)
+    except rf.MeasurementError as error:
+        print(f"touchstone: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

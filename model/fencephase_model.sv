@@ -138,7 +138,10 @@ module fencephase_model #(
     endfunction
 
     function automatic real value_of(string name);
-        return values[slot_of(name)];
+        int slot = slot_of(name);
+        if (slot < 0)
+            $fatal(1, "fencephase_model: no parameter named %s", name);
+        return values[slot];
     endfunction
 
     function automatic complex_number sparameter(string name);

@@ -14,6 +14,18 @@ import rfmeasure as rf
 import step_post
 
 
+def finish(figure, upper, lower, xlabel, title, output):
+    """Label and grid both panels, then write the figure."""
+    for axes, ylabel in (upper, lower):
+        axes.set_ylabel(ylabel)
+        axes.grid(True)
+    lower[0].set_xlabel(xlabel)
+    upper[0].set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}")
+
+
 def phase_and_loss(folder, output):
     networks = rf.read_code_sweep(folder)
     codes = np.arange(64)
@@ -23,16 +35,9 @@ def phase_and_loss(folder, output):
         top.plot(codes, phase - phase[0], label=f"{frequency / 1e9:g} GHz")
         index = rf.frequency_index(networks[0], frequency)
         bottom.plot(codes, rf.insertion_loss_db(networks)[:, index], label=f"{frequency / 1e9:g} GHz")
-    top.set_ylabel("relative phase (deg)")
-    bottom.set_ylabel("insertion loss (dB)")
-    bottom.set_xlabel("code")
     top.legend()
-    top.grid(True)
-    bottom.grid(True)
-    top.set_title("fencephase, extracted core, typical corner (sparams bench, signoff run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
-    print(f"wrote {output}")
+    finish(figure, (top, "relative phase (deg)"), (bottom, "insertion loss (dB)"), "code",
+           "fencephase, extracted core, typical corner (sparams bench, signoff run)", output)
 
 
 def ripple(folder, output):
@@ -44,16 +49,9 @@ def ripple(folder, output):
     for column, label in ((1, "vctla"), (3, "vctlb")):
         trace = data[keep, column]
         bottom.plot(1e6 * time[keep], 1e6 * (trace - np.mean(trace)), label=label)
-    top.set_ylabel("VDD (V)")
-    bottom.set_ylabel("control node, AC part (uV)")
-    bottom.set_xlabel("time (us)")
     bottom.legend()
-    top.grid(True)
-    bottom.grid(True)
-    top.set_title("50 mV at 1 MHz on VDD, code 32, extracted core, typical (ripple bench, signoff run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
-    print(f"wrote {output}")
+    finish(figure, (top, "VDD (V)"), (bottom, "control node, AC part (uV)"), "time (us)",
+           "50 mV at 1 MHz on VDD, code 32, extracted core, typical (ripple bench, signoff run)", output)
 
 
 def model(folders, output):
@@ -67,16 +65,9 @@ def model(folders, output):
         top.plot(codes, model_phase, ":", color=line.get_color())
         error = (model_phase - circuit_phase + 180) % 360 - 180
         bottom.plot(codes, error, color=line.get_color(), label=corner)
-    top.set_ylabel("S21 phase at 60 GHz (deg)")
-    bottom.set_ylabel("model minus transistors (deg)")
-    bottom.set_xlabel("code")
     top.legend(fontsize=8)
-    top.grid(True)
-    bottom.grid(True)
-    top.set_title("model (dotted) and transistors, extracted core (model bench, signoff run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
-    print(f"wrote {output}")
+    finish(figure, (top, "S21 phase at 60 GHz (deg)"), (bottom, "model minus transistors (deg)"), "code",
+           "model (dotted) and transistors, extracted core (model bench, signoff run)", output)
 
 
 def step(folder, output):
@@ -89,15 +80,8 @@ def step(folder, output):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.plot(1e6 * time[keep], control[keep])
     bottom.plot(1e6 * time[keep], phase[keep] - phases[0])
-    top.set_ylabel("control voltage (V)")
-    bottom.set_ylabel("phase at 60.5 GHz (deg)")
-    bottom.set_xlabel("time (us)")
-    top.grid(True)
-    bottom.grid(True)
-    top.set_title("codes 0, 63, 0 via controller, extracted core, typical (step bench, signoff run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
-    print(f"wrote {output}")
+    finish(figure, (top, "control voltage (V)"), (bottom, "phase at 60.5 GHz (deg)"), "time (us)",
+           "codes 0, 63, 0 via controller, extracted core, typical (step bench, signoff run)", output)
 
 
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]

@@ -1,6 +1,6 @@
 # Model load fit: C-V form, dispersion and the DC block
 
-The first fit of the model's load used the placeholder equations: a tanh C-V curve, a series resistance blended between its end values, and Cdc and C1 fitted along with the varactor to the whole load's reflection at 57, 60.5 and 64 GHz. On the typical extracted run it missed the load's reflection phase by 4.6, 4.0 and 3.7 deg at the three frequencies, and the fitted Cdc ran off to about 2e5 pF, because a 1.35 pF block is only -j2 ohm at 60 GHz and trades against the other terms.
+The first fit of the model's load used the placeholder equations: a tanh C-V curve, a series resistance blended between its end values, and Cdc and C1 fitted along with the varactor to the whole load's reflection at 57, 60.5 and 64 GHz. The figures in this paragraph and the next come from the model decks run by hand at typical on the extracted core (the cells that signoff gives the model bench), before the bench was complete. It missed the load's reflection phase by 4.6, 4.0 and 3.7 deg at the three frequencies, and the fitted Cdc ran off to about 2e5 pF, because a 1.35 pF block is only -j2 ohm at 60 GHz and trades against the other terms.
 
 Three causes were found, each in the same run folders.
 
