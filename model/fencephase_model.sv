@@ -150,7 +150,7 @@ module fencephase_model #(
 
     // Read the parameter file
     initial begin
-        string file_name, line, name;
+        string file_name, line, name, rest;
         int fd, slot, missing;
         real value;
 
@@ -166,7 +166,9 @@ module fencephase_model #(
             name = "";
             if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#")
                 continue;
-            if ($sscanf(line, "%s %f", name, value) != 2)
+            // a name, a number and at most a comment
+            rest = "#";
+            if ($sscanf(line, "%s %f %s", name, value, rest) < 2 || rest.substr(0, 0) != "#")
                 $fatal(1, "fencephase_model: garbled line in %s: %s", file_name, line);
             slot = slot_of(name);
             if (slot < 0)

@@ -263,24 +263,3 @@ def write_params(path, params, title):
         for name, unit, note in PARAMETER_NOTES:
             label = f"{note} ({unit})" if unit else note
             handle.write(f"{name:<16} {params[name]:<17.10e}  # {label}\n")
-
-
-def read_params(path):
-    if not os.path.isfile(path):
-        raise FitError(f"missing parameter file {path}")
-    params = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.split("#", 1)[0].split()
-            if not text:
-                continue
-            if len(text) != 2 or text[0] not in PARAMETER_ORDER or text[0] in params:
-                raise FitError(f"{path}:{number}: garbled line: {line.strip()[:60]}")
-            try:
-                params[text[0]] = float(text[1])
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number: {text[1]}")
-    missing = [name for name in PARAMETER_ORDER if name not in params]
-    if missing:
-        raise FitError(f"{path} lacks {' '.join(missing)}")
-    return params

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 import fit_params as fit
+import model_bench
+import rfmeasure as rf
 
 FREQUENCIES = np.array([57e9, 60.5e9, 64e9])
 
@@ -129,33 +131,46 @@ def full_params():
     params = known_params()
     params.update(dac_zero=0.1, dac_lsb=0.003125, gain=3.0, offset=0.0,
                   ripple_h_1mhz=3e-3, ripple_h_10mhz=1.6e-3)
-    params.update(fit.hybrid_params(np.full((4, 4), 0.5 - 0.25j)))
+    root = math.sqrt(2)
+    s = np.zeros((4, 4), complex)
+    s[1, 0], s[2, 0], s[3, 0] = -1j / root, -1 / root, 0.02
+    s[3, 1], s[3, 2] = -1 / root, -1j / root
+    s[1, 1] = s[2, 2] = 0.05
+    params.update(fit.hybrid_params(s))
     return params
 
 
-def test_parameter_file_round_trip(tmp_path):
-    path = tmp_path / "corner.params"
-    fit.write_params(path, full_params(), ["test corner"])
-    back = fit.read_params(path)
-    for name, value in full_params().items():
-        assert back[name] == pytest.approx(value, rel=1e-9)
+def test_parameter_file_read_by_the_model(tmp_path):
+    print("a written parameter file run through the SystemVerilog model in Icarus")
+    params = full_params()
+    path = str(tmp_path / "corner.params")
+    fit.write_params(path, params, ["test corner"])
+    vctl, phase, loss, ripple = model_bench.run_model(str(tmp_path), path)
+    controls = fit.control_voltage(params, np.arange(64))
+    python = np.array([fit.shifter_transmission(params, v) for v in controls])
+    assert np.allclose(vctl, controls, atol=1e-8)
+    assert fit.phase_error(phase, np.degrees(np.angle(python))) < 1e-6
+    assert np.allclose(loss, -20 * np.log10(np.abs(python)), atol=1e-6)
+    assert ripple[1000000] > ripple[10000000] > 0
 
 
 def test_parameter_file_rejects_bad_input(tmp_path):
     path = tmp_path / "corner.params"
     fit.write_params(path, full_params(), ["test corner"])
     text = path.read_text()
-    with pytest.raises(fit.FitError):
-        fit.read_params(tmp_path / "none.params")
-    path.write_text(text.replace("gain  ", "gain 3.0 ", 1))
-    with pytest.raises(fit.FitError):
-        fit.read_params(path)
-    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("vw ")))
-    with pytest.raises(fit.FitError):
-        fit.read_params(path)
-    path.write_text(text + "gain 3.0\n")
-    with pytest.raises(fit.FitError):
-        fit.read_params(path)
+    bad = {
+        "garbled": text.replace("gain  ", "gain 3.0 ", 1),
+        "missing": "\n".join(line for line in text.splitlines() if not line.startswith("vw ")),
+        "twice": text + "gain 3.0\n",
+        "unknown": text + "gain_trim 1.0\n",
+    }
+    for name, content in bad.items():
+        case = tmp_path / f"{name}.params"
+        case.write_text(content)
+        with pytest.raises(rf.MeasurementError):
+            model_bench.run_model(str(tmp_path), str(case))
+    with pytest.raises(rf.MeasurementError):
+        model_bench.run_model(str(tmp_path), str(tmp_path / "none.params"))
     incomplete = full_params()
     del incomplete["cdc"]
     with pytest.raises(fit.FitError):

@@ -132,7 +132,7 @@ From the block benches in the same `signoff run` at typical (the hybrid and DAC 
 | phase_deg | output | real | absolute S21 phase, RFIN to RFOUT, at 60 GHz (deg) |
 | loss_db | output | real | insertion loss at 60 GHz (dB) |
 
-The parameter file is named by the module parameter PARAM_FILE (default `model/typical.params`), or by the plusarg `+fencephase_params=FILE`, which takes precedence. The model stops with an error on a file that is missing, garbled, repeats a name or lacks one.
+The parameter file is named by the module parameter PARAM_FILE (default `model/typical.params`), or by the plusarg `+fencephase_params=FILE`, which takes precedence. The model stops with an error on a file that is missing, holds a line other than a name, a number and an optional comment, names an unknown parameter, repeats a name or lacks one.
 
 ### Equations
 
