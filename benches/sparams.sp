@@ -38,6 +38,10 @@ Xdut rfin rfout vdd 0 code0 code1 code2 code3 code4 code5 vrefh vrefl vgb ibias 
 .control
 op
 let supply = v(vdd)
+
+* series resistance of the drawn RF path, as simulated
+let rf_path = @r.xdut.xloada.rpath[resistance]
+echo "rf_path_ohm = $&rf_path"
 set vsupply = $&supply
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let bit0 = floor($code/1) - 2*floor($code/2)

@@ -87,6 +87,8 @@ foreach y $heads {
 rect m2 -0.2 [expr {[lindex $heads 0] - 0.1}] 0.2 [expr {[lindex $heads end] + 0.1}]
 
 # Stack RF in the split up to the TopMetal2 port
+# A wider stack or top pad trades about 1 fF of RF wiring for 0.2 ohm, which costs
+# more range than it saves loss, so the stack stays 3.5 um square.
 set half 1.75
 set rf_x1 [expr {-$half}]
 set rf_x2 $half
@@ -94,8 +96,9 @@ set rf_y1 [expr {$middle - $half}]
 set rf_y2 [expr {$middle + $half}]
 stack $rf_x1 $rf_y1 $rf_x2 $rf_y2 2 5
 rect via5 $rf_x1 $rf_y1 $rf_x2 $rf_y2
+set pad_half [expr {$half + 0.32}]
 foreach layer {m6 via6 m7} {
-    rect $layer [expr {$rf_x1 - 0.32}] [expr {$rf_y1 - 0.32}] [expr {$rf_x2 + 0.32}] [expr {$rf_y2 + 0.32}]
+    rect $layer [expr {-$pad_half}] [expr {$middle - $pad_half}] $pad_half [expr {$middle + $pad_half}]
 }
 
 # Draw the CTL rails and join them across both ends of the column
@@ -128,13 +131,21 @@ foreach {y1 y2} [list $bottom [expr {$middle - 5.0}] [expr {$middle + 5.0}] $top
 set cap_y [expr {$low - 0.3}]
 place cap_cmim C1 $cap_x $cap_y w 25.8 l 25.8 doports 0
 
-# Tie the substrate between the right rail and the cap, and VSS to the bottom plate
+# Tie the substrate between the right rail and the cap
 set tap_x [expr {$ctl_x2 + 0.5}]
 box values ${tap_x}um 0.5um [expr {$tap_x + 0.3}]um [expr {$top - 1.0}]um
 sg13g2::subconn_draw
-stack [expr {$tap_x + 0.6}] 2.0 [expr {$tap_x + 1.22}] 2.7 1 5
-rect m1 $tap_x 2.0 [expr {$tap_x + 0.6}] 2.7
-rect m5 [expr {$tap_x + 0.6}] 2.0 [expr {$cap_x + 0.5}] 2.7
+
+# Strap the bottom plate down to Metal1 under its edge beside the column
+# The varactor's RF current returns through the plate, so every level is a full cut
+# array along the plate, and VSS is labelled on the strap's Metal1, where a Metal1
+# ground plane lands. The strap stays outside the MIM.
+set strap_x1 [expr {$cap_x + 0.1}]
+set strap_x2 [expr {$cap_x + 2.6}]
+set strap_y1 [expr {$cap_y + 0.1}]
+set strap_y2 [expr {$cap_y + 26.9}]
+stack $strap_x1 $strap_y1 $strap_x2 $strap_y2 1 5
+rect m1 $tap_x $strap_y1 $strap_x1 $strap_y2
 
 # Lay the gate bias resistor along the bottom, its RF end on the lowest head
 set res_x -0.15
@@ -152,7 +163,7 @@ rect m1 [expr {$vgb_x - 0.1}] [expr {$res_y - 0.05}] [expr {$vgb_x + 0.26}] [exp
 pin RF m7 $rf_x1 $rf_y1 $rf_x2 $rf_y2
 pin CTL m6 $ctl_x1 [expr {$middle + 6.0}] $ctl_x2 [expr {$middle + 8.0}]
 pin VGB m1 [expr {$vgb_x - 0.1}] [expr {$res_y - 0.05}] [expr {$vgb_x + 0.26}] [expr {$res_y + 0.55}]
-pin VSS m1 $tap_x 1.0 [expr {$tap_x + 0.3}] 1.9
+pin VSS m1 $strap_x1 $strap_y1 $strap_x2 $strap_y2
 
 # Write the views
 select top cell
@@ -163,81 +174,26 @@ gds write fp_varactor_magic
 # Add nSD and EXTBlock over the rhigh, which Magic leaves out of its GDS
 puts [exec $::env(PYTHON_EXE) ../../layout/rhigh_layers.py fp_varactor_magic.gds fp_varactor.gds]
 
-# Read the typical resistance of each cut from the kit's extraction rules (milliohm)
-set rules [open $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech]
-set values {}
-while {[gets $rules line] >= 0} {
-    if {[regexp {^\s*variants \(hrhc\)} $line]} {
-        break
-    }
-    if {[regexp {^\s*contact\s+(\S+)\s+(\d+)} $line -> cut milliohm]} {
-        lappend values $cut=[expr {$milliohm / 1000.0}]
-    }
-}
-close $rules
-
-# Count the cuts on both paths of the RF current and write their resistance
-# RF runs from the TopMetal2 port down to the gate contacts, CTL from the
-# source and drain contacts up to the cap's top plate. Vmim has no value in
-# the kit's rules, so it is counted and left out of the sum.
-puts [exec $::env(PYTHON_EXE) -c {
-import sys
-import klayout.db as db
-ohms = {key: float(value) for key, value in (item.split("=") for item in sys.argv[2:])}
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-
-def shapes(layer):
-    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
-
-metals = [shapes(layer) for layer in (8, 10, 30, 50, 67, 126, 134)]
-vias = [(shapes(layer), name, rule) for layer, name, rule in (
-    (19, "Via1", "via1"), (29, "Via2", "via2"), (49, "Via3", "via3"),
-    (66, "Via4", "via4"), (125, "TopVia1", "via5"), (133, "TopVia2", "via6"))]
-cont = shapes(6)
-outside = cont - shapes(111) - shapes(14)
-
-def report(name, levels):
-    total = 0.0
-    parts = []
-    for label, count, rule in levels:
-        if rule in ohms:
-            total += ohms[rule] / count
-            parts.append(f"{count} {label} ({ohms[rule]:g} ohm)")
-        else:
-            parts.append(f"{count} {label} (no value)")
-    print(f"{name} stack: " + ", ".join(parts) + f": {total:.3f} ohm")
-    return total
-
-point = next(shape.text.trans.disp for index in layout.layer_indexes()
-             for shape in top.shapes(index).each() if shape.is_text() and shape.text.string == "RF")
-net = metals[6].interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-levels = []
-for level in range(5, -1, -1):
-    cuts, label, rule = vias[level]
-    cuts = cuts.interacting(net)
-    levels.append((label, cuts.count(), rule))
-    net = metals[level].interacting(cuts)
-gate = outside.interacting(net).interacting(shapes(5)).not_interacting(shapes(1))
-levels.append(("Cont on GatPoly", gate.count(), "pc"))
-rf = report("RF", levels)
-
-vmim = shapes(129).interacting(shapes(36))
-net = metals[5].interacting(vmim)
-levels = [("Vmim", vmim.count(), "mimcc")]
-for level in range(4, -1, -1):
-    cuts, label, rule = vias[level]
-    cuts = cuts.interacting(net)
-    levels.append((label, cuts.count(), rule))
-    net = metals[level].interacting(cuts)
-diffusion = outside.interacting(net).interacting(shapes(1))
-levels.append(("Cont on Activ", diffusion.count(), "alldiffcont"))
-ctl = report("CTL", levels)
-
-with open("fp_varactor_cuts.spice", "w") as out:
-    out.write("* Written by layout/fp_varactor.tcl from the cuts of fp_varactor.gds\n")
-    out.write(f".param rcut_varactor = {rf + ctl:.4f}\n")
-print(f"fp_varactor_cuts.spice: rcut_varactor = {rf + ctl:.4f} ohm")
-} fp_varactor.gds {*}$values]
+# Count the RF path out and back with the kit's three sets of extraction values
+# Capacitance-only extraction gives every cut and strip 0 ohm, so the benches put
+# this sum in series with the cell.
+set column_y1 [lindex $units 0]
+set column_y2 [expr {[lindex $units end] + 1.0}]
+set run [expr {$cap_x + 0.6 - ($ctl_x1 + $ctl_x2) / 2.0}]
+set span [expr {($middle - 5.0 - $bottom + 0.64) + ($top - $middle - 5.0 + 0.64)}]
+set extension [expr {($top + $high + 1.4) / 2.0 - $column_y2}]
+puts [exec $::env(PYTHON_EXE) ../../layout/fp_varactor_rf_path.py fp_varactor.gds \
+    $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech \
+    pad=[expr {-$pad_half}],[expr {$middle - $pad_half}],$pad_half,[expr {$middle + $pad_half}] \
+    stack=$rf_x1,$rf_y1,$rf_x2,$rf_y2 \
+    heads=[join $heads ,] units=[join $units ,] unit_width=1.0 head_half=0.4 \
+    spine_metals=1 spine_width=0.4 \
+    column=-1.3,$column_y1,1.3,$column_y2 \
+    strip=[expr {$rail - 0.95}],0.84,32 \
+    left_rail=[expr {-$rail - $rail_width}],$column_y1,[expr {-$rail}],$column_y2 \
+    right_rail=$rail,$column_y1,[expr {$rail + $rail_width}],$column_y2 \
+    rail=[expr {$column_y2 - $column_y1}],$rail_width,$extension \
+    bar=[expr {2.0 * $rail + $rail_width}],1.6 right_gap=10.0 \
+    ctl_top=$ctl_x1,$bottom,$ctl_x2,$top tm1_run=$run,$span \
+    strap=$strap_x1,$strap_y1,$strap_x2,$strap_y2]
 quit -noprompt

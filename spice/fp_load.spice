@@ -2,19 +2,25 @@
 
 .subckt fp_load RF CTL VGB VSS
 
-* dc block, its 2 ohm absorbed into L2
-Xcdc RF blocked cap_cmim w=30u l=30u
+* dc block, its feed and plate inductance absorbed into L2
+* cap_rfcmim carries the feed and plate inductance, plate resistance and the bottom
+* plate's substrate network, which cap_cmim leaves out at 60 GHz. The 10 um feed is
+* the width of the coil trace it meets.
+Xcdc RF blocked VSS cap_rfcmim w=30u l=30u wfeed=10u
 
 * matching network
 * C1 sets the impedance step, and 0.2 um on its side moves the worst loss by about 0.3 dB.
-Xl2 blocked mid fp_coil inductance=110p
-Xc1 mid VSS cap_cmim w=4.9u l=4.9u
-Xl1 mid gate fp_coil inductance=190p
+* L2 and C1 give up range that the fast corners can spare for loss at the slow corners,
+* where the RF path resistance is highest. A shorter L1 gained on both.
+Xl2 blocked mid fp_coil inductance=120p
+Xc1 mid VSS VSS cap_rfcmim w=4.75u l=4.75u wfeed=4.75u
+Xl1 mid gate fp_coil inductance=165p
 
 * varactor, gate at VGB through its own rhigh
-* rcut_varactor is the drawn cell's cut resistance, gate stack and control return,
-* which the capacitance-only extraction leaves out; layout/fp_varactor.tcl writes it.
-Rcut gate cell {rcut_varactor}
+* rf_path is the drawn cell's RF path, gate stack, spine, control return and VSS
+* strap, which the capacitance-only extraction leaves at 0 ohm. layout/fp_varactor_rf_path.py
+* writes it with the corner's extraction values.
+Rpath gate cell {rf_path}
 Xvar cell CTL VGB VSS fp_varactor
 
 * estimated wire loads, the gate one for the trace from L1 to the drawn cell

@@ -179,7 +179,7 @@ def test_parameter_file_rejects_bad_input(tmp_path):
 
 def test_coils_of_the_drawn_load(tmp_path):
     coils = fit.read_load_coils(fit.os.path.join(fit.os.path.dirname(fit.__file__), "..", "spice", "fp_load.spice"))
-    assert coils == {"l1": pytest.approx(190e-12), "l2": pytest.approx(110e-12)}
+    assert coils == {"l1": pytest.approx(165e-12), "l2": pytest.approx(120e-12)}
     path = tmp_path / "fp_load.spice"
     path.write_text("Xl2 blocked mid fp_coil inductance=110p\n")
     with pytest.raises(fit.FitError):
