@@ -74,19 +74,22 @@ def loads(folder, coils):
     node_a = rf.read_columns(os.path.join(folder, "load_a.dat"), 9)
     node_b = rf.read_columns(os.path.join(folder, "load_b.dat"), 3)
     points = len(bias)
-    if len(node_a) != 3 * points or len(node_b) != 3 * points or points < 50:
+    count = len(node_a) // points
+    if points < 50 or len(node_a) != count * points or len(node_b) != count * points:
         raise rf.MeasurementError("the load sweep files disagree in length")
-    frequency = node_a[:3, 0]
-    if not np.allclose(frequency, [57e9, 60.5e9, 64e9], rtol=1e-6):
-        raise rf.MeasurementError(f"the load sweep is not at 57, 60.5 and 64 GHz: {frequency}")
-    current_a, v_blocked, v_mid, v_gate = complex_columns(node_a, 1, 4)
-    current_b, = complex_columns(node_b, 1, 1)
-    shape = (points, 3)
-    load_a = 1 / (-current_a.reshape(shape))
-    load_b = 1 / (-current_b.reshape(shape))
-    cdc, c1 = fit.load_elements(np.tile(frequency, points), -current_a, v_blocked, v_mid, v_gate, coils["l1"])
+    frequency = node_a[:count, 0]
+    for data in (node_a, node_b):
+        if not np.allclose(data[:, 0].reshape(points, count), frequency, rtol=1e-9, atol=0):
+            raise rf.MeasurementError("the load sweep does not repeat its frequencies at every control voltage")
+    shape = (points, count)
+    current_a, v_blocked, v_mid, v_gate = (values.reshape(shape) for values in complex_columns(node_a, 1, 4))
+    current_b = complex_columns(node_b, 1, 1)[0].reshape(shape)
+    load_a = 1 / -current_a
+    load_b = 1 / -current_b
+    block, z_c1, checks = fit.load_elements(frequency, -current_a, v_blocked, v_mid, v_gate,
+                                            coils["l1"], coils["l2"])
     mismatch = float(np.max(np.abs(np.degrees(np.angle(fit.reflection(load_a) / fit.reflection(load_b))))))
-    return 0.5 * (bias[:, 1] + bias[:, 2]), frequency, 0.5 * (load_a + load_b), cdc, c1, mismatch
+    return 0.5 * (bias[:, 1] + bias[:, 2]), frequency, 0.5 * (load_a + load_b), block, z_c1, checks, mismatch
 
 
 # Take the hybrid at the model frequency
@@ -157,18 +160,29 @@ def main(folder):
     # whole load, varactor branch fitted inside it
     print("fitting the load", flush=True)
     coils = fit.read_load_coils(os.path.join(ROOT, "spice", "fp_load.spice"))
-    volts, frequency, impedance, cdc, c1, load_mismatch = loads(folder, coils)
-    params.update(vgb=VGB, l1=coils["l1"], l2=coils["l2"], c1=c1, cdc=cdc, coil_q=fit.COIL_Q,
+    volts, frequency, impedance, block, z_c1, checks, load_mismatch = loads(folder, coils)
+    params.update(vgb=VGB, l1=coils["l1"], l2=coils["l2"], coil_q=fit.COIL_Q,
                   q_frequency=fit.Q_FREQUENCY, fit_frequency=fit.FIT_FREQUENCY,
                   frequency=fit.MODEL_FREQUENCY)
     codes = np.arange(64)
     controls = fit.control_voltage(params, codes)
     window = (float(np.min(controls)) - 0.03, float(np.max(controls)) + 0.03)
-    varactor, load_error = fit.fit_varactor(params, volts, frequency, impedance, window)
+    columns = fit.frequency_columns(frequency, fit.FIT_FREQUENCIES)
+    varactor, load_error = fit.fit_varactor(params, volts, frequency[columns], impedance[:, columns], window,
+                                            block[:, columns], z_c1[columns])
     params.update(varactor)
+    model_column, = fit.frequency_columns(frequency, [fit.MODEL_FREQUENCY])
+    params.update(fit.element_params(block[:, model_column], z_c1[model_column]))
     params.update(fit.hybrid_params(hybrid(folder)))
-    rf.print_figure("cdc_pf", 1e12 * cdc)
-    rf.print_figure("c1_ff", 1e15 * c1)
+    cdc_b, cdc_c, zc1 = block[1, model_column], block[2, model_column], z_c1[model_column]
+    rf.print_figure("cdc_b_re_ohm", cdc_b.real)
+    rf.print_figure("cdc_b_im_ohm", cdc_b.imag)
+    rf.print_figure("cdc_c_im_ms", 1e3 * cdc_c.imag)
+    rf.print_figure("cdc_fit_residual", checks["residual"])
+    rf.print_figure("cdc_reciprocity_error", checks["reciprocity"])
+    rf.print_figure("zc1_re_ohm", zc1.real)
+    rf.print_figure("zc1_im_ohm", zc1.imag)
+    rf.print_figure("zc1_spread", checks["c1_spread"])
     rf.print_figure("load_fit_error_deg", load_error)
     rf.print_figure("load_pair_mismatch_deg", load_mismatch)
 
@@ -179,8 +193,10 @@ def main(folder):
         "",
         "Written by benches/model_bench.py from the block runs of this corner:",
         "the control path DC sweep and VDD ripple (model_control.sp), both loads",
-        "against control voltage at 57, 60.5 and 64 GHz (model_load.sp) and the",
-        "hybrid four-port at 60 GHz (model_hybrid.sp). SI units."])
+        "against control voltage from 57 to 64 GHz in 0.5 GHz steps (model_load.sp)",
+        "and the hybrid four-port at 60 GHz (model_hybrid.sp). The Cdc two-port and",
+        "Z_C1 are measured on the probed load, the varactor branch is fitted at 57,",
+        "60.5 and 64 GHz. SI units."])
 
     # model against the transistors
     model_vctl, model_phase, model_loss, model_ripple = run_model(folder, params_path)

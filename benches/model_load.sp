@@ -15,6 +15,8 @@ Vportb rfb 0 dc 0 ac 1
 Xloada rfa ctla vgb 0 fp_load
 Xloadb rfb ctlb vgb 0 fp_load
 
+* Keep the 0.5 GHz steps, because the bench needs 60 GHz for the model and 57, 60.5
+* and 64 GHz for the varactor fit.
 .control
 set wr_singlescale
 set appendwrite
@@ -23,7 +25,7 @@ while volts < 1.1005
   alter vctl dc = $&volts
   op
   wrdata load_bias.dat v(ctla) v(ctlb)
-  ac lin 3 57e9 64e9
+  ac lin 15 57e9 64e9
   wrdata load_a.dat i(vporta) v(xloada.blocked) v(xloada.mid) v(xloada.gate)
   wrdata load_b.dat i(vportb)
   destroy all

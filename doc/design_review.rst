@@ -80,8 +80,8 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 14
      - Capacitance-only extraction gives the cuts of the RF path 0 ohm, while each ohm in series with the varactor costs about 0.5 dB.
      - blocks loss_max as measured
-     - ``layout/fp_varactor.tcl`` counts the cuts of the gate stack and of the return to the control capacitor, computes their resistance from the kit's Magic extraction values, and writes it as ``rcut_varactor``, which fp_load places in series with the varactor in every bench. The gate stack reads 1.63 ohm, over its 0.5 ohm budget, because the 36 gate contacts alone give 0.42 ohm and more cuts would add RF wiring. The return reads 0.19 ohm. The loss rows are judged with the full 1.82 ohm in series.
-     - ``sparams`` on the extracted core. The datasheet gives the cut count and resistance.
+     - ``layout/fp_varactor_rf_path.py`` counts every cut and strip of the RF path out and back from the kit's Magic extraction values and writes the sum as ``rf_path``, which fp_load places in series with the varactor in every bench (rows 23 and 24). The gate side reads 2.2 ohm typical, over its 0.5 ohm budget, because the 36 gate contacts and Via1 alone give 0.7 ohm and more cuts would add RF wiring.
+     - ``sparams`` on the extracted core prints ``rf_path_ohm``. The datasheet gives the count part by part.
    * - 15
      - The locked corners pair the ss varactor with wcs capacitors, whose effects on tuning cancel. The crossings do not: ss with bcs passives gave 79.0 and 78.1 deg at 57 GHz and ff with wcs passives gave 9.50 dB on the landed schematic.
      - blocks steering at a crossing
@@ -95,7 +95,7 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 17
      - A model fitted on the bare varactor misses the wire loads and the corner values of C1 and Cdc, and a blended R(V) misses the resistance peak of the transition.
      - blocks the model row
-     - The model is fitted on the whole load as a one-port against control voltage, with R(V) given its peak, and compares absolute phase. Cdc and C1 are read from the load's probed nodes at each corner.
+     - The model is fitted on the whole load as a one-port against control voltage, with R(V) given its peak, and compares absolute phase. Cdc is taken as its two-port and C1 as its impedance, both measured from the load's probed nodes at each corner.
      - ``model`` at every corner prints ``load_fit_error_deg`` and ``phase_error_deg`` (row ``model``). ``doc/notes/model_load_fit.md`` records the forms that missed.
    * - 18
      - Centring the C-V transition with VGB needs about 1.15 V, above the 1.08 V rail, and would not shrink the largest step between codes.
@@ -122,3 +122,33 @@ The plan was reviewed before design work by readers who had the requirements and
      - bench too ideal
      - CLK, RST_N, LOAD, UPDATE and CODE_IN come through 1 kohm from 100 ps edges.
      - ``step`` at every corner.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again with its GDS, the count of its RF path and the kit's models of the load's capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The varactor's RF current returns through the control capacitor, whose Metal5 bottom plate reached the only VSS pin through one Via1, Via2, Via3 and Via4, about 36 ohm that neither the extraction nor the cut count saw. Planted in the present cell, the same slip gives 38.5 ohm and 21.8 dB of worst loss at typical.
+     - blocks loss_max as drawn
+     - The bottom plate is strapped to Metal1 under its edge with 280 cuts on each level, and VSS is labelled on the strap's Metal1, where a Metal1 ground plane lands. The count follows the current out and back, the gate stack, the spine as a ladder, the control rails, the capacitor and the strap.
+     - ``sparams`` prints ``rf_path_ohm``, held by the project's rows ``rf_path_typical``, ``rf_path_slow`` and ``rf_path_fast`` within 10 % of the drawn cell's value. The planted fault ``tests/faults/vss_strap_single_cut.patch`` (one cut a level on the strap) fails ``rf_path_typical``. ``doc/notes/varactor_rf_return.md``.
+   * - 24
+     - The count used the kit's typical cut values at every corner. With the high-end values the path is 4.61 ohm at the slow corners, and the landed load then gave 9.72 dB at slow_cold and 9.74 dB at slow_hot.
+     - blocks loss_max as drawn
+     - The locked corners carry ``rc_corner``, the count writes the path for the typical, high-end and low-end values, and the simulated resistance follows ``rc_corner``. The crossings take the values of their passives. The load was re-balanced (C1 4.75 um, L1 165 pH, L2 120 pH), giving up range that the fast corners could spare.
+     - ``sparams`` at every corner, and ``make crossings``. ``doc/notes/loss_rows_rf_path_at_corners.md`` records the attempt and the nine cases.
+   * - 25
+     - Cdc and C1 carry RF current, but cap_cmim is a capacitance with 55 mohm in series. The kit's cap_rfcmim adds about 15 pH of feed and plate inductance to Cdc, plate and skin resistance, and the bottom plate's substrate network, about 0.5 dB at every corner with the landed sizes.
+     - moves loss and range
+     - Both are cap_rfcmim, Cdc with the 10 um feed of the trace it meets and C1 fed across its whole side, and the load was sized with them. The hybrid keeps cap_cmim.
+     - ``sparams`` at every corner. The ``model`` bench takes Cdc and C1 from the load run at each corner.

@@ -105,7 +105,7 @@ module fencephase_model #(
 
     localparam real PI = 3.14159265358979;
     localparam real Z0 = 50.0;
-    localparam int PARAM_COUNT = 46;
+    localparam int PARAM_COUNT = 54;
 
     // Parameter names, in the order of the file that benches/model_bench.py writes
     string names [0:PARAM_COUNT-1] = '{
@@ -113,7 +113,10 @@ module fencephase_model #(
         "vgb", "cv_min", "cv_slope", "cv_channel", "v0", "vw", "q_knee",
         "rs_on", "rs_off", "rs_peak", "v_peak", "w_peak",
         "c_dispersion", "r_dispersion", "fit_frequency",
-        "l1", "c1", "l2", "cdc", "coil_q", "q_frequency", "frequency",
+        "l1", "zc1_re", "zc1_im", "l2",
+        "cdc_a_re", "cdc_a_im", "cdc_b_re", "cdc_b_im",
+        "cdc_c_re", "cdc_c_im", "cdc_d_re", "cdc_d_im",
+        "coil_q", "q_frequency", "frequency",
         "s21_re", "s21_im", "s31_re", "s31_im", "s41_re", "s41_im",
         "s42_re", "s42_im", "s43_re", "s43_im",
         "s22_re", "s22_im", "s23_re", "s23_im",
@@ -126,7 +129,8 @@ module fencephase_model #(
     real vgb, cv_min, cv_slope, cv_channel, v0, vw, q_knee;
     real rs_on, rs_off, rs_peak, v_peak, w_peak;
     real c_dispersion, r_dispersion, fit_frequency;
-    real l1, c1, l2, cdc, coil_q, q_frequency, frequency;
+    real l1, l2, coil_q, q_frequency, frequency;
+    complex_number zc1, cdc_a, cdc_b, cdc_c, cdc_d;
     real ripple_h_1mhz, ripple_h_10mhz;
     hybrid_sparameters hybrid = new;
     bit  loaded = 1'b0;
@@ -144,7 +148,7 @@ module fencephase_model #(
         return values[slot];
     endfunction
 
-    function automatic complex_number sparameter(string name);
+    function automatic complex_number complex_parameter(string name);
         return cx(value_of({name, "_re"}), value_of({name, "_im"}));
     endfunction
 
@@ -209,23 +213,26 @@ module fencephase_model #(
         r_dispersion = value_of("r_dispersion");
         fit_frequency = value_of("fit_frequency");
         l1 = value_of("l1");
-        c1 = value_of("c1");
+        zc1 = complex_parameter("zc1");
         l2 = value_of("l2");
-        cdc = value_of("cdc");
+        cdc_a = complex_parameter("cdc_a");
+        cdc_b = complex_parameter("cdc_b");
+        cdc_c = complex_parameter("cdc_c");
+        cdc_d = complex_parameter("cdc_d");
         coil_q = value_of("coil_q");
         q_frequency = value_of("q_frequency");
         frequency = value_of("frequency");
         ripple_h_1mhz = value_of("ripple_h_1mhz");
         ripple_h_10mhz = value_of("ripple_h_10mhz");
-        hybrid.s21 = sparameter("s21");
-        hybrid.s31 = sparameter("s31");
-        hybrid.s41 = sparameter("s41");
-        hybrid.s42 = sparameter("s42");
-        hybrid.s43 = sparameter("s43");
-        hybrid.s22 = sparameter("s22");
-        hybrid.s23 = sparameter("s23");
-        hybrid.s32 = sparameter("s32");
-        hybrid.s33 = sparameter("s33");
+        hybrid.s21 = complex_parameter("s21");
+        hybrid.s31 = complex_parameter("s31");
+        hybrid.s41 = complex_parameter("s41");
+        hybrid.s42 = complex_parameter("s42");
+        hybrid.s43 = complex_parameter("s43");
+        hybrid.s22 = complex_parameter("s22");
+        hybrid.s23 = complex_parameter("s23");
+        hybrid.s32 = complex_parameter("s32");
+        hybrid.s33 = complex_parameter("s33");
         loaded = 1'b1;
     end
 
@@ -265,12 +272,12 @@ module fencephase_model #(
         return cx(0.0, -1.0 / (2.0 * PI * frequency * capacitance));
     endfunction
 
-    // Zload = Zcdc + ZL2 + (ZC1 || (ZL1 + Rv + ZCv))
+    // Z = ZL2 + (ZC1 || (ZL1 + Rv + ZCv)), then Zload = (A Z + B) / (C Z + D) through Cdc
     function automatic complex_number load_impedance(real v);
-        complex_number varactor, branch;
+        complex_number varactor, inner;
         varactor = cadd(cx(varactor_r(v), 0.0), capacitor(varactor_c(v)));
-        branch = parallel(capacitor(c1), cadd(coil(l1), varactor));
-        return cadd(capacitor(cdc), cadd(coil(l2), branch));
+        inner = cadd(coil(l2), parallel(zc1, cadd(coil(l1), varactor)));
+        return cdiv(cadd(cmul(cdc_a, inner), cdc_b), cadd(cmul(cdc_c, inner), cdc_d));
     endfunction
 
     function automatic complex_number shifter_transmission(real v);

@@ -11,7 +11,14 @@ Z0 = 50.0
 COIL_Q = 15.0
 Q_FREQUENCY = 60.5e9
 FIT_FREQUENCY = 60.5e9
+FIT_FREQUENCIES = (57e9, 60.5e9, 64e9)
 MODEL_FREQUENCY = 60e9
+
+# The load's passive elements are linear and wrdata writes 11 digits, so their
+# checks hold to about 1e-10. A coil value off by 0.1 % breaks reciprocity by 1e-3.
+ELEMENT_TOLERANCE = 1e-6
+# Above this the control sweep moves the inner impedance too little to separate A from B
+SWEEP_CONDITION_LIMIT = 1e4
 
 VARACTOR_NAMES = ["cv_min", "cv_slope", "cv_channel", "v0", "vw", "q_knee",
                   "rs_on", "rs_off", "rs_peak", "v_peak", "w_peak",
@@ -40,9 +47,12 @@ PARAMETER_NOTES = [
     ("r_dispersion", "", "relative change of resistance per relative change of frequency"),
     ("fit_frequency", "Hz", "frequency at which the dispersion terms vanish"),
     ("l1", "H", "coil to the varactor gate, drawn value"),
-    ("c1", "F", "shunt capacitance at the coil junction, cap_cmim and wire"),
+    ("zc1_re", "ohm", "C1 cap_rfcmim with its wire at the coil junction, impedance at the model frequency, real part"),
+    ("zc1_im", "ohm", "C1 cap_rfcmim with its wire, impedance at the model frequency, imaginary part"),
     ("l2", "H", "series coil after the DC block, drawn value"),
-    ("cdc", "F", "DC block cap_cmim"),
+] + [(f"cdc_{entry}_{part}", unit, f"DC block cap_rfcmim, two-port {entry.upper()} from RF to L2 at the model "
+      f"frequency, {'real' if part == 're' else 'imaginary'} part")
+     for entry, unit in (("a", ""), ("b", "ohm"), ("c", "S"), ("d", "")) for part in ("re", "im")] + [
     ("coil_q", "", "coil quality factor"),
     ("q_frequency", "Hz", "frequency at which coil_q holds"),
     ("frequency", "Hz", "frequency of the model and of the hybrid S-parameters"),
@@ -99,21 +109,75 @@ def capacitor_impedance(capacitance, frequency):
     return 1 / (2j * math.pi * frequency * capacitance)
 
 
-# Take Cdc and C1 from the probed nodes of the load
-def load_elements(frequency, current, v_blocked, v_mid, v_gate, l1):
-    """Drive of 1 V at RF; current into RF; node voltages of fp_load."""
+# Measure Cdc and C1 from the probed nodes of the load
+def load_elements(frequency, current, v_blocked, v_mid, v_gate, l1, l2):
+    """Drive of 1 V at RF. current (into RF) and the node voltages of fp_load are
+    (control voltages, frequencies). Returns the Cdc two-port (A, B, C, D) as a
+    (4, frequencies) array, Z_C1 per frequency and the worst check values."""
     frequency = np.asarray(frequency, float)
-    omega = 2 * math.pi * frequency
-    z_cdc = (1.0 - np.asarray(v_blocked)) / np.asarray(current)
-    i_l1 = (np.asarray(v_mid) - np.asarray(v_gate)) / coil_impedance(l1, frequency)
-    y_c1 = (np.asarray(current) - i_l1) / np.asarray(v_mid)
-    cdc = -1 / (omega * z_cdc.imag)
-    c1 = y_c1.imag / omega
-    for name, values in (("cdc", cdc), ("c1", c1)):
-        if not np.all(values > 0) or np.ptp(values) > 0.02 * np.median(values):
-            raise FitError(f"{name} from the probed nodes is not one capacitance: "
-                           f"{np.min(values):.4g} to {np.max(values):.4g} F")
-    return float(np.median(cdc)), float(np.median(c1))
+    current, v_blocked, v_mid, v_gate = (np.asarray(values, complex)
+                                         for values in (current, v_blocked, v_mid, v_gate))
+    shape = (len(current) if current.ndim else 0, frequency.size)
+    if frequency.ndim != 1 or shape[0] < 3 \
+            or any(values.shape != shape for values in (current, v_blocked, v_mid, v_gate)):
+        raise FitError("the probed nodes must be (control voltages, frequencies) with 3 or more voltages")
+    if not all(np.all(np.isfinite(values)) for values in (frequency, current, v_blocked, v_mid, v_gate)):
+        raise FitError("the probed nodes hold a non-finite value")
+    i_l2 = (v_blocked - v_mid) / coil_impedance(l2, frequency)
+    i_l1 = (v_mid - v_gate) / coil_impedance(l1, frequency)
+
+    # fit [1, I_rf] = [[A, B], [C, D]] [v_blocked, I_L2] at each frequency
+    block = np.empty((4, frequency.size), complex)
+    residual = 0.0
+    for column in range(frequency.size):
+        drive = np.column_stack([v_blocked[:, column], i_l2[:, column]])
+        singular = np.linalg.svd(drive, compute_uv=False)
+        if singular[1] * SWEEP_CONDITION_LIMIT < singular[0]:
+            raise FitError(f"the load sweep at {frequency[column] / 1e9:g} GHz does not separate "
+                           f"the Cdc two-port (condition {singular[0] / max(singular[1], 1e-300):.3g})")
+        for row, target in ((0, np.ones(shape[0], complex)), (1, current[:, column])):
+            solution = np.linalg.lstsq(drive, target, rcond=None)[0]
+            block[2 * row:2 * row + 2, column] = solution
+            residual = max(residual, float(np.linalg.norm(drive @ solution - target) / np.linalg.norm(target)))
+    a, b, c, d = block
+    reciprocity = float(np.max(np.abs(a * d - b * c - 1)))
+    if not residual <= ELEMENT_TOLERANCE:
+        raise FitError(f"the Cdc two-port does not fit the sweep: relative residual {residual:.3g}")
+    if not reciprocity <= ELEMENT_TOLERANCE:
+        raise FitError(f"the Cdc two-port is not reciprocal: AD - BC is off 1 by {reciprocity:.3g}")
+
+    # take C1 with its wire, which must not move with control voltage
+    z_c1 = v_mid / (i_l2 - i_l1)
+    centre = np.mean(z_c1, axis=0)
+    spread = float(np.max(np.abs(z_c1 - centre) / np.abs(centre)))
+    if not spread <= ELEMENT_TOLERANCE:
+        raise FitError(f"Z_C1 from the probed nodes changes with control voltage by {spread:.3g} of itself")
+    return block, centre, {"residual": residual, "reciprocity": reciprocity, "c1_spread": spread}
+
+
+# Find the columns of a frequency sweep
+def frequency_columns(frequency, wanted):
+    frequency = np.asarray(frequency, float)
+    columns = []
+    for value in wanted:
+        hits = np.flatnonzero(np.abs(frequency - value) < 1e6)
+        if hits.size != 1:
+            raise FitError(f"the load sweep has no single point at {value / 1e9:g} GHz")
+        columns.append(int(hits[0]))
+    return columns
+
+
+def element_params(block, z_c1):
+    params = {"zc1_re": float(np.real(z_c1)), "zc1_im": float(np.imag(z_c1))}
+    for entry, value in zip("abcd", block):
+        params[f"cdc_{entry}_re"] = float(np.real(value))
+        params[f"cdc_{entry}_im"] = float(np.imag(value))
+    return params
+
+
+def model_elements(params):
+    block = np.array([params[f"cdc_{entry}_re"] + 1j * params[f"cdc_{entry}_im"] for entry in "abcd"])
+    return block, params["zc1_re"] + 1j * params["zc1_im"]
 
 
 # Varactor branch: channel charge, capacitance and resistance
@@ -140,14 +204,16 @@ def varactor_r(params, vctl, frequency):
     return (params["rs_off"] + (params["rs_on"] - params["rs_off"]) * share + peak) * spread
 
 
-def load_impedance(params, vctl, frequency):
+# Zload = (A Z + B) / (C Z + D), Z = ZL2 + (ZC1 || (ZL1 + Rv + ZCv))
+def load_impedance(params, vctl, frequency, block, z_c1):
+    """block: Cdc two-port (A, B, C, D) and z_c1, each at frequency."""
     q, fq = params["coil_q"], params["q_frequency"]
     branch = (varactor_r(params, vctl, frequency)
               + capacitor_impedance(varactor_c(params, vctl, frequency), frequency)
               + coil_impedance(params["l1"], frequency, q, fq))
-    shunt = capacitor_impedance(params["c1"], frequency)
-    middle = branch * shunt / (branch + shunt)
-    return capacitor_impedance(params["cdc"], frequency) + coil_impedance(params["l2"], frequency, q, fq) + middle
+    inner = coil_impedance(params["l2"], frequency, q, fq) + z_c1 * branch / (z_c1 + branch)
+    a, b, c, d = block
+    return (a * inner + b) / (c * inner + d)
 
 
 def reflection(impedance):
@@ -155,12 +221,18 @@ def reflection(impedance):
 
 
 # Fit the varactor branch to the whole load
-def fit_varactor(fixed, vctl, frequency, impedance, window):
-    """fixed: vgb, l1, l2, c1, cdc, coil_q, q_frequency, fit_frequency.
-    vctl (n), frequency (m), impedance (n, m). Fits inside window = (low, high)."""
+def fit_varactor(fixed, vctl, frequency, impedance, window, block, z_c1):
+    """fixed: vgb, l1, l2, coil_q, q_frequency, fit_frequency.
+    vctl (n), frequency (m), impedance (n, m), block (4, m), z_c1 (m).
+    Fits inside window = (low, high)."""
     vctl = np.asarray(vctl, float)
     frequency = np.asarray(frequency, float)
     impedance = np.asarray(impedance, complex)
+    block = np.asarray(block, complex)
+    z_c1 = np.asarray(z_c1, complex)
+    if impedance.shape != (vctl.size, frequency.size) or block.shape != (4, frequency.size) \
+            or z_c1.shape != frequency.shape:
+        raise FitError("the load, the Cdc two-port and Z_C1 do not match the frequencies")
     inside = (vctl >= window[0]) & (vctl <= window[1])
     if np.count_nonzero(inside) < 20:
         raise FitError(f"only {np.count_nonzero(inside)} load points inside {window}")
@@ -176,15 +248,17 @@ def fit_varactor(fixed, vctl, frequency, impedance, window):
         return params
 
     def residual(values):
-        error = reflection(load_impedance(unpack(values), volts, frequency[None, :])) - target
+        error = reflection(load_impedance(unpack(values), volts, frequency[None, :], block, z_c1)) - target
         return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
     # start from the de-embedded branch at the fit frequency
     column = int(np.argmin(np.abs(frequency - fixed["fit_frequency"])))
     f0 = frequency[column]
     q, fq = fixed["coil_q"], fixed["q_frequency"]
-    middle = impedance[inside, column] - capacitor_impedance(fixed["cdc"], f0) - coil_impedance(fixed["l2"], f0, q, fq)
-    branch = 1 / (1 / middle - 1 / capacitor_impedance(fixed["c1"], f0)) - coil_impedance(fixed["l1"], f0, q, fq)
+    a, b, c, d = block[:, column]
+    load = impedance[inside, column]
+    middle = (d * load - b) / (a - c * load) - coil_impedance(fixed["l2"], f0, q, fq)
+    branch = 1 / (1 / middle - 1 / z_c1[column]) - coil_impedance(fixed["l1"], f0, q, fq)
     capacitance = -1e15 / (2 * math.pi * f0 * branch.imag)
     resistance = branch.real
     vgs = fixed["vgb"] - vctl[inside]
@@ -206,7 +280,7 @@ def fit_varactor(fixed, vctl, frequency, impedance, window):
     if best is None or not np.all(np.isfinite(best.x)):
         raise FitError("the varactor fit did not converge")
     params = unpack(best.x)
-    model = reflection(load_impedance(params, volts, frequency[None, :]))
+    model = reflection(load_impedance(params, volts, frequency[None, :], block, z_c1))
     phase_error = np.degrees(np.abs(np.angle(model / target)))
     return {name: params[name] for name in VARACTOR_NAMES}, float(np.max(phase_error))
 
@@ -237,7 +311,8 @@ def hybrid_params(matrix):
 
 
 def shifter_transmission(params, vctl):
-    gamma = reflection(load_impedance(params, vctl, params["frequency"]))
+    block, z_c1 = model_elements(params)
+    gamma = reflection(load_impedance(params, vctl, params["frequency"], block, z_c1))
     return transmission(hybrid_matrix(params), gamma, gamma)
 
 

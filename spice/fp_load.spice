@@ -13,7 +13,9 @@ Xcdc RF blocked VSS cap_rfcmim w=30u l=30u wfeed=10u
 * L2 and C1 give up range that the fast corners can spare for loss at the slow corners,
 * where the RF path resistance is highest. A shorter L1 gained on both.
 Xl2 blocked mid fp_coil inductance=120p
-Xc1 mid VSS VSS cap_rfcmim w=4.75u l=4.75u wfeed=4.75u
+* C1 is below the 7 um that the kit states for cap_rfcmim, so its fitted feed and plate
+* terms are extrapolated. The feed is the widest the plate allows, w - 1.2 um.
+Xc1 mid VSS VSS cap_rfcmim w=4.75u l=4.75u wfeed=3.55u
 Xl1 mid gate fp_coil inductance=165p
 
 * varactor, gate at VGB through its own rhigh

@@ -10,11 +10,13 @@ import model_bench
 import rfmeasure as rf
 
 FREQUENCIES = np.array([57e9, 60.5e9, 64e9])
+SWEEP_FREQUENCIES = np.linspace(57e9, 64e9, 15)
+VOLTS = np.arange(0.1, 1.1, 0.01)
 
 
 def known_params():
     params = {
-        "vgb": 1.0, "l1": 190e-12, "l2": 110e-12, "c1": 38e-15, "cdc": 1.35e-12,
+        "vgb": 1.0, "l1": 165e-12, "l2": 120e-12,
         "coil_q": 15.0, "q_frequency": 60.5e9, "fit_frequency": 60.5e9, "frequency": 60e9,
         "cv_min": 32e-15, "cv_slope": 0.5e-15, "cv_channel": 270e-15, "v0": 0.34, "vw": 0.032,
         "q_knee": 28.0, "rs_on": 10.0, "rs_off": 16.0, "rs_peak": 5.0, "v_peak": 0.48,
@@ -47,43 +49,101 @@ def test_control_fit_needs_64_codes():
         fit.fit_control(np.zeros(63), np.zeros(63))
 
 
-def probed_nodes(params, frequency):
-    """Node voltages of the load for 1 V at RF, by hand."""
-    branch = (fit.varactor_r(params, 0.6, frequency)
-              + fit.capacitor_impedance(fit.varactor_c(params, 0.6, frequency), frequency)
-              + fit.coil_impedance(params["l1"], frequency))
-    total = fit.load_impedance(params, 0.6, frequency)
-    current = 1 / total
-    v_blocked = 1 - current * fit.capacitor_impedance(params["cdc"], frequency)
-    v_mid = v_blocked - current * fit.coil_impedance(params["l2"], frequency)
-    v_gate = v_mid - (v_mid / branch) * fit.coil_impedance(params["l1"], frequency)
+def series_rlc(resistance, inductance, capacitance, frequency):
+    omega = 2 * math.pi * frequency
+    return resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+
+
+def known_elements(frequency):
+    """Cdc as a tee: series R, L and C, a shunt of 12 fF and 300 ohm, then 4 pH.
+    C1 as a series R, L and C."""
+    omega = 2 * math.pi * frequency
+    first = series_rlc(0.6, 11e-12, 1.35e-12, frequency)
+    shunt = 1 / (300 + 1 / (1j * omega * 12e-15))
+    second = 1j * omega * 4e-12
+    block = np.array([1 + first * shunt, first + second + first * second * shunt, shunt, 1 + second * shunt])
+    return (first, shunt, second), block, series_rlc(0.4, 3e-12, 38e-15, frequency)
+
+
+def probed_nodes(params, frequency, volts=VOLTS):
+    """Current into RF and the node voltages for 1 V at RF, solved node by node."""
+    (first, shunt, second), _, z_c1 = known_elements(frequency)
+    volts = np.asarray(volts)[:, None]
+    z_l1 = fit.coil_impedance(params["l1"], frequency)
+    z_l2 = fit.coil_impedance(params["l2"], frequency)
+    branch = (z_l1 + fit.varactor_r(params, volts, frequency)
+              + fit.capacitor_impedance(fit.varactor_c(params, volts, frequency), frequency))
+    inner = z_l2 + z_c1 * branch / (z_c1 + branch)
+    v_tee = 1 / (1 + first * (shunt + 1 / (second + inner)))
+    i_l2 = v_tee / (second + inner)
+    current = (1 - v_tee) / first
+    v_blocked = i_l2 * inner
+    v_mid = v_blocked - i_l2 * z_l2
+    v_gate = v_mid - v_mid / branch * z_l1
     return current, v_blocked, v_mid, v_gate
 
 
-def test_load_elements_from_probed_nodes():
-    print("Cdc and C1 from the node voltages of a known load")
+def test_load_elements_recover_a_known_tee_and_shunt():
+    print("Cdc two-port and Z_C1 from the node voltages of a known load")
     params = known_params()
-    nodes = probed_nodes(params, FREQUENCIES)
-    cdc, c1 = fit.load_elements(FREQUENCIES, *nodes, params["l1"])
-    assert cdc == pytest.approx(params["cdc"], rel=1e-9)
-    assert c1 == pytest.approx(params["c1"], rel=1e-9)
+    nodes = probed_nodes(params, SWEEP_FREQUENCIES)
+    block, z_c1, checks = fit.load_elements(SWEEP_FREQUENCIES, *nodes, params["l1"], params["l2"])
+    _, known_block, known_c1 = known_elements(SWEEP_FREQUENCIES)
+    assert np.allclose(block, known_block, rtol=1e-9, atol=1e-12)
+    assert np.allclose(z_c1, known_c1, rtol=1e-9)
+    assert checks["residual"] < 1e-12 and checks["reciprocity"] < 1e-12 and checks["c1_spread"] < 1e-12
+    load = fit.load_impedance(params, VOLTS[:, None], SWEEP_FREQUENCIES, block, z_c1)
+    assert np.allclose(load, 1 / nodes[0], rtol=1e-9)
 
 
 def test_load_elements_fail_on_swapped_nodes():
     params = known_params()
     current, v_blocked, v_mid, v_gate = probed_nodes(params, FREQUENCIES)
     with pytest.raises(fit.FitError):
-        fit.load_elements(FREQUENCIES, current, v_blocked, v_gate, v_mid, params["l1"])
+        fit.load_elements(FREQUENCIES, current, v_blocked, v_gate, v_mid, params["l1"], params["l2"])
+
+
+def test_load_elements_fail_on_a_wrong_coil():
+    print("L2 off by 1 % breaks reciprocity, L1 off by 1 % moves Z_C1 with control voltage")
+    params = known_params()
+    nodes = probed_nodes(params, FREQUENCIES)
+    with pytest.raises(fit.FitError, match="reciprocal"):
+        fit.load_elements(FREQUENCIES, *nodes, params["l1"], 1.01 * params["l2"])
+    with pytest.raises(fit.FitError, match="Z_C1"):
+        fit.load_elements(FREQUENCIES, *nodes, 1.01 * params["l1"], params["l2"])
+
+
+def test_load_elements_fail_on_bad_input():
+    params = known_params()
+    current, v_blocked, v_mid, v_gate = probed_nodes(params, FREQUENCIES)
+    garbled = v_blocked.copy()
+    garbled[40, 1] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.load_elements(FREQUENCIES, current, garbled, v_mid, v_gate, params["l1"], params["l2"])
+    with pytest.raises(fit.FitError):
+        fit.load_elements(FREQUENCIES, current[:, :2], v_blocked, v_mid, v_gate, params["l1"], params["l2"])
+    still = [values[:1].repeat(len(VOLTS), axis=0) for values in (current, v_blocked, v_mid, v_gate)]
+    with pytest.raises(fit.FitError, match="separate"):
+        fit.load_elements(FREQUENCIES, *still, params["l1"], params["l2"])
+    bumped = current.copy()
+    bumped[40, 1] *= 1.001
+    with pytest.raises(fit.FitError, match="residual"):
+        fit.load_elements(FREQUENCIES, bumped, v_blocked, v_mid, v_gate, params["l1"], params["l2"])
+
+
+def test_frequency_columns_need_every_frequency():
+    assert fit.frequency_columns(SWEEP_FREQUENCIES, [57e9, 60e9, 64e9]) == [0, 6, 14]
+    with pytest.raises(fit.FitError):
+        fit.frequency_columns(FREQUENCIES, [fit.MODEL_FREQUENCY])
 
 
 def test_varactor_fit_recovers_a_known_load():
     print("fit of a load made from the model's own equations")
     params = known_params()
-    volts = np.arange(0.1, 1.1, 0.01)
-    impedance = fit.load_impedance(params, volts[:, None], FREQUENCIES[None, :])
-    fixed = {name: params[name] for name in
-             ("vgb", "l1", "l2", "c1", "cdc", "coil_q", "q_frequency", "fit_frequency")}
-    varactor, error = fit.fit_varactor(fixed, volts, FREQUENCIES, impedance, (0.27, 0.91))
+    _, block, z_c1 = known_elements(FREQUENCIES)
+    impedance = fit.load_impedance(params, VOLTS[:, None], FREQUENCIES[None, :], block, z_c1)
+    fixed = {name: params[name] for name in ("vgb", "l1", "l2", "coil_q", "q_frequency", "fit_frequency")}
+    varactor, error = fit.fit_varactor(fixed, VOLTS, FREQUENCIES, impedance, (0.27, 0.91), block, z_c1)
     assert error < 0.05
     fitted = dict(fixed, **varactor)
     grid = np.linspace(0.3, 0.88, 30)
@@ -92,10 +152,12 @@ def test_varactor_fit_recovers_a_known_load():
 
 def test_varactor_fit_needs_points_in_the_window():
     params = known_params()
-    volts = np.arange(0.1, 1.1, 0.01)
-    impedance = fit.load_impedance(params, volts[:, None], FREQUENCIES[None, :])
+    _, block, z_c1 = known_elements(FREQUENCIES)
+    impedance = fit.load_impedance(params, VOLTS[:, None], FREQUENCIES[None, :], block, z_c1)
     with pytest.raises(fit.FitError):
-        fit.fit_varactor(params, volts, FREQUENCIES, impedance, (0.5, 0.6))
+        fit.fit_varactor(params, VOLTS, FREQUENCIES, impedance, (0.5, 0.6), block, z_c1)
+    with pytest.raises(fit.FitError):
+        fit.fit_varactor(params, VOLTS, FREQUENCIES, impedance, (0.27, 0.91), block[:, :2], z_c1)
 
 
 def test_transmission_of_ideal_hybrid():
@@ -137,6 +199,8 @@ def full_params():
     s[3, 1], s[3, 2] = -1 / root, -1j / root
     s[1, 1] = s[2, 2] = 0.05
     params.update(fit.hybrid_params(s))
+    _, block, z_c1 = known_elements(60e9)
+    params.update(fit.element_params(block, z_c1))
     return params
 
 
@@ -172,7 +236,7 @@ def test_parameter_file_rejects_bad_input(tmp_path):
     with pytest.raises(rf.MeasurementError):
         model_bench.run_model(str(tmp_path), str(tmp_path / "none.params"))
     incomplete = full_params()
-    del incomplete["cdc"]
+    del incomplete["cdc_b_im"]
     with pytest.raises(fit.FitError):
         fit.write_params(path, incomplete, ["test corner"])
 

@@ -12,4 +12,4 @@ Note that Magic writes `pre_layout=0` on each extracted MOS, which removes the f
 | 0.6 V | 42.3 fF | 42.7 fF | 2.43 | 2.66 |
 | 0.9 V | 27.8 fF | 28.6 fF | 4.27 | 4.96 |
 
-The extracted Q leaves out the cut resistance (`varactor_cut_resistance.md`). Without its RF stack the same gate line still extracts about 5.7 fF in Magic, mostly in the gate heads and the spine, so 1 fF of RF wiring cannot be reached while every gate is contacted at both ends.
+The extracted Q leaves out the resistance of the RF path, which the benches add in series (`varactor_cut_resistance.md`). Without its RF stack the same gate line still extracts about 5.7 fF in Magic, mostly in the gate heads and the spine, so 1 fF of RF wiring cannot be reached while every gate is contacted at both ends.
