@@ -2,7 +2,8 @@ fencephase full-scale code step through the controller gates
 .include spice/fp_load.spice
 .include spice/fencephase.spice
 .include build/ctrl/fencephase_ctrl.spice
-* Looser absolute tolerances carry the slow_cold supply ramp past a timestep failure at VREFH.
+* Looser absolute tolerances and a 5 ns step limit carry the supply ramp past a timestep
+* failure at VREFH, at slow_cold and at the ss/bcs cold crossing.
 .option num_threads=1 method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 
 * supply ramp, shared by the analog blocks and the logic levels
@@ -141,7 +142,7 @@ end
 
 * the controller acting from the supply ramp on
 save v(xdut.vctla) v(xdut.vctlb) v(code0) v(code5)
-tran 10n 23u 0 10n
+tran 10n 23u 0 5n
 wrdata step_tran.dat v(xdut.vctla) v(xdut.vctlb) v(code0) v(code5)
 .endc
 .end

@@ -13,25 +13,25 @@ fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz re
 
 ## Results
 
-The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. Figures are at the typical corner (tt, 1.20 V, 27 C). The extracted column is from `signoff run signoff/fencephase.toml` at commit 001e097, the run that `.ci/run` makes, and the schematic column from `signoff sim signoff/fencephase.toml sparams ripple step model --schematic` on the same commit. These are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts.
+The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. The drawn varactor's RF path, which the capacitance-only extraction leaves at 0 ohm, is counted from the kit's extraction values of each corner and simulated in series. The figures are from `signoff run signoff/fencephase.toml` at commit 35651fe, the run that `.ci/run` makes, on a clean clone. They are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts. The typical column is tt, 1.20 V and 27 C, and the worst column is the worst of the five corners.
 
-| Row | Bench | Limit | Extracted core | Schematic |
+| Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
-| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 105.9 / 101.1 / 98.3 deg | 110.1 / 105.2 / 102.3 deg |
+| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 100.6 / 95.3 / 91.7 deg | 96.6 / 91.9 / 88.3 deg |
 | Steps against the phase direction | sparams | 0 | 0 | 0 |
-| Insertion loss, worst code, 57 to 64 GHz | sparams | at most 9 dB | 8.06 dB | 8.51 dB |
-| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 2.43 dB | 2.70 dB |
-| Input return loss, every code | sparams | at least 10 dB | 21.5 dB (21.4 dB worst of 10 mismatch seeds) | 21.6 dB |
-| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.069 deg | 0.078 deg |
-| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.035 deg | 0.043 deg |
-| Full-scale settling to 1 deg | step | at most 2 us | 0.65 us | 0.58 us |
-| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 101.1 deg | 105.1 deg |
-| Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.64 deg (0.89 deg worst corner) | 0.62 deg |
-| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.0 deg | |
+| Insertion loss, worst code, 57 to 64 GHz | sparams | at most 9 dB | 7.99 dB | 8.60 dB (slow_hot) |
+| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 2.05 dB | 2.72 dB (fast_cold) |
+| Input return loss, every code | sparams | at least 10 dB | 21.7 dB (21.6 dB worst of 10 mismatch seeds) | 18.8 dB (fast_cold) |
+| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.064 deg | 0.067 deg (slow_hot) |
+| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.033 deg | 0.044 deg (fast_cold) |
+| Full-scale settling to 1 deg | step | at most 2 us | 0.67 us | 1.14 us (slow_cold) |
+| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.2 deg | 91.9 deg (slow_hot) |
+| Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.62 deg | 0.87 deg (fast_cold) |
+| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.0 deg | 82.6 deg |
 | Power, string current included | power | at most 0.4 mW | 0.108 mW | |
-| Input P1dB at 60 GHz (stretch) | p1db | at least 4 dBm | 3.0 dBm (missed, code 63) | |
+| Input P1dB at 60 GHz (stretch) | p1db | at least 4 dBm | 3.96 dBm (missed, code 63) | 1.3 dBm (missed, slow_cold) |
 
-Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The stretch row on P1dB is missed at every corner and gates nothing.
+Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The stretch row on P1dB is missed at four corners and gates nothing. The schematic runs were not repeated with the present load.
 
 ## Setting up
 
@@ -58,7 +58,7 @@ The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduc
 
 The `model` bench is a command (`benches/model_bench.py`) that simulates the blocks, fits the real-number model at the corner, writes the corner's parameter file into its run folder and compares the model with the whole circuit. `make model_params` refits `model/typical.params`, which the logic bench reads, and `make plots` draws the datasheet's plots from the folders of the last `signoff run`.
 
-`make layout` runs the Magic scripts in `layout/` into `build/layout/`, and makes the varactor's rfmode=1 extraction in `build/extracted/`. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
+`make layout` runs the Magic scripts in `layout/` into `build/layout/`, and makes the varactor's rfmode=1 extraction in `build/extracted/`. The varactor's script also writes the resistance of its RF path for the kit's typical, high-end and low-end extraction values into `build/layout/fp_varactor_rf_path.spice`, and every bench takes the one that the corner's `rc_corner` selects. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
 
 ## Touchstone files
 
@@ -84,7 +84,7 @@ The first comment line of each file names the code, the corner and the run folde
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics (fp_varactor, fp_hybrid, fp_dac, fp_buffer, fp_filter) |
-| layout/ | Magic scripts of the drawn core (fp_varactor, fp_buffer, fp_filter) and the rfmode=1 marker of the varactor's extraction |
+| layout/ | Magic scripts of the drawn core (fp_varactor, fp_buffer, fp_filter), the rfmode=1 marker of the varactor's extraction and the count of its RF path |
 | spice/ | fp_load, the fencephase top level and the coil models |
 | benches/ | ngspice decks, their post scripts, the model bench and the Touchstone writer |
 | rtl/, tb/, model/ | controller, its benches, the real-number model, its fitting code and its typical parameters |

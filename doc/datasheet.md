@@ -4,7 +4,7 @@ fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over a
 
 The core is drawn: the varactor cell (placed by both loads), the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, and every bench simulates their extraction inside the schematic top level. The hybrid, the DAC and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog model `fencephase_model`, which is fitted to the block runs at each corner and agrees with the transistors within 0.9 deg. Every figure below says which netlist and which run it comes from.
 
-The extracted figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here at commit 001e097 (SIGNOFF PASS). The schematic figures come from `signoff sim signoff/fencephase.toml sparams ripple step model --schematic --samples 0` at the five corners on the same commit. Both include the drawn varactor's 1.82 ohm cut resistance.
+The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 35651fe (SIGNOFF PASS), with the varactor, buffer and filter extracted. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
 
 ## Ports and conditions
 
@@ -25,64 +25,67 @@ The controller (fencephase_ctrl) has a shadow and an active code register. CODE_
 
 - **Hybrid.** The hybrid is a lumped coupled-coil quadrature hybrid: two coupled coils of 180 pH, 12 fF of cap_cmim from each coil end to ground and 33 fF across the pair. A branch-line hybrid of lumped parts moves in frequency with the cap_cmim corner, while the coupled-coil form keeps its match above 21 dB over the band at both capacitor corners. The coupling factor k = 0.75 is a model assumption for stacked thick-metal coils. The isolation of 27 dB that the loss budget needs holds for k of 0.72 or more. Every coil is a lumped model with Q = 15 at 60.5 GHz (L in series with R = 2 pi 60.5 GHz L / 15) and is not drawn.
 - **Varactor.** Each load holds 16 sg13_lv nMOS units (w = 1 um, l = 0.5 um, one finger) with source and drain on the control node and the gate on the RF node. The gate is held at VGB through a 54 kohm rhigh, so that the C-V transition falls inside the buffer's 0.3 to 0.88 V output. The units are simulated with rfmode=1, because the default model has no gate, channel or bulk resistance and would read lossless. The 0.5 um channel was chosen over the 0.13 um of the first cut because its non-quasi-static channel roughly doubles the capacitance swing at 60 GHz, which outweighs its lower Q (`doc/notes/loss_rows_varactor_channel.md`).
-- **Loads.** Each load is a 30 um square cap_cmim DC block (Cdc), L2 = 110 pH, C1 = 4.9 um square cap_cmim to ground and L1 = 190 pH to the varactor gate. Cdc lets the gate sit at VGB while the hybrid stays at ground. The load was sized for the widest worst-case range under the loss limits over the five corners and the four crossings, with the gate trace and the drawn cell's cut resistance counted.
+- **Loads.** Each load is a 30 um square DC block (Cdc), L2 = 120 pH, a 4.75 um square C1 to ground and L1 = 165 pH to the varactor gate. Cdc lets the gate sit at VGB while the hybrid stays at ground. Both capacitors are simulated as the kit's cap_rfcmim, which adds the feed and plate inductance, the plate resistance and the bottom plate's substrate network that cap_cmim leaves out at 60 GHz. Cdc has a 10 um feed, the width of the trace it meets, and its top plate faces the hybrid. C1 is below the 7 um that the kit states as the model's smallest side, so its feed and plate terms are extrapolated, and it has the widest feed its plate allows (3.55 um). The load was sized over the five corners and the four crossings with the drawn varactor's RF path at each case's extraction values. It gives up range that the fast corners can spare for loss at the slow corners, where that path is highest (`doc/notes/loss_rows_rf_path_at_corners.md`).
 
 ## Results over corners
 
-Each cell gives extracted / schematic, from the two runs named at the top. The corners are tt at 1.20 V and 27 C (typical), ss with wcs passives at 1.08 V and -20 or 85 C (slow_cold, slow_hot), and ff with bcs passives at 1.32 V and -20 or 85 C (fast_cold, fast_hot).
+Each cell is the extracted figure from the run named at the top. The corners are tt at 1.20 V and 27 C (typical), ss with wcs passives at 1.08 V and -20 or 85 C (slow_cold, slow_hot), and ff with bcs passives at 1.32 V and -20 or 85 C (fast_cold, fast_hot).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Range at 57 GHz (deg) | at least 80 | 105.9 / 110.1 | 108.0 / 112.7 | 104.5 / 109.7 | 104.5 / 107.5 | 102.1 / 105.7 |
-| Range at 60.5 GHz (deg) | at least 80 | 101.1 / 105.2 | 104.5 / 109.2 | 100.8 / 105.9 | 98.8 / 101.6 | 96.2 / 99.6 |
-| Range at 64 GHz (deg) | at least 80 | 98.3 / 102.3 | 103.4 / 108.1 | 99.5 / 104.7 | 94.7 / 97.5 | 92.0 / 95.3 |
-| Steps against the phase direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Insertion loss, worst (dB) | at most 9 | 8.06 / 8.51 | 8.31 / 8.78 | 8.33 / 8.83 | 7.82 / 8.24 | 7.85 / 8.31 |
-| Loss variation at 60 GHz (dB) | at most 4 | 2.43 / 2.70 | 2.27 / 2.52 | 2.15 / 2.13 | 2.99 / 3.27 | 2.37 / 2.67 |
-| Input return loss (dB) | at least 10 | 21.5 / 21.6 | 23.3 / 23.3 | 23.3 / 23.2 | 18.9 / 19.1 | 18.9 / 19.2 |
-| Largest step between codes at 60.5 GHz (deg, printed) | | 4.6 / 4.9 | 5.5 / 5.8 | 3.9 / 4.1 | 5.3 / 5.6 | 3.8 / 4.0 |
-| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.069 / 0.078 | 0.063 / 0.074 | 0.077 / 0.089 | 0.057 / 0.060 | 0.039 / 0.041 |
-| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.035 / 0.043 | 0.019 / 0.024 | 0.029 / 0.036 | 0.045 / 0.052 | 0.032 / 0.038 |
-| Full-scale settling to 1 deg (us) | at most 2 | 0.65 / 0.58 | 1.12 / 1.00 | 0.91 / 0.82 | 0.42 / 0.37 | 0.47 / 0.42 |
-| Span, codes 0 and 63, controller acting (deg) | at least 80 | 101.1 / 105.1 | 104.5 / 109.1 | 100.8 / 105.9 | 98.7 / 101.6 | 95.9 / 99.3 |
-| Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.64 / 0.62 | 0.73 / 0.70 | 0.44 / 0.41 | 0.89 / 0.88 | 0.49 / 0.48 |
-| Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.975 / 2.975 | 2.979 / 2.979 | 2.972 / 2.972 | 2.978 / 2.978 | 2.970 / 2.970 |
-| Buffer phase margin (deg) | at least 55 | 83.0 | 83.7 | 83.7 | 82.6 | 82.6 |
+| Range at 57 GHz (deg) | at least 80 | 100.6 | 100.4 | 96.6 | 102.1 | 99.5 |
+| Range at 60.5 GHz (deg) | at least 80 | 95.3 | 96.1 | 91.9 | 95.9 | 93.1 |
+| Range at 64 GHz (deg) | at least 80 | 91.7 | 93.9 | 89.4 | 91.2 | 88.3 |
+| Steps against the phase direction | 0 | 0 | 0 | 0 | 0 | 0 |
+| Insertion loss, worst (dB) | at most 9 | 7.99 | 8.58 | 8.60 | 7.67 | 7.70 |
+| Loss variation at 60 GHz (dB) | at most 4 | 2.05 | 2.48 | 2.45 | 2.72 | 2.10 |
+| Input return loss (dB) | at least 10 | 21.7 | 24.0 | 24.0 | 18.8 | 18.9 |
+| RF path of the varactor (ohm, own row) | 2.9, 5.0, 1.75 | 2.66 | 4.61 | 4.61 | 1.59 | 1.59 |
+| Largest step between codes at 60.5 GHz (deg, printed) | | 4.2 | 4.7 | 3.3 | 5.0 | 3.6 |
+| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.064 | 0.055 | 0.067 | 0.056 | 0.039 |
+| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.033 | 0.016 | 0.025 | 0.044 | 0.032 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.67 | 1.14 | 0.93 | 0.43 | 0.46 |
+| Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.2 | 96.0 | 91.9 | 95.9 | 92.9 |
+| Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.62 | 0.70 | 0.42 | 0.87 | 0.49 |
+| Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.975 | 2.979 | 2.972 | 2.978 | 2.970 |
+| Buffer phase margin (deg) | at least 55 | 83.0 | 83.7 | 83.6 | 82.6 | 82.6 |
 | Power (mW) | at most 0.4 | 0.108 | | | | |
-| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | **3.0** | **1.2** | **3.5** | **2.5** | **2.1** |
+| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | **3.96** | **1.3** | 4.7 | **2.9** | **2.3** |
 
-The phase margin, power and P1dB come from the extracted run only. Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.47 and 0.58 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. At slow_cold code 32 compresses first (`p1db` bench, 1 dB steps from -4 to 8 dBm).
+Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.46 and 0.57 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. Code 63 compresses first at every corner but slow_cold, where code 32 does (`p1db` bench, 1 dB steps from -4 to 8 dBm).
 
 The largest step between adjacent codes is the slope of the C-V transition times one LSB, against an ideal 1.5 degrees. Centring the transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the step, so VGB stays at 1.00 V.
 
-The project's own rows hold at every corner on the extracted run as well: gate bias within 0.06 mV of VGB, VGB current at most 2.6 nA, range at least 91.9 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 43.6 dB, no falling DAC step, the varactor's Q ratio at most 0.11, and no code off by over half an LSB through the controller gates.
+The project's own rows hold at every corner on the extracted run as well: gate bias within 0.10 mV of VGB, VGB current at most 4.6 nA, range at least 88.1 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 43.6 dB, no falling DAC step, the varactor's Q ratio at most 0.11, the RF path within its three rows, and no code off by over half an LSB through the controller gates.
 
 ![Relative phase and insertion loss against code at typical](plots/phase_loss.png)
 
-The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 160 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 001e097 by `make plots` (`doc/plots/make_plots.py`).
+The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 161 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 35651fe by `make plots` (`doc/plots/make_plots.py`).
 
 ![Full-scale step through the controller at typical](plots/step.png)
 
 ![Control-node ripple for 50 mV on VDD at 1 MHz](plots/ripple.png)
 ## Mismatch
 
-Ten fixed-seed samples at typical (`signoff run`, extracted) give ranges of 105.4 to 106.4, 100.6 to 101.7 and 97.7 to 99.0 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 8.05 to 8.09 dB and a return loss of 21.4 dB or more.
+Ten fixed-seed samples at typical (`signoff run`, extracted) give ranges of 100.3 to 101.3, 94.9 to 96.0 and 91.3 to 92.5 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 7.98 to 8.00 dB and a return loss of 21.6 dB or more.
 
-The buffer offset is untrimmed. Over the same ten samples the control voltage at code 32 lies between 0.581 and 0.614 V (nominal 0.593 V, standard deviation 9.2 mV), which moves the phase at code 32 relative to code 0 between 43.4 and 56.8 deg at 60.5 GHz (nominal 48.5 deg, standard deviation 3.6 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
+The buffer offset is untrimmed. Over the same ten samples the control voltage at code 32 lies between 0.573 and 0.605 V (nominal 0.593 V, standard deviation 12.1 mV), which moves the phase at code 32 relative to code 0 between 40.5 and 52.1 deg at 60.5 GHz (nominal 47.7 deg, standard deviation 4.3 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. Every row holds there. The worst figures are a range of 90.5 deg (ss_bcs_hot, 64 GHz), a loss of 8.17 dB (ff_wcs_cold), a ripple phase of 0.096 deg (ss_bcs_hot), a settling time of 0.84 us (ff_wcs_cold) and a buffer rejection of 44.3 dB (ss_bcs_hot).
+`make crossings` runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. The crossings take the RF path at the extraction values of their passives, low-end with bcs and high-end with wcs. Every row of the specification holds there. The worst figures are a range of 86.3 deg (ss_bcs_hot, 64 GHz), a loss of 8.46 dB (ff_wcs_cold), a ripple phase of 0.091 deg (ss_bcs_hot), a settling time of 0.86 us (ff_wcs_cold), a span of 91.2 deg through the controller (ss_bcs_hot) and a buffer rejection of 44.3 dB (ss_bcs_hot).
+
+The record ends with exit status 1 for one reason. `make crossings` applies every row at every crossing, so the rows `rf_path_typical` and `rf_path_fast` read as missed at ff_wcs_cold. That crossing carries the high-end values of its wcs passives, 4.61 ohm, which is the figure that `rf_path_slow` holds to 5.0 ohm.
 
 ## Drawn core
 
 | Block | Size (um) | Matching | Wiring from extraction | Own row, three corners |
 |---|---|---|---|---|
-| fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split | 8.3 fF on RF (see below) | Q ratio 0.098 to 0.101 (at most 0.5) |
+| fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split, capacitor strapped to VSS under its edge | 8.3 fF on RF (see below) | Q ratio 0.098 to 0.101 (at most 0.5) |
 | fp_buffer | 48.5 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror between dummies, divider strips with end dummies | 85.8 fF, all nets | rejection at 1 MHz 56.2 to 57.2 dB (at least 38) |
 | fp_filter | 50.7 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
 
-Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at commit 001e097.
+Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at commit 35651fe, and the block rows in the table are from that commit's CI run.
 
 ![fp_varactor layout](plots/layout_fp_varactor.png)
 
@@ -90,7 +93,7 @@ Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, s
 
 ![fp_filter layout](plots/layout_fp_filter.png)
 
-Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies the varactor's extraction with rfmode=1 on each of its 16 units, and both configurations sign the cell off on that copy. The project's row `varactor_rfmode` fails if a lossless model is in effect. Extracted and schematic C and Q of the cell at 60.5 GHz, typical, from the `varactor` bench (`signoff sim signoff/fencephase.toml varactor --corner typical`, with and without `--schematic`):
+Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies the varactor's extraction with rfmode=1 on each of its 16 units, and both configurations sign the cell off on that copy. The project's row `varactor_rfmode` fails if a lossless model is in effect. Extracted and schematic C and Q of the cell at 60.5 GHz, typical, from the `varactor` bench (`signoff sim signoff/fencephase.toml varactor --corner typical`). The extracted column is from the CI run at 35651fe, and the schematic column from a `--schematic` run at 001e097, whose cell schematic is unchanged:
 
 | Control voltage | C schematic | C extracted | Q schematic | Q extracted |
 |---|---|---|---|---|
@@ -100,7 +103,19 @@ Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies 
 
 The extraction finds 8.3 fF of wiring on the RF net, but the extracted units lose the 7.3 to 8.0 fF of fringe that the kit model adds before layout (`pre_layout=0`), so the cell reads 0.4 to 1.1 fF above the schematic. The 3 fF estimate for the trace from L1 to the cell stays in fp_load.
 
-The extraction is capacitance only, so `layout/fp_varactor.tcl` counts the cuts of the RF path and writes their resistance, from the kit's Magic extraction values, as `rcut_varactor`, which fp_load puts in series with the cell in every bench. The gate stack (TopMetal2 to the 36 gate contacts) is 1.63 ohm and the return from source and drain to the control capacitor is 0.19 ohm, 1.82 ohm in all. The gate stack misses its 0.5 ohm budget, because the gate contacts alone give 0.42 ohm and a wider stack would add more RF wiring than the loss it saves (`doc/notes/varactor_cut_resistance.md`). The loss rows include it.
+The varactor's RF current returns through the control-node cap_cmim, whose bottom plate is strapped down to Metal1 under its edge with 280 cuts on each of Via1 to Via4. VSS is labelled on the strap's Metal1, where a Metal1 ground plane lands, so connect the cell's VSS to the ground plane there.
+
+The extraction is capacitance only and gives every cut and strip 0 ohm. `layout/fp_varactor_rf_path.py` therefore follows the RF current from the TopMetal2 port through the cell and back to the VSS pin, and sums what it crosses with the kit's Magic extraction values. The sum goes into `build/layout/fp_varactor_rf_path.spice` for each set of values, and fp_load puts the one that the corner's `rc_corner` selects in series with the cell in every bench. The typical corner takes the typical values, the slow corners the high-end ones and the fast corners the low-end ones.
+
+| Part of the RF path | Counted | Typical (ohm) | High-end | Low-end |
+|---|---|---|---|---|
+| Gate stack, TopMetal2 to Metal2 | 4 TopVia2, 16 TopVia1, 49 each of Via4 to Via2 | 0.96 | 2.02 | 0.49 |
+| Gate spine and heads | 0.4 um Metal2 ladder, 36 gate contacts, 36 Via1 | 1.26 | 1.83 | 0.84 |
+| Control return to the capacitor | 192 contacts, Metal1 strips, rails, 60 TopVia1 | 0.28 | 0.44 | 0.16 |
+| Bottom plate and VSS strap | Metal5 plate, 280 cuts on each of Via4 to Via1 | 0.16 | 0.32 | 0.09 |
+| Path | | 2.66 | 4.61 | 1.59 |
+
+The sparams bench prints the simulated resistance as `rf_path_ohm`, and the project's rows `rf_path_typical`, `rf_path_slow` and `rf_path_fast` hold it within 10 % of these values (2.9, 5.0 and 1.75 ohm). The gate side misses its 0.5 ohm budget, because the gate contacts and Via1 alone give 0.7 ohm and more cuts would add RF wiring that costs more range than the loss it saves (`doc/notes/varactor_cut_resistance.md`). The loss rows include the whole path.
 
 Magic gives the first varactor unit the whole CTL Metal1 area as its source area, which adds about 0.23 pF of junction capacitance to each control node that the layout does not have (`doc/notes/magic_shared_source_area.md`). It slows the extracted settling slightly and is left in as a conservative error.
 
@@ -144,31 +159,32 @@ The parameter file is named by the module parameter PARAM_FILE (default `model/t
 | varactor capacitance | Cv = (cv_min + cv_slope VGS + cv_channel s) (1 + c_dispersion (f / fit_frequency - 1)) |
 | varactor resistance | Rv = (rs_off + (rs_on - rs_off) s + rs_peak sech^2((VGS - v_peak) / w_peak)) (1 + r_dispersion (f / fit_frequency - 1)) |
 | coil | ZL = 2 pi q_frequency L / coil_q + j 2 pi f L |
-| load | Zload = 1 / (j 2 pi f cdc) + ZL2 + (1 / (j 2 pi f c1)) parallel (ZL1 + Rv + 1 / (j 2 pi f Cv)) |
+| inner load | Z = ZL2 + ZC1 parallel (ZL1 + Rv + 1 / (j 2 pi f Cv)), with ZC1 = zc1_re + j zc1_im |
+| load | Zload = (A Z + B) / (C Z + D), with A to D the DC block's two-port (cdc_a to cdc_d) |
 | reflection | Gamma = (Zload - 50) / (Zload + 50), the same for both loads |
 | transmission | T = S41 + [S42 S43] Gamma (I - S_LL Gamma)^-1 [S21 S31]^T, S_LL = [S22 S23; S32 S33] |
 | outputs | phase_deg = arg T + (d arg T / d vctl) H(ripple_hz) ripple_v, loss_db = -20 log10 abs(T) |
 
-H is the magnitude of the transfer from VDD to the control node, interpolated log-log between its values at 1 and 10 MHz and held outside them. The ripple term is quasi-static. It scales ripple_v by the rejection at ripple_hz but ignores the filter's delay, so drive ripple_v with the peak to read the peak deviation, as the logic bench does. The resistance peak in the C-V transition is a term of its own. Refitted with rs_peak held at 0, so that the resistance only blends its end values, the model errs by 0.67 to 1.75 deg over the corners instead of 0.44 to 0.89 deg (`doc/notes/model_load_fit.md`).
+H is the magnitude of the transfer from VDD to the control node, interpolated log-log between its values at 1 and 10 MHz and held outside them. The ripple term is quasi-static. It scales ripple_v by the rejection at ripple_hz but ignores the filter's delay, so drive ripple_v with the peak to read the peak deviation, as the logic bench does. The resistance peak in the C-V transition is a term of its own. Refitted with rs_peak held at 0, so that the resistance only blends its end values, the model erred by 0.67 to 1.75 deg over the corners instead of 0.44 to 0.89 deg, on the load before its capacitors became cap_rfcmim (`doc/notes/model_load_fit.md`).
 
 ### Parameters
 
-The model bench writes one parameter file per corner. The values below are from the five files of the `signoff run` at commit 001e097 (extracted core).
+The model bench writes one parameter file per corner. The values below are from the five files of the `signoff run` at commit 35651fe (extracted core).
 
 | Parameter | Unit | Typical | Over the corners | Taken from |
 |---|---|---|---|---|
-| dac_zero | V | 0.1007 | 0.1006 to 0.1007 | DC sweep of DAC, buffer and filter over 64 codes |
+| dac_zero | V | 0.1007 | 0.1006 to 0.1008 | DC sweep of DAC, buffer and filter over 64 codes |
 | dac_lsb | mV | 3.104 | 3.102 to 3.105 | same sweep |
 | gain | | 2.975 | 2.970 to 2.979 | same sweep |
 | offset | mV | -1.80 | -2.11 to -1.43 | same sweep, offset untrimmed |
 | vgb | V | 1.00 | 1.00 | bench condition |
 | cv_min, cv_slope, cv_channel, v0, vw, q_knee | | | | fit of the whole load, below |
-| rs_on, rs_off, rs_peak, v_peak, w_peak | ohm, V | 9.9, 16.1, 5.1, 0.48, 0.14 | rs_peak 4.4 to 5.6 | fit of the whole load |
-| c_dispersion, r_dispersion | | -0.19, -0.60 | -0.21 to -0.17, -0.64 to -0.56 | fit over 57, 60.5 and 64 GHz |
+| rs_on, rs_off, rs_peak, v_peak, w_peak | ohm, V | 11.0, 16.7, 5.2, 0.48, 0.14 | rs_peak 4.6 to 5.6 | fit of the whole load, RF path included |
+| c_dispersion, r_dispersion | | -0.19, -0.56 | -0.22 to -0.18, -0.60 to -0.51 | fit over 57, 60.5 and 64 GHz |
 | fit_frequency | GHz | 60.5 | 60.5 | fixed |
-| l1, l2 | pH | 190, 110 | drawn | `spice/fp_load.spice` |
-| cdc | pF | 1.355 | 1.220 to 1.490 | probed nodes of the load |
-| c1 | fF | 38.8 | 35.2 to 42.4 | probed nodes of the load, cap_cmim and wire |
+| l1, l2 | pH | 165, 120 | drawn | `spice/fp_load.spice` |
+| zc1_re, zc1_im | ohm | 0.45, -69.5 | 0.45 to 0.46, -76.9 to -63.3 | C1 with its wire, from the probed nodes of the load at 60 GHz |
+| cdc_a_re ... cdc_d_im | | B = 0.58 + j4.21 ohm, C = j4.01 mS | B 0.58 + j3.99 to j4.38 ohm | DC block two-port from RF to L2, least squares over the control sweep at 60 GHz |
 | coil_q, q_frequency | | 15 at 60.5 GHz | fixed | coil model |
 | frequency | GHz | 60 | 60 | fixed |
 | s21 ... s43, s22, s23, s32, s33 | | | | hybrid four-port at 60 GHz with the top level's wire loads |
@@ -178,15 +194,16 @@ The varactor parameters are fitted together and trade against each other from co
 
 ### Fitting and agreement
 
-The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits and checks the model at the corner that signoff gives it, on the same cells as every other bench (varactor, buffer and filter extracted). It runs four decks. `model_control.sp` sweeps the DAC, buffer and filter into both loads over 64 codes and takes the VDD transfer at code 32. `model_load.sp` drives both whole loads at their RF pins against control voltage from 0.10 to 1.10 V at 57, 60.5 and 64 GHz, and probes the nodes between Cdc, L2, C1 and L1 so that Cdc and C1 are read at the corner and not assumed. `model_hybrid.sp` takes the hybrid's four-port with the wire loads of the top level. `model_circuit.sp` simulates the whole circuit over all 64 codes at 60 GHz. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus over all 64 codes (`tb/fencephase_model_sweep_tb.sv`) and compares its absolute phase with that of the transistors.
+The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits and checks the model at the corner that signoff gives it, on the same cells as every other bench (varactor, buffer and filter extracted). It runs four decks. `model_control.sp` sweeps the DAC, buffer and filter into both loads over 64 codes and takes the VDD transfer at code 32. `model_load.sp` drives both whole loads at their RF pins against control voltage from 0.10 to 1.10 V from 57 to 64 GHz in 0.5 GHz steps, and probes the nodes between Cdc, L2, C1 and L1. The current into L2 follows from the probed nodes and the drawn coil, so the bench fits the DC block's two-port from RF to L2 by least squares over the control sweep, and takes C1 as the impedance left at the coil junction. Both are measured at the corner, because cap_rfcmim is no longer one capacitance at 60 GHz (`doc/notes/model_load_two_port.md`). The varactor branch is fitted at 57, 60.5 and 64 GHz. `model_hybrid.sp` takes the hybrid's four-port with the wire loads of the top level. `model_circuit.sp` simulates the whole circuit over all 64 codes at 60 GHz. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus over all 64 codes (`tb/fencephase_model_sweep_tb.sv`) and compares its absolute phase with that of the transistors.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Phase error, worst of 64 codes (deg), extracted / schematic | 0.64 / 0.62 | 0.73 / 0.70 | 0.44 / 0.41 | 0.89 / 0.88 | 0.49 / 0.48 |
-| Loss error, worst of 64 codes (dB), extracted | 0.11 | 0.12 | 0.08 | 0.13 | 0.08 |
-| Worst loss at 60 GHz, model / transistors (dB), extracted | 7.59 / 7.64 | 7.99 / 8.00 | 8.04 / 8.02 | 7.22 / 7.32 | 7.31 / 7.35 |
-| Ripple phase at 1 MHz, model / `ripple` bench (deg), extracted | 0.073 / 0.069 | 0.061 / 0.063 | 0.078 / 0.077 | 0.059 / 0.057 | 0.039 / 0.039 |
-| Ripple phase at 10 MHz, model / `ripple` bench (deg), extracted | 0.037 / 0.035 | 0.018 / 0.019 | 0.029 / 0.029 | 0.047 / 0.045 | 0.032 / 0.032 |
+| Phase error, worst of 64 codes (deg) | 0.62 | 0.70 | 0.42 | 0.87 | 0.49 |
+| Loss error, worst of 64 codes (dB) | 0.10 | 0.11 | 0.07 | 0.13 | 0.07 |
+| Worst loss at 60 GHz, model / transistors (dB) | 7.54 / 7.56 | 8.31 / 8.28 | 8.33 / 8.29 | 7.06 / 7.15 | 7.14 / 7.17 |
+| Load fit, reflection phase over the codes' control voltages (deg) | 1.08 | 1.36 | 1.10 | 1.29 | 0.85 |
+| Ripple phase at 1 MHz, model / `ripple` bench (deg) | 0.067 / 0.064 | 0.053 / 0.055 | 0.068 / 0.067 | 0.058 / 0.056 | 0.038 / 0.039 |
+| Ripple phase at 10 MHz, model / `ripple` bench (deg) | 0.035 / 0.033 | 0.016 / 0.016 | 0.025 / 0.025 | 0.046 / 0.044 | 0.032 / 0.032 |
 
 The specification holds the phase error to 4 deg at every corner. The loss and ripple comparisons are printed by the bench and gate nothing. The model's ripple figure uses the local slope at the control voltage of code 32 and the AC rejection, while the `ripple` bench uses the slope between codes 31 and 33 and the transient amplitude, which explains the few percent between them.
 
@@ -214,20 +231,22 @@ For array simulation at RF, `make touchstone CORNER=typical` writes the two-port
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The three faults of `signoff/fencephase.toml` were caught in its run at commit 001e097, with the figures below. The layout fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in its run at commit 35651fe, with the figures below. The Miller plate fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/miller_on_mirror.patch` | Miller capacitor returned to the mirror node instead of the nulling resistor, schematic and layout | row buffer_pm, -77.5 to -72.2 deg at the five corners |
 | `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain, 2.476 to 2.484 at the five corners; the model bench's fitted gain moves with it, so the model row alone cannot see it |
 | `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
+| `tests/faults/vss_strap_single_cut.patch` | the varactor capacitor's VSS strap keeps its metal but only one cut a level, while DRC and LVS stay clean | own row rf_path_typical, 38.5 ohm against at most 2.9 ohm |
 | `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 68 failures in the logic bench |
 
 ## Known limits of this release
 
-- The stretch row on input P1dB is missed at every corner, at 1.2 to 3.5 dBm against 4 dBm. The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
-- The varactor's gate stack is 1.63 ohm against its 0.5 ohm budget. The loss rows are met with it included.
-- The largest step between adjacent codes is 3.8 to 5.5 deg at 60.5 GHz (extracted), over the 3 deg that the plan aimed at. It is printed and is not a row of the specification.
+- The stretch row on input P1dB is missed at four corners, at 1.3 to 3.96 dBm against 4 dBm, and met at slow_hot (4.7 dBm). The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
+- The gate side of the varactor's RF path is 2.2 ohm typical and 3.9 ohm with the high-end values, against its 0.5 ohm budget. The loss rows are met with the whole path included.
+- C1 is simulated as cap_rfcmim below the 7 um side that the kit states for that model.
+- The largest step between adjacent codes is 3.3 to 5.0 deg at 60.5 GHz (extracted), over the 3 deg that the plan aimed at. It is printed and is not a row of the specification.
 - The model gives phase and loss at 60 GHz only, and its ripple term is quasi-static. Use the Touchstone files for other frequencies.
 - The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
 
