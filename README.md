@@ -13,7 +13,7 @@ fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz re
 
 ## Results
 
-The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. The drawn varactor's RF path, which the capacitance-only extraction leaves at 0 ohm, is counted from the kit's extraction values of each corner and simulated in series. The figures are from `signoff run signoff/fencephase.toml` at commit 35651fe, the run that `.ci/run` makes, on a clean clone. They are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts. The typical column is tt, 1.20 V and 27 C, and the worst column is the worst of the five corners.
+The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. The drawn varactor's RF path, which the capacitance-only extraction leaves at 0 ohm, is counted from the kit's extraction values of each corner and simulated in series. The figures are from `signoff run signoff/fencephase.toml` at commit 7d76327, the run that `.ci/run` makes, on a clean clone. They are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts. The typical column is tt, 1.20 V and 27 C, and the worst column is the worst of the five corners.
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ The varactor, buffer and filter are drawn in Magic and simulated as their extrac
 | Input return loss, every code | sparams | at least 10 dB | 21.7 dB (21.6 dB worst of 10 mismatch seeds) | 18.8 dB (fast_cold) |
 | Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.064 deg | 0.067 deg (slow_hot) |
 | Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.033 deg | 0.044 deg (fast_cold) |
-| Full-scale settling to 1 deg | step | at most 2 us | 0.67 us | 1.14 us (slow_cold) |
+| Full-scale settling to 1 deg | step | at most 2 us | 0.66 us | 1.14 us (slow_cold) |
 | Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.2 deg | 91.9 deg (slow_hot) |
 | Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.62 deg | 0.87 deg (fast_cold) |
 | Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.0 deg | 82.6 deg |

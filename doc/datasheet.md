@@ -4,7 +4,7 @@ fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over a
 
 The core is drawn: the varactor cell (placed by both loads), the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, and every bench simulates their extraction inside the schematic top level. The hybrid, the DAC and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog model `fencephase_model`, which is fitted to the block runs at each corner and agrees with the transistors within 0.9 deg. Every figure below says which netlist and which run it comes from.
 
-The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 35651fe (SIGNOFF PASS), with the varactor, buffer and filter extracted. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
+The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 7d76327 (SIGNOFF PASS), with the varactor, buffer and filter extracted. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
 
 ## Ports and conditions
 
@@ -44,7 +44,7 @@ Each cell is the extracted figure from the run named at the top. The corners are
 | Largest step between codes at 60.5 GHz (deg, printed) | | 4.2 | 4.7 | 3.3 | 5.0 | 3.6 |
 | Ripple phase at 1 MHz (deg) | at most 0.3 | 0.064 | 0.055 | 0.067 | 0.056 | 0.039 |
 | Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.033 | 0.016 | 0.025 | 0.044 | 0.032 |
-| Full-scale settling to 1 deg (us) | at most 2 | 0.67 | 1.14 | 0.93 | 0.43 | 0.46 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.66 | 1.14 | 0.93 | 0.42 | 0.46 |
 | Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.2 | 96.0 | 91.9 | 95.9 | 92.9 |
 | Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.62 | 0.70 | 0.42 | 0.87 | 0.49 |
 | Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.975 | 2.979 | 2.972 | 2.978 | 2.970 |
@@ -60,7 +60,7 @@ The project's own rows hold at every corner on the extracted run as well: gate b
 
 ![Relative phase and insertion loss against code at typical](plots/phase_loss.png)
 
-The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 161 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 35651fe by `make plots` (`doc/plots/make_plots.py`).
+The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 161 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 7d76327 by `make plots` (`doc/plots/make_plots.py`).
 
 ![Full-scale step through the controller at typical](plots/step.png)
 
@@ -85,7 +85,7 @@ The record ends with exit status 1 for one reason. `make crossings` applies ever
 | fp_buffer | 48.5 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror between dummies, divider strips with end dummies | 85.8 fF, all nets | rejection at 1 MHz 56.2 to 57.2 dB (at least 38) |
 | fp_filter | 50.7 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
 
-Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at commit 35651fe, and the block rows in the table are from that commit's CI run.
+Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at commit 7d76327, and the block rows in the table are from that commit's CI run.
 
 ![fp_varactor layout](plots/layout_fp_varactor.png)
 
@@ -93,7 +93,7 @@ Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, s
 
 ![fp_filter layout](plots/layout_fp_filter.png)
 
-Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies the varactor's extraction with rfmode=1 on each of its 16 units, and both configurations sign the cell off on that copy. The project's row `varactor_rfmode` fails if a lossless model is in effect. Extracted and schematic C and Q of the cell at 60.5 GHz, typical, from the `varactor` bench (`signoff sim signoff/fencephase.toml varactor --corner typical`). The extracted column is from the CI run at 35651fe, and the schematic column from a `--schematic` run at 001e097, whose cell schematic is unchanged:
+Magic's extraction of a MOS carries no rfmode, so `layout/add_rfmode.py` copies the varactor's extraction with rfmode=1 on each of its 16 units, and both configurations sign the cell off on that copy. The project's row `varactor_rfmode` fails if a lossless model is in effect. Extracted and schematic C and Q of the cell at 60.5 GHz, typical, from the `varactor` bench (`signoff sim signoff/fencephase.toml varactor --corner typical`). The extracted column is from the CI run at 7d76327, and the schematic column from a `--schematic` run at 001e097, whose cell schematic is unchanged:
 
 | Control voltage | C schematic | C extracted | Q schematic | Q extracted |
 |---|---|---|---|---|
@@ -169,7 +169,7 @@ H is the magnitude of the transfer from VDD to the control node, interpolated lo
 
 ### Parameters
 
-The model bench writes one parameter file per corner. The values below are from the five files of the `signoff run` at commit 35651fe (extracted core).
+The model bench writes one parameter file per corner. The values below are from the five files of the `signoff run` at commit 7d76327 (extracted core).
 
 | Parameter | Unit | Typical | Over the corners | Taken from |
 |---|---|---|---|---|
@@ -231,7 +231,7 @@ For array simulation at RF, `make touchstone CORNER=typical` writes the two-port
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in its run at commit 35651fe, with the figures below. The Miller plate fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in its run at commit 7d76327, with the figures below. The Miller plate fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
 
 | Fault | Slip | Caught by |
 |---|---|---|
