@@ -138,17 +138,22 @@ The drawn core was read again with its GDS, the count of its RF path and the kit
      - Fix
      - Covered by
    * - 23
-     - The varactor's RF current returns through the control capacitor, whose Metal5 bottom plate reached the only VSS pin through one Via1, Via2, Via3 and Via4, about 36 ohm that neither the extraction nor the cut count saw. Planted in the present cell, the same slip gives 38.5 ohm and 21.8 dB of worst loss at typical.
+     - The varactor's RF current returns through the control capacitor, whose Metal5 bottom plate reached the only VSS pin through one Via1, Via2, Via3 and Via4, about 36 ohm that neither the extraction nor the cut count saw. Planted in the present cell, the same slip gives 38.5 ohm and 21.8 dB of worst loss at typical (``sparams`` at typical on a patched copy, extracted core).
      - blocks loss_max as drawn
      - The bottom plate is strapped to Metal1 under its edge with 280 cuts on each level, and VSS is labelled on the strap's Metal1, where a Metal1 ground plane lands. The count follows the current out and back, the gate stack, the spine as a ladder, the control rails, the capacitor and the strap.
      - ``sparams`` prints ``rf_path_ohm``, held by the project's rows ``rf_path_typical``, ``rf_path_slow`` and ``rf_path_fast`` within 10 % of the drawn cell's value. The planted fault ``tests/faults/vss_strap_single_cut.patch`` (one cut a level on the strap) fails ``rf_path_typical``. ``doc/notes/varactor_rf_return.md``.
    * - 24
-     - The count used the kit's typical cut values at every corner. With the high-end values the path is 4.61 ohm at the slow corners, and the landed load then gave 9.72 dB at slow_cold and 9.74 dB at slow_hot.
+     - The count used the kit's typical cut values at every corner. With the high-end values the path is 4.61 ohm at the slow corners, and the landed load then gave 9.72 dB at slow_cold and 9.74 dB at slow_hot (``sparams`` at the five corners, extracted core).
      - blocks loss_max as drawn
      - The locked corners carry ``rc_corner``, the count writes the path for the typical, high-end and low-end values, and the simulated resistance follows ``rc_corner``. The crossings take the values of their passives. The load was re-balanced (C1 4.75 um, L1 165 pH, L2 120 pH), giving up range that the fast corners could spare.
      - ``sparams`` at every corner, and ``make crossings``. ``doc/notes/loss_rows_rf_path_at_corners.md`` records the attempt and the nine cases.
    * - 25
-     - Cdc and C1 carry RF current, but cap_cmim is a capacitance with 55 mohm in series. The kit's cap_rfcmim adds about 15 pH of feed and plate inductance to Cdc, plate and skin resistance, and the bottom plate's substrate network, about 0.5 dB at every corner with the landed sizes.
+     - Cdc and C1 carry RF current, but cap_cmim is a capacitance with 55 mohm in series. The kit's cap_rfcmim adds about 15 pH of feed and plate inductance to Cdc, plate and skin resistance, and the bottom plate's substrate network. With the landed sizes it added about 0.5 dB of worst loss at typical and slow_hot (``sparams``, extracted core).
      - moves loss and range
      - Both are cap_rfcmim, Cdc with the 10 um feed of the trace it meets and C1 fed across its whole side, and the load was sized with them. The hybrid keeps cap_cmim.
      - ``sparams`` at every corner. The ``model`` bench takes Cdc and C1 from the load run at each corner.
+   * - 26
+     - The filter's four joined cap_cmim units (3 pF) return to VSS through one cut on each of Via4 to Via1, about 36 ohm at the kit's typical values (counted in the GDS of ``make layout``).
+     - none
+     - None. The filter works below 10 MHz, where 3 pF is over 5 kohm, so 36 ohm in series moves neither its pole nor its rejection.
+     - ``psrr`` and ``ripple`` at every corner, and the filter's own settling row in ``signoff/fp_filter.toml``.

@@ -187,7 +187,7 @@ puts [exec $::env(PYTHON_EXE) ../../layout/fp_varactor_rf_path.py fp_varactor.gd
     pad=[expr {-$pad_half}],[expr {$middle - $pad_half}],$pad_half,[expr {$middle + $pad_half}] \
     stack=$rf_x1,$rf_y1,$rf_x2,$rf_y2 \
     heads=[join $heads ,] units=[join $units ,] unit_width=1.0 head_half=0.4 \
-    spine_metals=1 spine_width=0.4 \
+    spine_width=0.4 \
     column=-1.3,$column_y1,1.3,$column_y2 \
     strip=[expr {$rail - 0.95}],0.84,32 \
     left_rail=[expr {-$rail - $rail_width}],$column_y1,[expr {-$rail}],$column_y2 \

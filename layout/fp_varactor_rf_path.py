@@ -107,103 +107,104 @@ def parallel_sheet(values, metals):
     return 1.0 / sum(1.0 / values[metal] for metal in metals)
 
 
-def path_parts(gds, geometry, values):
+def measure(gds, geometry):
+    """Count the path once; each part carries its resistance as a function of the rule values."""
     parts = []
 
-    def add(side, name, ohm, detail):
-        parts.append((side, name, ohm, detail))
+    def add(side, name, detail, ohm):
+        parts.append((side, name, detail, ohm))
+
+    def cuts(cut, count):
+        return lambda values: values[cut] / count
 
     # gate side: pad and stack
     pad = geometry["pad"]
     stack = geometry["stack"]
     for cut, box in (("via6", pad), ("via5", pad), ("via4", stack), ("via3", stack), ("via2", stack)):
         count = require(gds.count(CUTS[cut], box), f"{LABELS[cut]} in the RF stack")
-        add("RF", LABELS[cut], values[cut] / count, f"{count} cuts")
+        add("RF", LABELS[cut], f"{count} cuts", cuts(cut, count))
 
-    # gate side: spine and heads, each unit drawing equal current through both heads
+    # gate side: Metal2 spine and heads, each unit drawing equal current through both heads
     heads = geometry["heads"]
     units = geometry["units"]
     unit_width = geometry["unit_width"][0]
     head_half = geometry["head_half"][0]
-    spine_metals = ["m2", "m3"][:int(geometry["spine_metals"][0])]
     spine_width = geometry["spine_width"][0]
     poly = gds.region(POLY)
     activ = gds.region(ACTIV)
     contacts = gds.region(CUTS["cont"])
     shares = {head: 0.0 for head in heads}
-    series = {}
     for y in units:
         below = max(head for head in heads if head < y)
         above = min(head for head in heads if head > y + unit_width)
         shares[below] += 0.5 / len(units)
         shares[above] += 0.5 / len(units)
+    head_cuts = {}
     for head in heads:
         box = (-head_half, head - 0.15, head_half, head + 0.15)
         gate_contacts = contacts.inside(gds.box(*box)).interacting(poly).not_interacting(activ).count()
-        via1 = gds.count(CUTS["via1"], box)
-        require(gate_contacts, f"gate contact at head {head}")
-        require(via1, f"Via1 at head {head}")
-        series[head] = values["pc"] / gate_contacts + values["via1"] / via1
-    sheet = parallel_sheet(values, spine_metals)
-    spine = 0.0
-    for feed, side in ((stack[1], -1), (stack[3], 1)):
-        sinks = [(head, shares[head], series[head]) for head in heads if (head - feed) * side > 0]
-        half = sum(share for _, share, _ in sinks)
-        normalised = [(place, share / half, ohm) for place, share, ohm in sinks]
-        spine += ladder(feed, normalised, sheet, spine_width) * half ** 2
-    pc_total = sum(contacts.inside(gds.box(-head_half, head - 0.15, head_half, head + 0.15)).interacting(poly).not_interacting(activ).count() for head in heads)
-    via1_total = sum(gds.count(CUTS["via1"], (-head_half, head - 0.15, head_half, head + 0.15)) for head in heads)
-    add("RF", "spine and heads", spine,
-        f"{'+'.join(spine_metals)} spine {spine_width:g} um wide, {len(heads)} heads, {pc_total} Cont on GatPoly, {via1_total} Via1")
+        head_cuts[head] = (require(gate_contacts, f"gate contact at head {head}"),
+                           require(gds.count(CUTS["via1"], box), f"Via1 at head {head}"))
+
+    def spine(values):
+        total = 0.0
+        for feed, side in ((stack[1], -1), (stack[3], 1)):
+            sinks = [(head, shares[head], values["pc"] / head_cuts[head][0] + values["via1"] / head_cuts[head][1])
+                     for head in heads if (head - feed) * side > 0]
+            half = sum(share for _, share, _ in sinks)
+            normalised = [(place, share / half, ohm) for place, share, ohm in sinks]
+            total += ladder(feed, normalised, values["m2"], spine_width) * half ** 2
+        return total
+
+    add("RF", "spine and heads",
+        f"m2 spine {spine_width:g} um wide, {len(heads)} heads, "
+        f"{sum(pair[0] for pair in head_cuts.values())} Cont on GatPoly, {sum(pair[1] for pair in head_cuts.values())} Via1",
+        spine)
 
     # control side: source and drain contacts and their Metal1 strips
-    column = geometry["column"]
-    diff = contacts.inside(gds.box(*column)).interacting(activ).count()
-    require(diff, "source or drain contacts")
-    add("CTL", LABELS["diff"], values["diff"] / diff, f"{diff} cuts")
+    diff = require(contacts.inside(gds.box(*geometry["column"])).interacting(activ).count(), "source or drain contacts")
+    add("CTL", LABELS["diff"], f"{diff} cuts", cuts("diff", diff))
     strip_length, strip_width, strip_count = geometry["strip"]
-    add("CTL", "Metal1 strips", values["m1"] * strip_length / strip_width / strip_count,
-        f"{int(strip_count)} strips of {strip_length / strip_width:.1f} sq")
+    add("CTL", "Metal1 strips", f"{int(strip_count)} strips of {strip_length / strip_width:.1f} sq",
+        lambda values: values["m1"] * strip_length / strip_width / strip_count)
 
     # control side: rails, half of the current each, the left half through the end bars
-    rail_sheet = parallel_sheet(values, ["m1", "m2", "m3", "m4", "m5"])
-    bar_sheet = parallel_sheet(values, ["m3", "m4", "m5"])
-    rails = {"left": geometry["left_rail"], "right": geometry["right_rail"]}
-    half_paths = {}
-    for side, box in rails.items():
-        ohm = 0.0
-        for cut in ("via1", "via2", "via3", "via4"):
-            count = require(gds.count(CUTS[cut], box), f"{LABELS[cut]} in the {side} rail")
-            ohm += values[cut] / count
-        half_paths[side] = ohm
+    rail_cuts = {side: [require(gds.count(CUTS[cut], geometry[f"{side}_rail"]), f"{LABELS[cut]} in the {side} rail")
+                        for cut in ("via1", "via2", "via3", "via4")] for side in ("left", "right")}
     rail_length, rail_width, extension = geometry["rail"]
     bar_length, bar_height = geometry["bar"]
     gap = geometry["right_gap"][0]
-    half_paths["left"] += rail_sheet * rail_length / (12 * rail_width)
-    half_paths["left"] += (bar_sheet * extension / rail_width + bar_sheet * bar_length / bar_height) / 2
-    half_paths["right"] += rail_sheet * gap / (12 * rail_width)
-    add("CTL", "rails and end bars", (half_paths["left"] + half_paths["right"]) / 4,
-        f"left {half_paths['left']:.3f} ohm, right {half_paths['right']:.3f} ohm, each half the current")
+
+    def rails(values):
+        rail_sheet = parallel_sheet(values, ["m1", "m2", "m3", "m4", "m5"])
+        bar_sheet = parallel_sheet(values, ["m3", "m4", "m5"])
+        halves = {side: sum(values[cut] / count for cut, count in zip(("via1", "via2", "via3", "via4"), counts))
+                  for side, counts in rail_cuts.items()}
+        halves["left"] += rail_sheet * rail_length / (12 * rail_width)
+        halves["left"] += (bar_sheet * extension / rail_width + bar_sheet * bar_length / bar_height) / 2
+        halves["right"] += rail_sheet * gap / (12 * rail_width)
+        return (halves["left"] + halves["right"]) / 4
+
+    add("CTL", "rails and end bars", "half the current each side, the left half through the end bars", rails)
 
     # control side: up to TopMetal1 and across to the top plate
-    top = geometry["ctl_top"]
-    via5 = require(gds.count(CUTS["via5"], top), "TopVia1 on CTL")
-    add("CTL", LABELS["via5"], values["via5"] / via5, f"{via5} cuts")
+    via5 = require(gds.count(CUTS["via5"], geometry["ctl_top"]), "TopVia1 on CTL")
+    add("CTL", LABELS["via5"], f"{via5} cuts", cuts("via5", via5))
     run, span = geometry["tm1_run"]
-    add("CTL", "TopMetal1 to the top plate", values["m6"] * run / span, f"{run / span:.2f} sq")
+    add("CTL", "TopMetal1 to the top plate", f"{run / span:.2f} sq", lambda values: values["m6"] * run / span)
     vmim = gds.region(VMIM).count()
-    add("CTL", "Vmim", 0.0, f"{vmim} cuts, no value in the kit's rules, in the cap_cmim model")
+    add("CTL", "Vmim", f"{vmim} cuts, no value in the kit's rules, in the cap_cmim model", lambda values: 0.0)
 
     # return: bottom plate to the strap, strap down to the Metal1 port
     plate = gds.region(MIM).bbox()
     strap = geometry["strap"]
-    width = plate.width() * gds.dbu
     height = plate.height() * gds.dbu
-    reach = width - (strap[2] - plate.left * gds.dbu)
-    add("VSS", "Metal5 bottom plate", values["m5"] * reach / (3 * height), f"{reach:.1f} um to the strap, fed over the plate")
+    reach = plate.width() * gds.dbu - (strap[2] - plate.left * gds.dbu)
+    add("VSS", "Metal5 bottom plate", f"{reach:.1f} um to the strap, fed over the plate",
+        lambda values: values["m5"] * reach / (3 * height))
     for cut in ("via4", "via3", "via2", "via1"):
         count = require(gds.count(CUTS[cut], strap), f"{LABELS[cut]} in the VSS strap")
-        add("VSS", f"{LABELS[cut]} strap", values[cut] / count, f"{count} cuts")
+        add("VSS", f"{LABELS[cut]} strap", f"{count} cuts", cuts(cut, count))
     return parts
 
 
@@ -213,20 +214,13 @@ def main():
     gds = Layout(sys.argv[1])
     values = read_rules(sys.argv[2])
     geometry = parse_arguments(sys.argv[3:])
-    totals = {}
-    table = None
-    for key in SETS:
-        parts = path_parts(gds, geometry, values[key])
-        totals[key] = sum(ohm for _, _, ohm, _ in parts)
-        if key == "typical":
-            table = parts
-        else:
-            for index, part in enumerate(parts):
-                table[index] = table[index] + (part[2],)
+    parts = measure(gds, geometry)
+    table = [(side, name, detail, [ohm(values[key]) for key in SETS]) for side, name, detail, ohm in parts]
+    totals = {key: sum(row[3][index] for row in table) for index, key in enumerate(SETS)}
 
     # report the path as the current flows
     print(f"{'path':4} {'part':28} {'typical':>8} {'high':>8} {'low':>8}  counted")
-    for side, name, typical, detail, high, low in table:
+    for side, name, detail, (typical, high, low) in table:
         print(f"{side:4} {name:28} {typical:8.3f} {high:8.3f} {low:8.3f}  {detail}")
     print(f"{'':4} {'RF path':28} {totals['typical']:8.3f} {totals['high']:8.3f} {totals['low']:8.3f}")
 

@@ -14,10 +14,10 @@ The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/r
 | VDD, VSS | 1.08 to 1.32 V | shared with the logic |
 | CODE[5:0] | VDD logic | from fencephase_ctrl |
 | VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches |
-| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (2.6 nA at fast_hot) |
+| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (4.6 nA at fast_hot) |
 | IBIAS | 10 uA | drawn out of the pin, so every PMOS bias tracks VDD; the source must show at least 300 kohm at 1 MHz |
 
-The IBIAS source resistance matters because a finite resistance lets VDD ripple move the bias current. The `psrr` bench replaces the testbench mirror with an ideal 10 uA and an AC shunt. With 100 kohm the buffer's rejection at 1 MHz falls to 36.8 dB at slow_hot, under the 38 dB that the ripple budget needs, and with 300 kohm it stays at 41.9 dB or more at every corner and crossing. The testbench mirror (two 2u/2u sg13_lv nMOS) shows 415 to 690 kohm.
+The IBIAS source resistance matters because a finite resistance lets VDD ripple move the bias current. The `psrr` bench replaces the testbench mirror with an ideal 10 uA and an AC shunt. With 100 kohm the buffer's rejection at 1 MHz falls to 36.8 dB at slow_hot, under the 38 dB that the ripple budget needs, and with 300 kohm it stays at 41.9 dB or more at every corner and crossing. The testbench mirror (two 2u/2u sg13_lv nMOS) shows 415 to 690 kohm. These figures are from the `psrr` bench with the buffer and filter extracted, at the five corners of the `signoff run` at commit 7d76327 and at the four crossings of `make crossings` on the same tree.
 
 The controller (fencephase_ctrl) has a shadow and an active code register. CODE_IN is taken into the shadow register at a rising CLK edge while LOAD is high, and the shadow is copied to CODE at a rising edge while UPDATE is high. RST_N clears both registers asynchronously to code 0.
 
@@ -250,4 +250,4 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 - The model gives phase and loss at 60 GHz only, and its ripple term is quasi-static. Use the Touchstone files for other frequencies.
 - The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
 
-No row of the specification is open. `signoff/pending` is empty, and `signoff run` ends in SIGNOFF PASS for all four configurations.
+No row of the specification is open, and `signoff run` ends in SIGNOFF PASS for all four configurations. `signoff/pending` lists the parts not built yet: the two-stage cascade for 180 deg, the model's comparison at VGB 0.98 and 1.02 V, the planned matching of the buffer's nMOS mirror and divider, the controller's current in the power figure, ripple limits for VGB, VREFH and VREFL, and a steady-state P1dB.
