@@ -20,6 +20,8 @@ Each part is weighted by the share of RF current that crosses it. The gates draw
 
 Vmim has no value in the kit's rules. The cap_cmim model carries its own series resistance.
 
+Two small pieces are left out or simplified. The Metal1 of each gate head, where the current runs about 0.1 um from the gate contacts to Via1, is not counted, because it adds under 0.01 ohm over the 18 heads. The 60 TopVia1 on CTL are taken as sharing the current equally, although the left rail's half reaches only those near the end bars, which would add about 10 milliohm if it used a quarter of them.
+
 The gate side is the tight part. Four Via levels at 9 ohm a cut would need about 70 cuts each for 0.5 ohm between them, and every cut array on RF adds its own fringe. Two trials on the drawn cell (`signoff extract`, RF-net capacitance) showed the price:
 - A 6 um top pad with 9 TopVia2 and a 4 um Metal5 with 25 TopVia1 saved 0.20 ohm typical and 0.40 ohm high-end, and added 0.8 fF of RF wiring (8.31 to 9.11 fF).
 - Metal3 over the spine with a Via2 column would have saved about 0.28 ohm typical, and added 1.46 fF. It also broke DRC.
