@@ -71,6 +71,9 @@ puts "fp_filter bbox [box values]"
 writeall force
 gds write fp_filter_magic
 
+# Write the abstract for floorplanning, pins on their metal and the rest as obstruction
+lef write fp_filter -hide
+
 # Add nSD and EXTBlock over each rhigh, which Magic leaves out of its GDS
 puts [exec $::env(PYTHON_EXE) ../../layout/rhigh_layers.py fp_filter_magic.gds fp_filter.gds]
 quit -noprompt

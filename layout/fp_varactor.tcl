@@ -171,6 +171,9 @@ puts "fp_varactor bbox [box values]"
 writeall force
 gds write fp_varactor_magic
 
+# Write the abstract for floorplanning, pins on their metal and the rest as obstruction
+lef write fp_varactor -hide
+
 # Add nSD and EXTBlock over the rhigh, which Magic leaves out of its GDS
 puts [exec $::env(PYTHON_EXE) ../../layout/rhigh_layers.py fp_varactor_magic.gds fp_varactor.gds]
 

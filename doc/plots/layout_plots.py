@@ -30,5 +30,5 @@ def draw(cell, output, pixels=480):
 
 
 if __name__ == "__main__":
-    for cell in sys.argv[1:] or ["fp_varactor", "fp_buffer", "fp_filter"]:
+    for cell in sys.argv[1:] or ["fp_varactor", "fp_buffer", "fp_filter", "fp_dac"]:
         draw(cell, os.path.join(here, f"layout_{cell}.png"))

@@ -1,0 +1,276 @@
+# fp_dac layout
+
+# Start from an empty cell, because an old fp_dac.mag brings back its
+# generated subcells as empty cells of the same names
+drc off
+file delete -force fp_dac.mag
+load fp_dac -silent
+
+# Paint one box
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Draw a cut with a square pad on each metal
+proc via {cut lower upper x y pad} {
+    set h [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc via1 {x y} { via via1 metal1 metal2 $x $y 0.3 }
+proc via2 {x y} { via via2 metal2 metal3 $x $y 0.4 }
+proc via3 {x y} { via via3 metal3 metal4 $x $y 0.4 }
+proc via4 {x y} { via via4 metal4 metal5 $x $y 0.4 }
+
+# Draw a Via1 cut alone, for pads that the wires already cover
+proc cut1 {x y} { rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+# Draw a Metal2 wire 0.2 um wide
+proc stub {x y1 y2} { rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 }
+
+# Draw a tap strip with one row of contacts
+proc tap {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# List the generators, each with its origin's offset from the corner of its paint
+# MOS origins sit at the middle of the bottom diffusion edge, the rppd origin at
+# the middle of the bottom poly edge.
+set mos {nf 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+array set kind [list \
+    top   [list sg13g2::sg13_lv_nmos [concat $mos w 0.3 l 0.13 topc 1 botc 0] -0.405 -0.18] \
+    bot   [list sg13g2::sg13_lv_nmos [concat $mos w 0.3 l 0.13 topc 0 botc 1] -0.405 -0.37] \
+    ninv  [list sg13g2::sg13_lv_nmos [concat $mos w 0.5 l 0.13 topc 1 botc 0] -0.405 -0.18] \
+    pinv  [list sg13g2::sg13_lv_pmos [concat $mos w 1 l 0.13 topc 1 botc 0] -0.715 -0.31] \
+    unit  [list sg13g2::rppd {w 1 l 1.5 guard 0 bar 0 doports 0} -0.5 0] \
+    cmim  [list sg13g2::cap_cmim {w 25 l 25 doports 0} 0 0] \
+]
+
+# Place one generated device by its origin
+proc place {name type x y} {
+    global kind
+    lassign $kind($type) generator parameters dx dy
+    box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    magic::gencell $generator $name {*}$parameters
+}
+
+# Set the grid: string pitch, switch rows and the inverter column
+# A 2 um string pitch keeps the SalBlock of adjacent units 0.6 um apart,
+# because Sal.b asks 0.42 um and the units are 1.4 um wide in SalBlock.
+set pitch 2.0
+set row_pitch 2.6
+set y5 3.0
+set y0 [expr {$y5 + 5 * $row_pitch}]
+set yr [expr {$y0 + 2.8}]
+set xn -0.5
+set xp [expr {$xn - 1.8}]
+set x_left [expr {$xp - 2.0}]
+set x_string [expr {65 * $pitch}]
+set xo [expr {$x_string + 2.0}]
+set xc [expr {$xo + 1.5}]
+proc row_y {level} {
+    global y5 row_pitch
+    expr {$y5 + (5 - $level) * $row_pitch}
+}
+
+# Tie the substrate above and below the switch tree
+set vss_low [list $x_left [expr {$y5 - 2.3}] [expr {$x_string + 0.6}] [expr {$y5 - 1.7}]]
+set vss_high [list $x_left [expr {$y0 + 1.5}] [expr {$x_string + 0.6}] [expr {$y0 + 2.1}]]
+tap psd psc {*}$vss_low
+tap psd psc {*}$vss_high
+
+# Leave a plain Metal1 tab for the VSS label, off the tap contacts
+set vss_pin [list $x_left [expr {$y5 - 2.7}] [expr {$x_left + 2.0}] [expr {$y5 - 2.25}]]
+rect metal1 {*}$vss_pin
+set y_vss [expr {$y0 + 1.8}]
+
+# Draw the string: dummy, RU[0] to RU[63], dummy
+for {set u 0} {$u < 66} {incr u} {
+    set x [expr {$u * $pitch}]
+    if {$u == 0 || $u == 65} {
+        place RD$u unit $x $yr
+        stub $x [expr {$y_vss - 0.15}] [expr {$yr + 2.355}]
+        cut1 $x $y_vss
+    } else {
+        place RU[expr {$u - 1}] unit $x $yr
+    }
+}
+
+# Join the units at alternate ends, so that tap k lies in the gap after unit k
+# Odd taps join the bottom pads and even taps the top pads.
+set pad_low [list [expr {$yr + 0.005}] [expr {$yr + 0.375}]]
+set pad_high [list [expr {$yr + 1.985}] [expr {$yr + 2.355}]]
+for {set tap 1} {$tap < 64} {incr tap} {
+    if {$tap % 2} { lassign $pad_low y1 y2 } else { lassign $pad_high y1 y2 }
+    rect metal2 [expr {$tap * $pitch - 0.43}] $y1 [expr {($tap + 1) * $pitch + 0.43}] $y2
+}
+lassign $pad_high y1 y2
+rect metal2 [expr {0.5 * $pitch - 0.1}] $y1 [expr {$pitch + 0.43}] $y2
+set vrefl_pin [list [expr {$pitch - 0.4}] [expr {$yr + 2.0}] [expr {$pitch + 0.4}] [expr {$yr + 2.9}]]
+set vrefh_pin [list [expr {64 * $pitch - 0.4}] [expr {$yr + 2.0}] [expr {64 * $pitch + 0.4}] [expr {$yr + 2.9}]]
+rect metal2 {*}$vrefl_pin
+rect metal2 {*}$vrefh_pin
+
+# Center the switches, level 0 under the taps and each higher level between its pair
+for {set i 0} {$i < 64} {incr i} {
+    set x [expr {($i + 0.5) * $pitch}]
+    if {$i % 2} { lappend center(0) [expr {$x - 0.255}] } else { lappend center(0) [expr {$x + 0.255}] }
+}
+for {set level 1} {$level < 6} {incr level} {
+    set center($level) {}
+    foreach {a b} $center([expr {$level - 1}]) { lappend center($level) [expr {($a + $b) / 2.0}] }
+}
+
+# Draw the tree, one row a level
+# Even switches take DkB on a bottom gate contact and odd ones Dk on a top one.
+# Each switch keeps its Via1 pads on the side away from its gate contact, the
+# outer strip of a pair goes up to the level above and the inner one down.
+for {set level 0} {$level < 6} {incr level} {
+    set y [row_y $level]
+    set count 0
+    foreach c $center($level) {
+        if {$count % 2} {
+            place MS${level}_$count top $c $y
+            set y_via [expr {$y - 0.15}]
+            set up [expr {$c + 0.255}]
+            set down [expr {$c - 0.255}]
+            rect metal1 [expr {$c - 0.13}] [expr {$y + 0.44}] [expr {$c + 0.13}] [expr {$y + 0.8}]
+            foreach s [list $up $down] {
+                rect metal1 [expr {$s - 0.13}] [expr {$y - 0.3}] [expr {$s + 0.13}] [expr {$y + 0.23}]
+            }
+        } else {
+            place MS${level}_$count bot $c $y
+            set y_via [expr {$y + 0.45}]
+            set up [expr {$c - 0.255}]
+            set down [expr {$c + 0.255}]
+            rect metal1 [expr {$c - 0.13}] [expr {$y - 0.5}] [expr {$c + 0.13}] [expr {$y - 0.14}]
+            foreach s [list $up $down] {
+                rect metal1 [expr {$s - 0.13}] [expr {$y + 0.07}] [expr {$s + 0.13}] [expr {$y + 0.6}]
+            }
+        }
+        cut1 $up $y_via
+        cut1 $down $y_via
+
+        # Run the upper strip to its tap or to the node above
+        if {$level > 0} {
+            set y_top [expr {$y + 1.6}]
+        } elseif {$count % 2} {
+            set y_top [expr {$yr + 0.19}]
+        } else {
+            set y_top [expr {$yr + 2.17}]
+        }
+        stub $up [expr {$y_via - 0.145}] $y_top
+
+        # Run the lower strip down to the node below
+        stub $down [expr {$y - 1.3}] [expr {$y_via + 0.145}]
+        if {$count % 2} {
+            rect metal2 [expr {$down_even - 0.1}] [expr {$y - 1.3}] [expr {$down + 0.1}] [expr {$y - 1.0}]
+        } else {
+            set down_even $down
+        }
+        incr count
+    }
+}
+
+# Draw the bit inverters, pMOS in one well column and nMOS beside it
+set y_well_low [expr {$y5 - 0.81}]
+set y_well_high [expr {$y0 + 0.81}]
+rect nwell [expr {$xp - 1.9}] $y_well_low [expr {$xp + 0.715}] $y_well_high
+set vdd_tap [list [expr {$xp - 1.55}] [expr {$y5 - 0.5}] [expr {$xp - 1.15}] [expr {$y0 + 0.5}]]
+tap nsd nsc {*}$vdd_tap
+for {set level 0} {$level < 6} {incr level} {
+    set y [row_y $level]
+    place MIN$level ninv $xn $y
+    place MIP$level pinv $xp [expr {$y - 0.5}]
+
+    # Join both drains to the DkB rail, the pMOS source to the well tap
+    rect metal1 [expr {$xp + 0.125}] [expr {$y - 0.8}] [expr {$xp + 0.385}] [expr {$y - 0.43}]
+    rect metal1 [expr {$xn - 0.385}] [expr {$y - 0.8}] [expr {$xn - 0.125}] [expr {$y + 0.07}]
+    rect metal1 [expr {$xp - 1.55}] [expr {$y - 0.1}] [expr {$xp - 0.125}] [expr {$y + 0.2}]
+    cut1 [expr {$xn + 0.255}] [expr {$y + 0.25}]
+
+    # Run the Dk and DkB rails out to the last switch of the level
+    set x_end [expr {[lindex $center($level) end] + 0.5}]
+    set rail_d($level) [list [expr {$xp - 0.13}] [expr {$y + 0.8}] $x_end [expr {$y + 1.1}]]
+    rect metal1 {*}$rail_d($level)
+    rect metal1 [expr {$xp + 0.125}] [expr {$y - 0.8}] $x_end [expr {$y - 0.5}]
+}
+
+# Tie the inverter sources to VSS on one Metal2 column
+set x_vss [expr {$xn + 0.255}]
+stub $x_vss [expr {$y5 - 2.15}] [expr {$y_vss + 0.15}]
+cut1 $x_vss [expr {$y5 - 2.0}]
+
+# Meet the first dummy's tie, which already holds the upper cut
+rect metal2 [expr {$x_vss - 0.1}] [expr {$y_vss - 0.15}] 0.15 [expr {$y_vss + 0.15}]
+
+# Run OUT along the bottom channel to the capacitor
+set y_out [expr {$y5 - 1.15}]
+set out_wire [list [expr {[lindex $center(5) 0] + 0.155}] [expr {$y_out - 0.15}] [expr {$xo + 0.2}] [expr {$y_out + 0.15}]]
+rect metal2 {*}$out_wire
+via2 $xo $y_out
+via3 $xo $y_out
+via4 $xo $y_out
+
+# Place CO and bring its top plate down through TopVia1 to OUT
+place CO cmim $xc 0
+rect metal6 [expr {$xo - 0.82}] [expr {$y_out - 0.82}] [expr {$xc + 1.5}] [expr {$y_out + 0.82}]
+rect metal5 [expr {$xo - 0.45}] [expr {$y_out - 0.45}] [expr {$xo + 0.45}] [expr {$y_out + 0.45}]
+rect via5 [expr {$xo - 0.31}] [expr {$y_out - 0.31}] [expr {$xo + 0.31}] [expr {$y_out + 0.31}]
+
+# Stack VSS from the upper tap strip to the bottom plate
+rect metal1 [expr {$x_string + 0.6}] [expr {$y_vss - 0.3}] [expr {$xo + 0.3}] [expr {$y_vss + 0.3}]
+via1 $xo $y_vss
+via2 $xo $y_vss
+via3 $xo $y_vss
+via4 $xo $y_vss
+rect metal5 [expr {$xo - 0.2}] [expr {$y_vss - 0.3}] [expr {$xc + 0.6}] [expr {$y_vss + 0.3}]
+
+# Label the ports on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+pin VDD metal1 {*}$vdd_tap
+pin VSS metal1 {*}$vss_pin
+pin VREFH metal2 {*}$vrefh_pin
+pin VREFL metal2 {*}$vrefl_pin
+for {set level 0} {$level < 6} {incr level} {
+    lassign $rail_d($level) x1 y1 x2 y2
+    pin D$level metal1 [expr {$xp + 0.4}] $y1 [expr {$xn - 0.4}] $y2
+}
+pin OUT metal2 {*}$out_wire
+
+# Write the cell, its generated devices and its abstract
+select top cell
+puts "fp_dac bbox [box values]"
+writeall force
+lef write fp_dac -hide
+gds write fp_dac
+
+# Add the resistors' EXTBlock (111/0), which Magic leaves out of the GDS
+set python python3
+if {[info exists env(PYTHON_EXE)]} { set python $env(PYTHON_EXE) }
+set count [exec $python - << {
+import klayout.db as db
+layout = db.Layout()
+layout.read("fp_dac.gds")
+poly = layout.layer(5, 0)
+body = layout.layer(128, 0)
+block = layout.layer(111, 0)
+for cell in layout.each_cell():
+    resistor = db.Region(cell.shapes(body))
+    if resistor.is_empty():
+        continue
+    resistor += db.Region(cell.shapes(poly)).interacting(resistor)
+    cell.shapes(block).insert(resistor.merged().sized(round(0.18 / layout.dbu)))
+    print(cell.name)
+layout.write("fp_dac.gds")
+}]
+puts "fp_dac.gds: EXTBlock added to [llength $count] resistor cells"
+quit -noprompt
