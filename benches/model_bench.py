@@ -14,38 +14,14 @@ import fit_params as fit
 import rfmeasure as rf
 
 DECKS = ["model_control.sp", "model_load.sp", "model_hybrid.sp", "model_circuit.sp"]
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|interrupted due to error|timestep too small|"
-                   r"unable to find definition|no such command|could not find", re.I)
 VGB = 1.00
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise rf.MeasurementError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 # Run one deck behind the corner header and the cells
 def simulate(folder, deck, header, netlist):
-    with open(os.path.join(ROOT, "benches", deck)) as handle:
-        title, body = handle.readline(), handle.read()
-    includes = [header, netlist, os.path.join(ROOT, "spice", "fp_load.spice"),
-                os.path.join(ROOT, "spice", "fencephase.spice")]
-    path = os.path.join(folder, deck)
-    with open(path, "w") as handle:
-        handle.write(title)
-        handle.writelines(f'.include "{name}"\n' for name in includes)
-        handle.write(body)
-    log = os.path.join(folder, deck.replace(".sp", ".log"))
-    print(f"simulating {deck}", flush=True)
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        errors = [line.strip() for line in handle if ERROR.search(line)]
-    if status != 0 or errors:
-        raise rf.MeasurementError(f"{deck} failed (exit {status}): {'; '.join(errors[:3])}")
+    rf.simulate(folder, os.path.join(ROOT, "benches", deck),
+                [header, netlist, os.path.join(ROOT, "spice", "fp_load.spice"),
+                 os.path.join(ROOT, "spice", "fencephase.spice")])
 
 
 def complex_columns(data, first, count):
@@ -141,10 +117,10 @@ def run_model(folder, params_path):
 
 
 def main(folder):
-    environment("SIGNOFF_DIR")
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    corner = environment("SIGNOFF_CORNER")
+    rf.environment("SIGNOFF_DIR")
+    header = rf.environment("SIGNOFF_HEADER")
+    netlist = rf.environment("SIGNOFF_NETLIST")
+    corner = rf.environment("SIGNOFF_CORNER")
     for deck in DECKS:
         simulate(folder, deck, header, netlist)
 

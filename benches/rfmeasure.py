@@ -1,6 +1,9 @@
 """Shifter measurements from ngspice data files."""
 
 import os
+import re
+import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -187,3 +190,42 @@ def run(main, name):
     except MeasurementError as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# Lines of an ngspice log that void a run
+ERROR = re.compile(r"^\s*(error|fatal)\b|error:|interrupted due to error|timestep too small|"
+                   r"unable to find definition|no such command|could not find", re.I)
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def simulate(folder, deck, includes):
+    """Run a deck from benches/ behind the given includes, failing on any ngspice error."""
+    with open(deck) as handle:
+        title, body = handle.readline(), handle.read()
+    name = os.path.basename(deck)
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(title)
+        handle.writelines(f'.include "{include}"\n' for include in includes)
+        handle.write(body)
+    log = os.path.join(folder, name.replace(".sp", ".log"))
+    print(f"simulating {name}", flush=True)
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        errors = [line.strip() for line in handle if ERROR.search(line)]
+    if status != 0 or errors:
+        raise MeasurementError(f"{name} failed (exit {status}): {'; '.join(errors[:3])}")
+
+
+def child_cpu_seconds():
+    """CPU time of the simulations this process has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

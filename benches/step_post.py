@@ -1,4 +1,4 @@
-"""Reduce the step bench."""
+"""Reduce the step bench's phase curve and transient."""
 
 import os
 import sys
@@ -77,6 +77,3 @@ def main(folder):
     rf.print_figure("code_check_worst_mv", 1e3 * rf.worst_high(errors))
     rf.print_figure("code_check_errors", int(np.count_nonzero(np.array(errors) > lsb / 2)))
 
-
-if __name__ == "__main__":
-    rf.run(main, "step_post")
