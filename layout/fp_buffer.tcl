@@ -41,7 +41,7 @@ array set kind [list \
     punit [list sg13g2::sg13_lv_pmos [concat $mos w 4 l 1 botc 0] -1.15 -2.405] \
     ptop  [list sg13g2::sg13_lv_pmos [concat $mos w 5 l 0.5 botc 0] -0.9 -2.905] \
     pbot  [list sg13g2::sg13_lv_pmos [concat $mos w 5 l 0.5 topc 0 botc 1] -0.9 -2.775] \
-    nunit [list sg13g2::sg13_lv_nmos [concat $mos w 4 l 1 botc 0] -0.84 -2.275] \
+    nhalf [list sg13g2::sg13_lv_nmos [concat $mos w 2 l 1 botc 0] -0.84 -1.275] \
     nout  [list sg13g2::sg13_lv_nmos [concat $mos w 16 l 1 botc 0] -0.84 -8.275] \
     rdiv  [list sg13g2::rppd {w 0.5 l 19 guard 0 bar 0 doports 0} -0.25 -9.93] \
     rnull [list sg13g2::rppd {w 0.5 l 2 guard 0 bar 0 doports 0} -0.25 -1.43] \
@@ -60,27 +60,31 @@ proc place {name type x y} {
 set right 48.6
 tap psd psc 0.3 0.3 $right 0.9
 
-# Draw the nMOS mirror: dummy, MN1, MN2, dummy
+# Draw the nMOS mirror in common centroid: dummy, MN1, MN2, MN2, MN1, dummy
 set yn 3.5
-set xn {1.2 3.2 5.2 7.2}
+set xn {1.2 3.2 5.2 7.2 9.2 11.2}
 set yn_a [expr {$yn - 0.5}]
-set yn_x [expr {$yn + 0.9}]
-lassign $xn xd0 xmn1 xmn2 xd1
-foreach x $xn name {DN0 MN1 MN2 DN1} {
-    place $name nunit $x $yn
-    rect metal1 [expr {$x + 0.56}] 0.6 [expr {$x + 0.82}] [expr {$yn - 1.9}]
+set yn_x [expr {$yn + 0.3}]
+lassign $xn xd0 xmn1a xmn2a xmn2b xmn1b xd1
+foreach x $xn name {DN0 MN1a MN2a MN2b MN1b DN1} {
+    place $name nhalf $x $yn
+    rect metal1 [expr {$x + 0.56}] 0.6 [expr {$x + 0.82}] [expr {$yn - 0.9}]
 }
 
 # Short the dummies to VSS
 foreach x [list $xd0 $xd1] {
-    rect metal1 [expr {$x - 0.82}] [expr {$yn + 1.7}] [expr {$x + 0.82}] [expr {$yn + 2.205}]
+    rect metal1 [expr {$x - 0.82}] [expr {$yn + 0.7}] [expr {$x + 0.82}] [expr {$yn + 1.205}]
 }
 
-# Join both gates to the MN1 drain
-rect metal1 [expr {$xmn1 - 0.82}] [expr {$yn + 2.045}] [expr {$xmn2 + 0.48}] [expr {$yn + 2.35}]
-rect metal1 [expr {$xmn1 - 0.82}] [expr {$yn + 1.7}] [expr {$xmn1 - 0.56}] [expr {$yn + 2.35}]
-via1 [expr {$xmn1 - 0.69}] $yn_a
-via1 [expr {$xmn2 - 0.69}] $yn_x
+# Join the four gates to both MN1 drains
+rect metal1 [expr {$xmn1a - 0.82}] [expr {$yn + 1.045}] [expr {$xmn1b + 0.48}] [expr {$yn + 1.35}]
+foreach x [list $xmn1a $xmn1b] {
+    rect metal1 [expr {$x - 0.82}] [expr {$yn + 0.7}] [expr {$x - 0.56}] [expr {$yn + 1.35}]
+    via1 [expr {$x - 0.69}] $yn_a
+}
+foreach x [list $xmn2a $xmn2b] {
+    via1 [expr {$x - 0.69}] $yn_x
+}
 
 # Draw the input pair in common centroid: dummy, M1, M2, M2, M1, dummy
 # M1 fingers take the gate at the top (INP), M2 fingers at the bottom (FB),
@@ -123,8 +127,8 @@ rect metal1 [expr {$xm2a - 0.23}] [expr {$yi - 0.44}] 12.2 [expr {$yi - 0.14}]
 # Run X and A between the pair and the mirror
 set xx 9.4
 set xa 10.3
-hwire metal2 [expr {$xmn2 - 0.84}] [expr {$xx + 0.15}] $yn_x
-hwire metal2 [expr {$xmn1 - 0.84}] [expr {$xa + 0.15}] $yn_a
+hwire metal2 [expr {$xmn2a - 0.84}] [expr {$xx + 0.15}] $yn_x
+hwire metal2 [expr {$xmn1a - 0.84}] [expr {$xa + 0.15}] $yn_a
 via2 $xx $yn_x
 via2 $xx $yi_x
 via2 $xa $yn_a
@@ -177,15 +181,16 @@ via1 [expr {$xm - 0.69}] 2.2
 hwire metal2 [expr {$xm - 0.84}] [expr {$xo + 0.15}] 2.2
 via2 $xo 2.2
 
-# Draw the divider: dummy, RT3, RT2, RT1, RT0, RB1, RB0, dummy
+# Draw the divider in common centroid: dummy, T, B, T, T, B, T, dummy
 set yr 11.6
 set xr {}
 for {set j 0} {$j < 8} {incr j} { lappend xr [expr {38.4 + 1.4 * $j}] }
-foreach x $xr name {DR0 RT3 RT2 RT1 RT0 RB1 RB0 DR1} {
+foreach x $xr name {DR0 RT3 RB0 RT2 RT1 RB1 RT0 DR1} {
     place $name rdiv $x $yr
 }
 set ytop [expr {$yr + 9.74}]
 set ybot [expr {$yr - 9.74}]
+set yjump [expr {$ytop + 0.8}]
 
 # Widen the end pads, which are under the Metal2 minimum area
 foreach x $xr {
@@ -193,20 +198,36 @@ foreach x $xr {
     rect metal2 [expr {$x - 0.18}] [expr {$yr - 10.0}] [expr {$x + 0.18}] [expr {$yr - 9.555}]
 }
 
-# Join the strips in series, leaving OUT, FB and VSS at the foot
-foreach {a b} {1 2 3 4 5 6} {
-    hwire metal1 [expr {[lindex $xr $a] - 0.23}] [expr {[lindex $xr $b] + 0.23}] $ytop
+# Join two strip heads over the strips between them
+proc riser {x} {
+    global ytop yjump
+    vwire metal2 $x $ytop [expr {$yjump + 0.15}]
 }
-foreach {a b} {2 3 4 5} {
+proc jumper {a b} {
+    global xr yjump
+    riser [lindex $xr $a]
+    riser [lindex $xr $b]
+    hwire metal2 [expr {[lindex $xr $a] - 0.15}] [expr {[lindex $xr $b] + 0.15}] $yjump
+}
+
+# Join the strips in series: OUT, RT3, RT2, RT1, RT0, FB, RB1, RB0, VSS
+jumper 1 3
+jumper 4 6
+foreach {a b} {3 4 5 6} {
     hwire metal1 [expr {[lindex $xr $a] - 0.23}] [expr {[lindex $xr $b] + 0.23}] $ybot
 }
+
+# Bridge RB1 to RB0 on Metal3, above both jumpers
+via2 [lindex $xr 2] $ytop
+via2 [lindex $xr 5] $ytop
+hwire metal3 [expr {[lindex $xr 2] - 0.15}] [expr {[lindex $xr 5] + 0.15}] $ytop
 
 # Short the dummies and tie them and RB0 to VSS
 foreach j {0 7} {
     set x [lindex $xr $j]
     rect metal1 [expr {$x - 0.23}] 0.6 [expr {$x + 0.23}] [expr {$ytop + 0.15}]
 }
-set x [lindex $xr 6]
+set x [lindex $xr 2]
 rect metal1 [expr {$x - 0.23}] 0.6 [expr {$x + 0.23}] [expr {$ybot + 0.15}]
 
 # Run OUT to RT3
@@ -215,7 +236,7 @@ via2 [lindex $xr 1] $ybot
 
 # Return FB from the tap to the M2 gates
 set yfb [expr {$yi - 0.29}]
-set xfb [expr {([lindex $xr 4] + [lindex $xr 5]) / 2.0}]
+set xfb [expr {([lindex $xr 5] + [lindex $xr 6]) / 2.0}]
 via1 12.05 $yfb
 hwire metal2 11.9 [expr {$xfb + 0.15}] $yfb
 vwire metal2 $xfb [expr {$ybot - 0.15}] [expr {$yfb + 0.15}]
@@ -275,6 +296,9 @@ pin OUT metal3 [expr {$xo - 0.15}] 12.0 [expr {$xo + 0.15}] 20.0
 select top cell
 writeall force
 gds write fp_buffer
+
+# Write the abstract, pins on their metal and the rest as obstruction
+lef write fp_buffer -hide
 
 # Add the resistors' EXTBlock (111/0), which Magic leaves out of the GDS
 set python python3

@@ -14,6 +14,7 @@ T {weak inversion for gm; bulk on TAIL, because a bulk on VDD moves TAIL with th
 T {matches M1} 860 290 0 0 0.2 0.2 {}
 T {wide for a low VGS, so the input pair stays saturated at INP = 0.1 V} 860 590 0 0 0.2 0.2 {}
 T {mirror of MN1} 460 590 0 0 0.2 0.2 {}
+T {two units each, for the common-centroid row MN1 MN2 MN2 MN1} 460 690 0 0 0.2 0.2 {}
 T {4 times the mirror density at about 40 uA, which cancels the systematic offset} 1260 590 0 0 0.2 0.2 {}
 T {1.2 k, near 1/gm of MN3, moves the right-half-plane zero out} 1230 290 0 0 0.2 0.2 {}
 T {0.39 pF, gain-bandwidth about 45 MHz, loop crossover 15 MHz} 1530 290 0 0 0.2 0.2 {}
@@ -49,12 +50,12 @@ C {lab_pin.sym} 820 330 0 1 {name=p22 lab=A}
 C {lab_pin.sym} 780 300 0 0 {name=p23 lab=FB}
 C {lab_pin.sym} 820 270 0 1 {name=p24 lab=TAIL}
 C {lab_pin.sym} 820 300 0 1 {name=p25 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN1[1:0] l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=p26 lab=A}
 C {lab_pin.sym} 780 600 0 0 {name=p27 lab=A}
 C {lab_pin.sym} 820 630 0 1 {name=p28 lab=VSS}
 C {lab_pin.sym} 820 600 0 1 {name=p29 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN2[1:0] l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=p30 lab=X}
 C {lab_pin.sym} 380 600 0 0 {name=p31 lab=A}
 C {lab_pin.sym} 420 630 0 1 {name=p32 lab=VSS}
