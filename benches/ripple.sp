@@ -83,6 +83,34 @@ set vsupply = $&supply
   sp lin 1 60e9 60e9
   wrdata sp_63.dat s_1_1 s_2_1 s_1_2 s_2_2
 
+* phase against VGB at mid code, control node held by the buffer
+  alter vcode0 dc = 0
+  alter vcode1 dc = 0
+  alter vcode2 dc = 0
+  alter vcode3 dc = 0
+  alter vcode4 dc = 0
+  alter vcode5 dc = 0
+  alter vgb dc = 0.99
+  op
+  wrdata op_vgb_low.dat v(xdut.vctla) v(xdut.vctlb)
+  sp lin 1 60e9 60e9
+  wrdata sp_vgb_low.dat s_1_1 s_2_1 s_1_2 s_2_2
+  alter vgb dc = 1.01
+  op
+  wrdata op_vgb_high.dat v(xdut.vctla) v(xdut.vctlb)
+  sp lin 1 60e9 60e9
+  wrdata sp_vgb_high.dat s_1_1 s_2_1 s_1_2 s_2_2
+  alter vgb dc = 1.00
+
+* 1 MHz from VGB, VREFH and VREFL to both gates and control nodes, one source at a time
+  alter @vport1[acmag] = 0
+  foreach source vgb vrefh vrefl
+    alter @{$source}[acmag] = 1
+    ac lin 1 1e6 1e6
+    wrdata ac_{$source}.dat v(xdut.xloada.cell) v(xdut.vctla) v(xdut.xloadb.cell) v(xdut.vctlb)
+    alter @{$source}[acmag] = 0
+  end
+
 * 50 mV peak on VDD at mid code
   alter vcode0 dc = 0
   alter vcode1 dc = 0

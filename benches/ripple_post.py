@@ -8,6 +8,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf
 
+PHASE_LIMIT_DEG = 0.3
+
 
 def control_and_phase(folder, code):
     row = rf.read_columns(os.path.join(folder, f"op_{code}.dat"), 4)[0]
@@ -28,6 +30,20 @@ def ripple(folder, name, frequency, settle):
     return amplitudes
 
 
+def reference_deviation(folder, source, gate_slope, control_slope):
+    """Phase deviation at 1 MHz per volt on a reference, worst of both loads."""
+    data = rf.read_columns(os.path.join(folder, f"ac_{source}.dat"), 12)
+    if len(data) != 1 or abs(data[0, 0] - 1e6) > 1:
+        raise rf.MeasurementError(f"ac_{source}.dat does not hold 1 MHz alone")
+    row = data[0]
+    loads = []
+    for gate, control in ((1, 4), (7, 10)):
+        gate_ac = row[gate] + 1j * row[gate + 1]
+        control_ac = row[control] + 1j * row[control + 1]
+        loads.append(abs(gate_slope * gate_ac + control_slope * control_ac))
+    return rf.worst_high(loads)
+
+
 def main(folder):
     print("reading phase points", flush=True)
     points = {code: control_and_phase(folder, code) for code in (0, 31, 33, 63)}
@@ -39,6 +55,21 @@ def main(folder):
     average = abs(rf.local_slope(p0, unwrap_pair(p0, p63), v0, v63))
     rf.print_figure("slope_local_deg_per_v", local)
     rf.print_figure("slope_average_deg_per_v", average)
+
+    # phase per volt on the gate, control node held, from VGB at 0.99 and 1.01 V
+    v_low, p_low = control_and_phase(folder, "vgb_low")
+    v_high, p_high = control_and_phase(folder, "vgb_high")
+    if abs(v_high - v_low) > 0.5e-3:
+        raise rf.MeasurementError(f"the control node moved {1e3 * (v_high - v_low):.3g} mV with VGB")
+    gate_slope = rf.local_slope(p_low, unwrap_pair(p_low, p_high), 0.99, 1.01)
+    control_slope = rf.local_slope(p31, unwrap_pair(p31, p33), v31, v33)
+    rf.print_figure("slope_gate_deg_per_v", abs(gate_slope))
+
+    # ripple on each reference that gives the row's 0.3 deg at 1 MHz
+    for source in ("vgb", "vrefh", "vrefl"):
+        deviation = reference_deviation(folder, source, gate_slope, control_slope)
+        rf.print_figure(f"phase_{source}_deg_per_mv", deviation / 1e3)
+        rf.print_figure(f"ripple_limit_{source}_mv", 1e3 * PHASE_LIMIT_DEG / deviation)
 
     for tag, name, frequency, settle in [("1mhz", "ripple_1mhz.dat", 1e6, 3e-6),
                                          ("10mhz", "ripple_10mhz.dat", 10e6, 1.5e-6)]:

@@ -157,3 +157,38 @@ The drawn core was read again with its GDS, the count of its RF path and the kit
      - none
      - None. The filter works below 10 MHz, where 3 pF is over 5 kohm, so 36 ohm in series moves neither its pole nor its rejection.
      - ``psrr`` and ``ripple`` at every corner, and the filter's own settling row in ``signoff/fp_filter.toml``.
+
+Review of the drawn control path
+--------------------------------
+
+The drawn core and the model were read once more against the plan's matching, power and linearity statements, and the CI run was timed bench by bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The buffer's nMOS mirror was placed dummy, MN1, MN2, dummy and its divider dummy, T, T, T, T, B, B, dummy. A linear gradient across either row then gives the mirror a systematic offset and the divider a gain error that common-centroid placement cancels.
+     - costs margin
+     - MN1 and MN2 are split into two equal units each and placed dummy, MN1, MN2, MN2, MN1, dummy. The divider is placed dummy, T, B, T, T, B, T, dummy, so both groups share a centroid.
+     - LVS of ``signoff/fp_buffer.toml``, the ``loop``, ``psrr`` and ``ripple`` rows at every corner, and the own row ``buffer_gain``. The three buffer faults were carried onto the new drawing and are still caught.
+   * - 28
+     - The power figure left out fencephase_ctrl, whose gates share the 1.2 V rail and are clocked at 20 ns.
+     - costs margin
+     - The ``power`` bench drives the shifter through the controller's gates, clocks it at 20 ns from reset release and loads and updates a code inside each averaging window. The controller's current is in I(VDD) and is also printed on its own.
+     - ``power`` row at typical, with ``ctrl_code0_uw`` and ``ctrl_code63_uw`` printed. The bench leaves ``total_mw`` out when a window holds the wrong code.
+   * - 29
+     - The datasheet gave no ripple limit for VGB, VREFH and VREFL, although each reaches the varactor as directly as VDD does.
+     - costs margin
+     - The ``ripple`` bench takes the phase slope against the gate (VGB at 0.99 and 1.01 V) and against the control node (codes 31 and 33), runs the 1 MHz transfer from each reference to both gates and control nodes, and prints the peak ripple that gives 0.3 deg at code 32. The datasheet gives the worst corner.
+     - ``ripple`` at every corner (``ripple_limit_vgb_mv``, ``ripple_limit_vrefh_mv``, ``ripple_limit_vrefl_mv``).
+   * - 31
+     - The step bench carried a second shifter through its 23 us transient to give the phase curve. That copy hung on the same IBIAS mirror and reference resistors as the shifter under test, so each buffer ran on about half its bias, and it took about two thirds of the bench's time.
+     - moves settling, costs CI time
+     - The curve comes from its own deck with its own bias (``benches/step_curve.sp``), and the transient deck holds only the controller and the shifter under test (``benches/step_tran.sp``). ``benches/step_bench.py`` runs both at the corner and prints its CPU time.
+     - ``step`` at every corner. ``doc/notes/step_curve_shared_bias.md`` gives the old and new figures.
