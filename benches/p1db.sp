@@ -40,11 +40,20 @@ Xdut rfin rfout vdd 0 code0 code1 code2 code3 code4 code5 vrefh vrefl vgb ibias 
 op
 let supply = v(vdd)
 set vsupply = $&supply
+save v(rfout) v(xdut.xloada.gate) v(src) v(xdut.vctla)
 setplot const
-compose amplitudes values 0.20000 0.39905 0.44774 0.50238 0.56368 0.63246 0.70963 0.79621 0.89337 1.00237 1.12468 1.26191 1.41589 1.58866
 
-* codes 0, 32 and 63, each over the input powers of p1db_post.py
-* The amplitudes are the source peaks for -10 dBm, then -4 to 8 dBm in 1 dB steps.
+* search limits in dBm, and the gate step for the gain slope in volts
+* A code stops once its bracket is 0.5 dB wide, or 1 dB wide with one end within
+* 0.02 dB of the 1 dB point. Either keeps the interpolation error under 0.01 dB.
+let lowest = -4
+let highest = 8
+let narrow = 0.5
+let wide = 1
+let near = 0.02
+let gate_step = 0.02
+let gate_bias = 1.00
+
 foreach code 0 32 63
   let level0 = (floor($code/1) - 2*floor($code/2))*$vsupply
   let level1 = (floor($code/2) - 2*floor($code/4))*$vsupply
@@ -58,14 +67,198 @@ foreach code 0 32 63
   alter vcode3 dc = $&level3
   alter vcode4 dc = $&level4
   alter vcode5 dc = $&level5
-  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13
-    let amplitude = amplitudes[$index]
+
+  * start from the reference at -10 dBm, then 4 dBm for the gate swing
+  let step = 0
+  let power = -10
+  let below_power = -10
+  let below_comp = 0
+  let below_last_power = -10
+  let below_last_comp = 0
+  let above_power = 100
+  let above_comp = 0
+  let above_last_power = 100
+  let above_last_comp = 0
+  let searching = 1
+
+  repeat 8
+    * run one transient and take the tone gain over whole periods
+    set stepname = $&step
+    let amplitude = sqrt(0.4*10^(power/10))
+    set powervalue = $&power
     alter @vin[sin] = [ 0 $&amplitude 60e9 ]
     tran 0.5p 0.6n 0 0.5p
-    wrdata p1db_{$code}_{$index}.dat v(rfout) v(xdut.xloada.gate) v(src)
+    let input_power = time*0 + $powervalue
+    wrdata p1db_{$code}_{$stepname}.dat v(rfout) v(xdut.xloada.gate) v(src) v(xdut.vctla) input_power
+
+    * fit sine, cosine, offset and drift over the last 18 periods, as p1db_post.py does
+    * The basis is made orthogonal first, so each tone term is a plain projection.
+    let keep = time ge 3e-10
+    let omega = 2*pi*60e9
+    let ramp = keep*(time - 3e-10)
+    let sine = keep*sin(omega*time)
+    let cosine = keep*cos(omega*time)
+    let ramp = ramp - keep*mean(ramp*keep)/mean(keep)
+    let sine = sine - keep*mean(sine*keep)/mean(keep) - ramp*mean(sine*ramp)/mean(ramp*ramp)
+    let cosine = cosine - keep*mean(cosine*keep)/mean(keep) - ramp*mean(cosine*ramp)/mean(ramp*ramp)
+    let overlap = mean(cosine*sine)/mean(sine*sine)
+    let cosine = cosine - overlap*sine
+    let out_cosine = mean(v(rfout)*cosine)/mean(cosine*cosine)
+    let out_sine = mean(v(rfout)*sine)/mean(sine*sine) - overlap*out_cosine
+    let source_cosine = mean(v(src)*cosine)/mean(cosine*cosine)
+    let source_sine = mean(v(src)*sine)/mean(sine*sine) - overlap*source_cosine
+    let tone_gain = 20*log10(sqrt(out_sine^2 + out_cosine^2)/sqrt(source_sine^2 + source_cosine^2))
+    set gainvalue = $&tone_gain
     destroy all
+
+    * keep the reference gain, then the nearest points either side of 1 dB
+    if step eq 0
+      let reference = $gainvalue
+      let comp = 0
+    else
+      let comp = reference - $gainvalue
+      if comp lt 1
+        if power gt below_power
+          let below_last_power = below_power
+          let below_last_comp = below_comp
+          let below_power = power
+          let below_comp = comp
+        end
+      else
+        if power lt above_power
+          let above_last_power = above_power
+          let above_last_comp = above_comp
+          let above_power = power
+          let above_comp = comp
+        end
+      end
+    end
+    echo "code $code step $stepname at $powervalue dBm: compression $&comp dB"
+
+    * choose the next power, or stop
+    * A one-sided step extrapolates the chord from the reference, which undershoots the
+    * slope, so it lands past the 1 dB point. Later one-sided steps follow log compression.
+    let next = power
+    if step eq 0
+      let next = 4
+    else
+      if above_power gt 99
+        if below_power ge highest
+          let searching = 0
+        else
+          if below_last_power lt lowest
+            let slope = below_comp/(below_power + 10)
+            if slope lt 0.02
+              let slope = 0.02
+            end
+            let next = below_power + (1 - below_comp)/slope + 0.1
+          else
+            let slope = (log10(below_comp) - log10(below_last_comp))/(below_power - below_last_power)
+            if slope lt 0.01
+              let slope = 0.01
+            end
+            let next = below_power - log10(below_comp)/slope + 0.1
+          end
+        end
+      else
+        if below_power lt lowest
+          if above_power le lowest
+            let searching = 0
+          else
+            if above_last_power gt 99
+              let slope = above_comp/(above_power + 10)
+              if slope lt 0.02
+                let slope = 0.02
+              end
+              let next = above_power - (above_comp - 1)/slope - 0.1
+            else
+              let slope = (log10(above_last_comp) - log10(above_comp))/(above_last_power - above_power)
+              if slope lt 0.01
+                let slope = 0.01
+              end
+              let next = above_power - log10(above_comp)/slope - 0.1
+            end
+          end
+        else
+          let width = above_power - below_power
+          let closest = abs(1 - below_comp)
+          if abs(above_comp - 1) lt closest
+            let closest = abs(above_comp - 1)
+          end
+          if width le narrow
+            let searching = 0
+          end
+          if width le wide
+            if closest le near
+              let searching = 0
+            end
+          end
+
+          * place the next point just past the far one of the linear and log roots
+          * The 1 dB point lies between the two roots where the compression curve
+          * bends one way in dB and the other in log dB, as at every code seen so far.
+          let linear_root = below_power + (1 - below_comp)*width/(above_comp - below_comp)
+          let log_root = linear_root
+          if below_comp gt 0
+            let log_root = below_power - log10(below_comp)*width/(log10(above_comp) - log10(below_comp))
+          end
+          let middle = (linear_root + log_root)/2
+          let high_root = linear_root
+          let low_root = log_root
+          if log_root gt linear_root
+            let high_root = log_root
+            let low_root = linear_root
+          end
+          if middle - below_power lt above_power - middle
+            let next = high_root + 0.05
+          else
+            let next = low_root - 0.05
+          end
+          if next gt above_power - 0.02
+            let next = above_power - 0.02
+          end
+          if next lt below_power + 0.02
+            let next = below_power + 0.02
+          end
+        end
+      end
+    end
+    if next gt highest
+      let next = highest
+    end
+    if next lt lowest
+      let next = lowest
+    end
+    if searching eq 0
+      break
+    end
+    let power = next
+    let step = step + 1
+  end
+
+  * repeat the bracket end nearer 1 dB with the gate 20 mV up, for the gain slope
+  * The slope is taken at full drive, because the small-signal slope has another sign
+  * at code 63 and would misjudge the distance from the steady state.
+  if above_power lt 99
+    let slope_power = above_power
+    if abs(1 - below_comp) lt abs(above_comp - 1)
+      if below_power ge lowest
+        let slope_power = below_power
+      end
+    end
+    let shifted = gate_bias + gate_step
+    alter vgb dc = $&shifted
+    let amplitude = sqrt(0.4*10^(slope_power/10))
+    set powervalue = $&slope_power
+    alter @vin[sin] = [ 0 $&amplitude 60e9 ]
+    tran 0.5p 0.6n 0 0.5p
+    let input_power = time*0 + $powervalue
+    wrdata p1db_{$code}_shifted.dat v(rfout) v(xdut.xloada.gate) v(src) v(xdut.vctla) input_power
+    destroy all
+    alter vgb dc = $&gate_bias
   end
   echo "code $code swept"
 end
+rusage time
 .endc
 .end

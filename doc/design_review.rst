@@ -187,6 +187,11 @@ The drawn core and the model were read once more against the plan's matching, po
      - costs margin
      - The ``ripple`` bench takes the phase slope against the gate (VGB at 0.99 and 1.01 V) and against the control node (codes 31 and 33), runs the 1 MHz transfer from each reference to both gates and control nodes, and prints the peak ripple that gives 0.3 deg at code 32. The datasheet gives the worst corner.
      - ``ripple`` at every corner (``ripple_limit_vgb_mv``, ``ripple_limit_vrefh_mv``, ``ripple_limit_vrefl_mv``).
+   * - 30
+     - The p1db transient lasts 0.6 ns against the gate-bias time constant of about 76 ns and the filter's 0.2 us, so it measures with the operating point's charge frozen on the gate island and the control node rather than at the large-signal steady state. Its 42 transients a corner also took 20 to 23 minutes, most of CI's 30.
+     - stretch row misread, blocks the CI aim
+     - The bench brackets the 1 dB point from the compression it measures after each transient, 10 to 15 transients a corner. It reruns the bracket end nearer 1 dB with VGB 20 mV up, and prints the window-mean offsets of gate and control node, the gain error they make and the resulting shift of P1dB. The datasheet gives P1dB as a frozen-charge figure with that shift beside it.
+     - ``p1db`` at every corner (``steady_p1db_shift_db``). A preset-charge run at typical, code 63, reached the steady state within 0.12 mV and gave -0.26 dB against the printed -0.32 dB (``doc/notes/p1db_steady_state.md``).
    * - 31
      - The step bench carried a second shifter through its 23 us transient to give the phase curve. That copy hung on the same IBIAS mirror and reference resistors as the shifter under test, so each buffer ran on about half its bias, and it took about two thirds of the bench's time.
      - moves settling, costs CI time
