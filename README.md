@@ -13,25 +13,25 @@ fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz re
 
 ## Results
 
-The varactor, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid, DAC and coils stay schematic. The drawn varactor's RF path, which the capacitance-only extraction leaves at 0 ohm, is counted from the kit's extraction values of each corner and simulated in series. The figures are from `signoff run signoff/fencephase.toml` at commit 7d76327, the run that `.ci/run` makes, on a clean clone. They are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts. The typical column is tt, 1.20 V and 27 C, and the worst column is the worst of the five corners.
+The varactor, DAC, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid and coils stay schematic. The drawn varactor's RF path, which the capacitance-only extraction leaves at 0 ohm, is counted from the kit's extraction values of each corner and simulated in series. The figures are from `signoff run signoff/fencephase.toml` at commit 49c0335, the run that `.ci/run` makes, on a clean clone (14 min 44 s for the whole of `.ci/run` on 8 cores). They are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts. The typical column is tt, 1.20 V and 27 C, and the worst column is the worst of the five corners.
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
-| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 100.6 / 95.3 / 91.7 deg | 96.6 / 91.9 / 88.3 deg |
+| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 100.7 / 95.3 / 91.8 deg | 96.7 / 92.1 / 88.3 deg |
 | Steps against the phase direction | sparams | 0 | 0 | 0 |
 | Insertion loss, worst code, 57 to 64 GHz | sparams | at most 9 dB | 7.99 dB | 8.60 dB (slow_hot) |
-| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 2.05 dB | 2.72 dB (fast_cold) |
+| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 2.06 dB | 2.72 dB (fast_cold) |
 | Input return loss, every code | sparams | at least 10 dB | 21.7 dB (21.6 dB worst of 10 mismatch seeds) | 18.8 dB (fast_cold) |
-| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.064 deg | 0.067 deg (slow_hot) |
-| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.033 deg | 0.044 deg (fast_cold) |
-| Full-scale settling to 1 deg | step | at most 2 us | 0.66 us | 1.14 us (slow_cold) |
-| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.2 deg | 91.9 deg (slow_hot) |
-| Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.62 deg | 0.87 deg (fast_cold) |
-| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.0 deg | 82.6 deg |
-| Power, string current included | power | at most 0.4 mW | 0.108 mW | |
-| Input P1dB at 60 GHz (stretch) | p1db | at least 4 dBm | 3.96 dBm (missed, code 63) | 1.3 dBm (missed, slow_cold) |
+| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.077 deg | 0.083 deg (slow_hot) |
+| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.037 deg | 0.052 deg (fast_cold) |
+| Full-scale settling to 1 deg | step | at most 2 us | 0.66 us | 1.12 us (slow_cold) |
+| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.3 deg | 92.1 deg (slow_hot) |
+| Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.64 deg | 0.88 deg (fast_cold) |
+| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 82.9 deg | 82.4 deg |
+| Power, string current and clocked controller included | power | at most 0.4 mW | 0.120 mW | |
+| Input P1dB at 60 GHz, frozen charge (stretch) | p1db | at least 4 dBm | 3.90 dBm (missed, code 63) | 1.44 dBm (missed, slow_cold) |
 
-Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The stretch row on P1dB is missed at four corners and gates nothing. The schematic runs were not repeated with the present load.
+Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The stretch row on P1dB is missed at four corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
 
 ## Setting up
 
@@ -39,7 +39,7 @@ The tools come with the machine image: ngspice 45, xschem, Magic, Netgen, KLayou
 
 The Python scripts need scikit-rf, SciPy and pytest. The make targets that run them install whichever of these are missing into `python3` with pip, so nothing has to be installed by hand. `make python_packages` does only that step, and `make plot_packages` adds matplotlib for `doc/plots/make_plots.py`. If your `python3` is an externally managed system Python, activate a virtual environment first or pass `PIP_FLAGS=--break-system-packages`.
 
-`signoff` is required. It is the project's sign-off tool, and it judges every row of `signoff/fencephase.toml` at every corner (the model's agreement and the planted faults included), and the DRC, LVS and own row of each drawn block in `signoff/fp_varactor.toml`, `signoff/fp_buffer.toml` and `signoff/fp_filter.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff` is required. It is the project's sign-off tool, and it judges every row of `signoff/fencephase.toml` at every corner (the model's agreement and the planted faults included), and the DRC, LVS, LEF view and own row of each drawn block in `signoff/fp_varactor.toml`, `signoff/fp_dac.toml`, `signoff/fp_buffer.toml` and `signoff/fp_filter.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main job (netlists, controller gates, layouts, then the whole sign-off run of `signoff/fencephase.toml`):
 
@@ -54,11 +54,11 @@ Run the tests of the measurement code:
     make all python_packages
     signoff sim signoff/fencephase.toml sparams --corner typical
 
-The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. `make logic` runs the controller benches in Icarus and `make flow` takes the controller through the OpenROAD flow.
+The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. The step and model benches are commands (`benches/step_bench.py`, `benches/model_bench.py`) that run several decks behind the corner's header, and the step and p1db benches print their CPU time as `cpu_s`, which no row judges. `make logic` runs the controller benches in Icarus and `make flow` takes the controller through the OpenROAD flow.
 
 The `model` bench is a command (`benches/model_bench.py`) that simulates the blocks, fits the real-number model at the corner, writes the corner's parameter file into its run folder and compares the model with the whole circuit. `make model_params` refits `model/typical.params`, which the logic bench reads, and `make plots` draws the datasheet's plots from the folders of the last `signoff run`.
 
-`make layout` runs the Magic scripts in `layout/` into `build/layout/`, and makes the varactor's rfmode=1 extraction in `build/extracted/`. The varactor's script also writes the resistance of its RF path for the kit's typical, high-end and low-end extraction values into `build/layout/fp_varactor_rf_path.spice`, and every bench takes the one that the corner's `rc_corner` selects. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
+`make layout` runs the Magic scripts in `layout/` into `build/layout/`, where each script also writes its block's LEF view for floorplanning (`build/layout/<block>.lef`), and makes the varactor's rfmode=1 extraction in `build/extracted/`. The varactor's script also writes the resistance of its RF path for the kit's typical, high-end and low-end extraction values into `build/layout/fp_varactor_rf_path.spice`, and every bench takes the one that the corner's `rc_corner` selects. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
 
 ## Touchstone files
 
@@ -75,7 +75,7 @@ The target builds the design as `make all` does, runs the sparams bench through 
 | Port 2 | RFOUT |
 | Reference impedance | 50 ohm |
 | Frequency | 57 to 64 GHz in 15 points, written in GHz |
-| Circuit | the extracted core as signoff simulates it (varactor, buffer and filter extracted, hybrid, DAC and coils schematic) |
+| Circuit | the extracted core as signoff simulates it (varactor, DAC, buffer and filter extracted, hybrid and coils schematic) |
 
 The first comment line of each file names the code, the corner and the run folder. The files stay in `build/` and are not kept in the repository.
 
@@ -84,7 +84,7 @@ The first comment line of each file names the code, the corner and the run folde
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics (fp_varactor, fp_hybrid, fp_dac, fp_buffer, fp_filter) |
-| layout/ | Magic scripts of the drawn core (fp_varactor, fp_buffer, fp_filter), the rfmode=1 marker of the varactor's extraction and the count of its RF path |
+| layout/ | Magic scripts of the drawn core (fp_varactor, fp_dac, fp_buffer, fp_filter), the rfmode=1 marker of the varactor's extraction and the count of its RF path |
 | spice/ | fp_load, the fencephase top level and the coil models |
 | benches/ | ngspice decks, their post scripts, the model bench and the Touchstone writer |
 | rtl/, tb/, model/ | controller, its benches, the real-number model, its fitting code and its typical parameters |

@@ -2,9 +2,9 @@
 
 fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over about 100 degrees from a 6-bit code. The signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. The code sets a DAC voltage, which a ground-referenced two-stage buffer amplifies by 3 and an rhigh/cap_cmim filter smooths before it reaches the source and drain of both varactors. Every analog block runs from the 1.2 V rail that the digital logic shares.
 
-The core is drawn: the varactor cell (placed by both loads), the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, and every bench simulates their extraction inside the schematic top level. The hybrid, the DAC and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog model `fencephase_model`, which is fitted to the block runs at each corner and agrees with the transistors within 0.9 deg. Every figure below says which netlist and which run it comes from.
+The core is drawn: the varactor cell (placed by both loads), the DAC, the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, each with a LEF view for the chip's floorplan, and every bench simulates their extraction inside the schematic top level. The hybrid and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog model `fencephase_model`, which is fitted to the block runs at each corner and agrees with the transistors within 0.9 deg. Every figure below says which netlist and which run it comes from.
 
-The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 7d76327 (SIGNOFF PASS), with the varactor, buffer and filter extracted. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
+The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 49c0335 (SIGNOFF PASS), with the varactor, DAC, buffer and filter extracted. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
 
 ## Ports and conditions
 
@@ -13,11 +13,13 @@ The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/r
 | RFIN, RFOUT | 50 ohm | DC at ground through the hybrid |
 | VDD, VSS | 1.08 to 1.32 V | shared with the logic |
 | CODE[5:0] | VDD logic | from fencephase_ctrl |
-| VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches |
-| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (4.6 nA at fast_hot) |
+| VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches; ripple at 1 MHz at most 0.78 mV peak on each |
+| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (4.6 nA at fast_hot); ripple at 1 MHz at most 1.0 mV peak |
 | IBIAS | 10 uA | drawn out of the pin, so every PMOS bias tracks VDD; the source must show at least 300 kohm at 1 MHz |
 
 The IBIAS source resistance matters because a finite resistance lets VDD ripple move the bias current. The `psrr` bench replaces the testbench mirror with an ideal 10 uA and an AC shunt. With 100 kohm the buffer's rejection at 1 MHz falls to 36.8 dB at slow_hot, under the 38 dB that the ripple budget needs, and with 300 kohm it stays at 41.9 dB or more at every corner and crossing. The testbench mirror (two 2u/2u sg13_lv nMOS) shows 415 to 690 kohm. These figures are from the `psrr` bench with the buffer and filter extracted, at the five corners of the `signoff run` at commit 7d76327 and at the four crossings of `make crossings` on the same tree.
+
+The references and the gate bias reach the varactors as directly as VDD does, so their ripple limits are those that give the 0.3 deg of the ripple row at code 32. The `ripple` bench takes the phase slope against the gate (VGB at 0.99 and 1.01 V) and against the control node (codes 31 and 33) at 60 GHz, and the 1 MHz transfer from each source to both gates and both control nodes. It prints the peak ripple that gives 0.3 deg as `ripple_limit_vgb_mv`, `ripple_limit_vrefh_mv` and `ripple_limit_vrefl_mv`. The limits in the table are the lowest over the five corners of the run at commit 49c0335 (extracted): 1.02 mV for VGB at typical, and 0.78 mV for each of VREFH and VREFL at fast_cold. At code 32 the DAC output is the mean of the two references, so their limits are equal. Ripple on both references together, in phase, halves each limit.
 
 The controller (fencephase_ctrl) has a shadow and an active code register. CODE_IN is taken into the shadow register at a rising CLK edge while LOAD is high, and the shadow is copied to CODE at a rising edge while UPDATE is high. RST_N clears both registers asynchronously to code 0.
 
@@ -33,47 +35,50 @@ Each cell is the extracted figure from the run named at the top. The corners are
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Range at 57 GHz (deg) | at least 80 | 100.6 | 100.4 | 96.6 | 102.1 | 99.5 |
-| Range at 60.5 GHz (deg) | at least 80 | 95.3 | 96.1 | 91.9 | 95.9 | 93.1 |
-| Range at 64 GHz (deg) | at least 80 | 91.7 | 93.9 | 89.4 | 91.2 | 88.3 |
+| Range at 57 GHz (deg) | at least 80 | 100.7 | 100.5 | 96.7 | 102.1 | 99.5 |
+| Range at 60.5 GHz (deg) | at least 80 | 95.3 | 96.2 | 92.1 | 95.9 | 93.2 |
+| Range at 64 GHz (deg) | at least 80 | 91.8 | 94.0 | 89.6 | 91.2 | 88.3 |
 | Steps against the phase direction | 0 | 0 | 0 | 0 | 0 | 0 |
 | Insertion loss, worst (dB) | at most 9 | 7.99 | 8.58 | 8.60 | 7.67 | 7.70 |
-| Loss variation at 60 GHz (dB) | at most 4 | 2.05 | 2.48 | 2.45 | 2.72 | 2.10 |
+| Loss variation at 60 GHz (dB) | at most 4 | 2.06 | 2.48 | 2.45 | 2.72 | 2.11 |
 | Input return loss (dB) | at least 10 | 21.7 | 24.0 | 24.0 | 18.8 | 18.9 |
 | RF path of the varactor (ohm, own row) | 2.9, 5.0, 1.75 | 2.66 | 4.61 | 4.61 | 1.59 | 1.59 |
-| Largest step between codes at 60.5 GHz (deg, printed) | | 4.2 | 4.7 | 3.3 | 5.0 | 3.6 |
-| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.064 | 0.055 | 0.067 | 0.056 | 0.039 |
-| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.033 | 0.016 | 0.025 | 0.044 | 0.032 |
-| Full-scale settling to 1 deg (us) | at most 2 | 0.66 | 1.14 | 0.93 | 0.42 | 0.46 |
-| Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.2 | 96.0 | 91.9 | 95.9 | 92.9 |
-| Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.62 | 0.70 | 0.42 | 0.87 | 0.49 |
-| Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.975 | 2.979 | 2.972 | 2.978 | 2.970 |
-| Buffer phase margin (deg) | at least 55 | 83.0 | 83.7 | 83.6 | 82.6 | 82.6 |
-| Power (mW) | at most 0.4 | 0.108 | | | | |
-| Input P1dB at 60 GHz (dBm, stretch) | at least 4 | **3.96** | **1.3** | 4.7 | **2.9** | **2.3** |
+| Largest step between codes at 60.5 GHz (deg, printed) | | 4.2 | 4.8 | 3.3 | 5.0 | 3.6 |
+| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.077 | 0.071 | 0.083 | 0.067 | 0.046 |
+| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.037 | 0.019 | 0.026 | 0.052 | 0.037 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.66 | 1.12 | 0.92 | 0.42 | 0.38 |
+| Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.3 | 96.2 | 92.1 | 95.9 | 93.2 |
+| Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.50 |
+| Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.978 | 2.983 | 2.976 | 2.980 | 2.974 |
+| Buffer phase margin (deg) | at least 55 | 82.9 | 83.6 | 83.5 | 82.4 | 82.5 |
+| Power, controller clocked (mW) | at most 0.4 | 0.120 | | | | |
+| Input P1dB at 60 GHz, frozen charge (dBm, stretch) | at least 4 | **3.90** | **1.44** | 4.70 | **2.88** | **2.28** |
+| Estimated shift of P1dB to the steady state (dB, printed) | | -0.32 | -0.62 | -0.21 | -0.27 | -0.38 |
 
-Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.46 and 0.57 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. Code 63 compresses first at every corner but slow_cold, where code 32 does (`p1db` bench, 1 dB steps from -4 to 8 dBm).
+Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.46 and 0.57 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. Code 63 compresses first at every corner but slow_cold, where code 32 does. The `p1db` bench runs a -10 dBm reference and a 4 dBm transient at codes 0, 32 and 63, then brackets the 1 dB point from the compression it measures, 10 to 15 transients a corner.
+
+Each transient lasts 0.6 ns, while the gate reaches VGB through about 76 ns of rhigh and the control node reaches the buffer through the filter's 0.2 us. The P1dB figure is therefore taken with the operating point's charge frozen on the gate and the control node. In the steady state no mean current flows in either resistor, so the window means of gate and control node return to their small-signal values. The bench measures how far they have moved at the 1 dB point (about -5 mV on the gate and +6 mV on the control node), reruns the bracket end with VGB 20 mV up for the gain slope at full drive, and prints the resulting shift of P1dB. The steady state compresses earlier, by 0.2 to 0.6 dB. A check at typical, code 63, that preset the charge so that the window ran at the steady state gave 3.65 dBm, 0.26 dB under the frozen-charge figure (`doc/notes/p1db_steady_state.md`).
 
 The largest step between adjacent codes is the slope of the C-V transition times one LSB, against an ideal 1.5 degrees. Centring the transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the step, so VGB stays at 1.00 V.
 
-The project's own rows hold at every corner on the extracted run as well: gate bias within 0.10 mV of VGB, VGB current at most 4.6 nA, range at least 88.1 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 43.6 dB, no falling DAC step, the varactor's Q ratio at most 0.11, the RF path within its three rows, and no code off by over half an LSB through the controller gates.
+The project's own rows hold at every corner on the extracted run as well: gate bias within 0.10 mV of VGB, VGB current at most 4.6 nA, range at least 88.1 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 41.7 dB, no falling DAC step, the varactor's Q ratio at most 0.11, the RF path within its three rows, and no code off by over half an LSB through the controller gates.
 
 ![Relative phase and insertion loss against code at typical](plots/phase_loss.png)
 
-The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 161 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 7d76327 by `make plots` (`doc/plots/make_plots.py`).
+The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 197 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 49c0335 by `make plots` (`doc/plots/make_plots.py`).
 
 ![Full-scale step through the controller at typical](plots/step.png)
 
 ![Control-node ripple for 50 mV on VDD at 1 MHz](plots/ripple.png)
 ## Mismatch
 
-Ten fixed-seed samples at typical (`signoff run`, extracted) give ranges of 100.3 to 101.3, 94.9 to 96.0 and 91.3 to 92.5 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 7.98 to 8.00 dB and a return loss of 21.6 dB or more.
+Ten fixed-seed samples at typical (`signoff run` at 49c0335, extracted) give ranges of 100.5 to 101.1, 95.1 to 95.8 and 91.5 to 92.2 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 7.98 to 8.00 dB and a return loss of 21.6 dB or more.
 
-The buffer offset is untrimmed. Over the same ten samples the control voltage at code 32 lies between 0.573 and 0.605 V (nominal 0.593 V, standard deviation 12.1 mV), which moves the phase at code 32 relative to code 0 between 40.5 and 52.1 deg at 60.5 GHz (nominal 47.7 deg, standard deviation 4.3 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
+The buffer offset is untrimmed. Over the ten samples of the run at 7d76327 (the buffer then had its A-B mirror) the control voltage at code 32 lies between 0.573 and 0.605 V (nominal 0.593 V, standard deviation 12.1 mV), which moves the phase at code 32 relative to code 0 between 40.5 and 52.1 deg at 60.5 GHz (nominal 47.7 deg, standard deviation 4.3 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. The crossings take the RF path at the extraction values of their passives, low-end with bcs and high-end with wcs. Every row of the specification holds there. The worst figures are a range of 86.3 deg (ss_bcs_hot, 64 GHz), a loss of 8.46 dB (ff_wcs_cold), a ripple phase of 0.091 deg (ss_bcs_hot), a settling time of 0.86 us (ff_wcs_cold), a span of 91.2 deg through the controller (ss_bcs_hot) and a buffer rejection of 44.3 dB (ss_bcs_hot).
+`make crossings` was last run on the tree of commit 7d76327, before the DAC was drawn and the buffer's mirror and divider were re-placed, and was not repeated for this edition. It runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. The crossings take the RF path at the extraction values of their passives, low-end with bcs and high-end with wcs. Every row of the specification holds there. The worst figures are a range of 86.3 deg (ss_bcs_hot, 64 GHz), a loss of 8.46 dB (ff_wcs_cold), a ripple phase of 0.091 deg (ss_bcs_hot), a settling time of 0.86 us (ff_wcs_cold), a span of 91.2 deg through the controller (ss_bcs_hot) and a buffer rejection of 44.3 dB (ss_bcs_hot).
 
 The record ends with exit status 1 for one reason. `make crossings` applies every row at every crossing, so the rows `rf_path_typical` and `rf_path_fast` read as missed at ff_wcs_cold. That crossing carries the high-end values of its wcs passives, 4.61 ohm, which is the figure that `rf_path_slow` holds to 5.0 ohm.
 
@@ -81,13 +86,20 @@ The record ends with exit status 1 for one reason. `make crossings` applies ever
 
 | Block | Size (um) | Matching | Wiring from extraction | Own row, three corners |
 |---|---|---|---|---|
-| fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split, capacitor strapped to VSS under its edge | 8.3 fF on RF (see below) | Q ratio 0.098 to 0.101 (at most 0.5) |
-| fp_buffer | 48.5 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror between dummies, divider strips with end dummies | 85.8 fF, all nets | rejection at 1 MHz 56.2 to 57.2 dB (at least 38) |
-| fp_filter | 50.7 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
+| fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split, capacitor strapped to VSS under its edge | 8.3 fF on RF (see below), 58.6 fF all nets | Q ratio 0.098 to 0.101 (at most 0.5) |
+| fp_dac | 164.0 x 26.2 | 64 equal rppd units in one row with a shorted dummy at each end, one row of switches a tree level under the string, the bit inverters at the left | 302.1 fF, all nets, most of it on the gate rails and VSS | no falling step over 64 codes at each corner |
+| fp_buffer | 48.4 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror MN1 MN2 MN2 MN1 between dummies, divider T B T T B T between dummies | 87.6 fF, all nets | rejection at 1 MHz 56.3 to 57.4 dB (at least 38) |
+| fp_filter | 50.6 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
 
-Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS and its row on the extraction). The layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at commit 7d76327, and the block rows in the table are from that commit's CI run.
+Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS, its LEF view and its row on the extraction). The figures in the table are from the CI run at commit 49c0335, and the layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at that commit.
+
+Each layout script also writes the block's LEF view into `build/layout/<block>.lef` with Magic's `lef write -hide`: the pins on their own metal, every other shape as obstruction, and the block's size. The configurations name these files, so `signoff run` checks that every pin sits on its net's metal and that no metal is left outside a pin or an obstruction. Place the blocks in the chip's floorplan from these views.
+
+The drawn DAC couples more of the VDD ripple into its output than its schematic. The switch tree's gate rails carry the logic rail (the gate of every on switch is at VDD) and run beside the tree's nodes, so the extraction adds rail-to-node capacitance. At typical the control-node ripple for 50 mV at 1 MHz rises from 160 to 197 uV and the phase deviation from 0.063 to 0.077 deg, and the buffer rejection row falls from 46.0 to 44.2 dB (`ripple` and `psrr` at typical, schematic DAC against drawn DAC, rest of the core extracted in both). The ripple row keeps a margin of more than three.
 
 ![fp_varactor layout](plots/layout_fp_varactor.png)
+
+![fp_dac layout](plots/layout_fp_dac.png)
 
 ![fp_buffer layout](plots/layout_fp_buffer.png)
 
@@ -119,9 +131,9 @@ The sparams bench prints the simulated resistance as `rf_path_ohm`, and the proj
 
 Magic gives the first varactor unit the whole CTL Metal1 area as its source area, which adds about 0.23 pF of junction capacitance to each control node that the layout does not have (`doc/notes/magic_shared_source_area.md`). It slows the extracted settling slightly and is left in as a conservative error.
 
-## Undrawn blocks at typical
+## Block figures at typical
 
-From the block benches in the same `signoff run` at typical (the hybrid and DAC are schematic, the buffer and filter extracted).
+From the block benches in the same `signoff run` at typical (the hybrid schematic, the DAC, buffer and filter extracted).
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -131,8 +143,9 @@ From the block benches in the same `signoff run` at typical (the hybrid and DAC 
 | fp_hybrid | quadrature error | 3.2 deg | hybrid |
 | fp_dac | output span | 0.1007 to 0.2962 V, no falling step | dac |
 | fp_dac | string power | 8.2 uW | dac |
-| fp_buffer with fp_filter | rejection of VDD at 1 / 10 MHz, control node | 49.8 / 55.5 dB | psrr |
-| fp_buffer | rejection of VDD at 1 / 10 MHz, buffer output | 46.0 / 33.2 dB | psrr |
+| fp_buffer with fp_filter | rejection of VDD at 1 / 10 MHz, control node | 48.1 / 54.3 dB | psrr |
+| fp_buffer | rejection of VDD at 1 / 10 MHz, buffer output | 44.2 / 32.0 dB | psrr |
+| fencephase_ctrl | supply power, clocked at 20 ns through a load and an update | 11.7 uW | power |
 
 ## Real-number model
 
@@ -194,16 +207,18 @@ The varactor parameters are fitted together and trade against each other from co
 
 ### Fitting and agreement
 
-The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits and checks the model at the corner that signoff gives it, on the same cells as every other bench (varactor, buffer and filter extracted). It runs four decks. `model_control.sp` sweeps the DAC, buffer and filter into both loads over 64 codes and takes the VDD transfer at code 32. `model_load.sp` drives both whole loads at their RF pins against control voltage from 0.10 to 1.10 V from 57 to 64 GHz in 0.5 GHz steps, and probes the nodes between Cdc, L2, C1 and L1. The current into L2 follows from the probed nodes and the drawn coil, so the bench fits the DC block's two-port from RF to L2 by least squares over the control sweep, and takes C1 as the impedance left at the coil junction. Both are measured at the corner, because cap_rfcmim is no longer one capacitance at 60 GHz (`doc/notes/model_load_two_port.md`). The varactor branch is fitted at 57, 60.5 and 64 GHz. `model_hybrid.sp` takes the hybrid's four-port with the wire loads of the top level. `model_circuit.sp` simulates the whole circuit over all 64 codes at 60 GHz. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus over all 64 codes (`tb/fencephase_model_sweep_tb.sv`) and compares its absolute phase with that of the transistors.
+The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits and checks the model at the corner that signoff gives it, on the same cells as every other bench (varactor, DAC, buffer and filter extracted). It runs four decks. `model_control.sp` sweeps the DAC, buffer and filter into both loads over 64 codes and takes the VDD transfer at code 32. `model_load.sp` drives both whole loads at their RF pins against control voltage from 0.10 to 1.10 V from 57 to 64 GHz in 0.5 GHz steps, and probes the nodes between Cdc, L2, C1 and L1. The current into L2 follows from the probed nodes and the drawn coil, so the bench fits the DC block's two-port from RF to L2 by least squares over the control sweep, and takes C1 as the impedance left at the coil junction. Both are measured at the corner, because cap_rfcmim is no longer one capacitance at 60 GHz (`doc/notes/model_load_two_port.md`). The varactor branch is fitted at 57, 60.5 and 64 GHz. `model_hybrid.sp` takes the hybrid's four-port with the wire loads of the top level. `model_circuit.sp` simulates the whole circuit over all 64 codes at 60 GHz. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus over all 64 codes (`tb/fencephase_model_sweep_tb.sv`) and compares its absolute phase with that of the transistors.
+
+The figures below are from the `signoff run` at commit 49c0335 (extracted core).
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Phase error, worst of 64 codes (deg) | 0.62 | 0.70 | 0.42 | 0.87 | 0.49 |
+| Phase error, worst of 64 codes (deg) | 0.64 | 0.70 | 0.42 | 0.88 | 0.50 |
 | Loss error, worst of 64 codes (dB) | 0.10 | 0.11 | 0.07 | 0.13 | 0.07 |
-| Worst loss at 60 GHz, model / transistors (dB) | 7.54 / 7.56 | 8.31 / 8.28 | 8.33 / 8.29 | 7.06 / 7.15 | 7.14 / 7.17 |
-| Load fit, reflection phase over the codes' control voltages (deg) | 1.08 | 1.36 | 1.10 | 1.29 | 0.85 |
-| Ripple phase at 1 MHz, model / `ripple` bench (deg) | 0.067 / 0.064 | 0.053 / 0.055 | 0.068 / 0.067 | 0.058 / 0.056 | 0.038 / 0.039 |
-| Ripple phase at 10 MHz, model / `ripple` bench (deg) | 0.035 / 0.033 | 0.016 / 0.016 | 0.025 / 0.025 | 0.046 / 0.044 | 0.032 / 0.032 |
+| Worst loss at 60 GHz, model / transistors (dB) | 7.54 / 7.56 | 8.31 / 8.28 | 8.33 / 8.29 | 7.07 / 7.15 | 7.14 / 7.17 |
+| Load fit, reflection phase over the codes' control voltages (deg) | 1.08 | 1.35 | 1.10 | 1.29 | 0.85 |
+| Ripple phase at 1 MHz, model / `ripple` bench (deg) | 0.081 / 0.077 | 0.069 / 0.071 | 0.084 / 0.083 | 0.070 / 0.067 | 0.046 / 0.046 |
+| Ripple phase at 10 MHz, model / `ripple` bench (deg) | 0.039 / 0.037 | 0.018 / 0.019 | 0.026 / 0.026 | 0.054 / 0.052 | 0.036 / 0.037 |
 
 The specification holds the phase error to 4 deg at every corner. The loss and ripple comparisons are printed by the bench and gate nothing. The model's ripple figure uses the local slope at the control voltage of code 32 and the AC rejection, while the `ripple` bench uses the slope between codes 31 and 33 and the transient amplitude, which explains the few percent between them.
 
@@ -231,23 +246,23 @@ For array simulation at RF, `make touchstone CORNER=typical` writes the two-port
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in its run at commit 7d76327, with the figures below. The Miller plate fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in its run at commit 49c0335, with the figures below. The Miller plate fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/miller_on_mirror.patch` | Miller capacitor returned to the mirror node instead of the nulling resistor, schematic and layout | row buffer_pm, -77.5 to -72.2 deg at the five corners |
-| `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain, 2.476 to 2.484 at the five corners; the model bench's fitted gain moves with it, so the model row alone cannot see it |
+| `tests/faults/miller_on_mirror.patch` | Miller capacitor returned to the mirror node instead of the nulling resistor, schematic and layout | row buffer_pm, -77.2 to -72.0 deg at the five corners |
+| `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain, 2.479 to 2.487 at the five corners; the model bench's fitted gain moves with it, so the model row alone cannot see it |
 | `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
 | `tests/faults/vss_strap_single_cut.patch` | the varactor capacitor's VSS strap keeps its metal but only one cut a level, while DRC and LVS stay clean | own row rf_path_typical, 38.5 ohm against at most 2.9 ohm |
 | `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 68 failures in the logic bench |
 
 ## Known limits of this release
 
-- The stretch row on input P1dB is missed at four corners, at 1.3 to 3.96 dBm against 4 dBm, and met at slow_hot (4.7 dBm). The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
+- The stretch row on input P1dB is missed at four corners, at 1.44 to 3.90 dBm against 4 dBm, and met at slow_hot (4.70 dBm). These are frozen-charge figures, and the steady state lies 0.2 to 0.6 dB lower. The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
 - The gate side of the varactor's RF path is 2.2 ohm typical and 3.9 ohm with the high-end values, against its 0.5 ohm budget. The loss rows are met with the whole path included.
 - C1 is simulated as cap_rfcmim below the 7 um side that the kit states for that model.
 - The largest step between adjacent codes is 3.3 to 5.0 deg at 60.5 GHz (extracted), over the 3 deg that the plan aimed at. It is printed and is not a row of the specification.
 - The model gives phase and loss at 60 GHz only, and its ripple term is quasi-static. Use the Touchstone files for other frequencies.
 - The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
 
-No row of the specification is open, and `signoff run` ends in SIGNOFF PASS for all four configurations. `signoff/pending` lists the parts not built yet: the two-stage cascade for 180 deg, the model's comparison at VGB 0.98 and 1.02 V, the planned matching of the buffer's nMOS mirror and divider, the controller's current in the power figure, ripple limits for VGB, VREFH and VREFL, and a steady-state P1dB.
+No row of the specification is open, and `signoff run` ends in SIGNOFF PASS for all five configurations. `signoff/pending` lists the parts not built yet: the two-stage cascade for 180 deg and the model's comparison at VGB 0.98 and 1.02 V.
