@@ -35,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) spic
 # draw the core blocks, one Magic script each
 layout: $(LAYOUTS) build/extracted/fp_varactor_rf.spice
 
-build/layout/%.gds: layout/%.tcl layout/paint.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rhigh_layers.py layout/rppd_extblock.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }

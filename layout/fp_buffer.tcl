@@ -286,23 +286,5 @@ gds write fp_buffer
 lef write fp_buffer -hide
 
 # Add the resistors' EXTBlock (111/0), which Magic leaves out of the GDS
-set python python3
-if {[info exists env(PYTHON_EXE)]} { set python $env(PYTHON_EXE) }
-set count [exec $python - << {
-import klayout.db as db
-layout = db.Layout()
-layout.read("fp_buffer.gds")
-poly = layout.layer(5, 0)
-body = layout.layer(128, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    resistor = db.Region(cell.shapes(body))
-    if resistor.is_empty():
-        continue
-    resistor += db.Region(cell.shapes(poly)).interacting(resistor)
-    cell.shapes(block).insert(resistor.merged().sized(round(0.18 / layout.dbu)))
-    print(cell.name)
-layout.write("fp_buffer.gds")
-}]
-puts "fp_buffer.gds: EXTBlock added to [llength $count] resistor cells"
+puts [exec $::env(PYTHON_EXE) ../../layout/rppd_extblock.py fp_buffer.gds]
 quit -noprompt
