@@ -33,14 +33,6 @@ array set kind [list \
     cmim  [list sg13g2::cap_cmim {w 16 l 16 doports 0} -8.6 -8.6] \
 ]
 
-# Place one generated device by its origin
-proc place {name type x y} {
-    global kind
-    lassign $kind($type) generator parameters dx dy
-    box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    magic::gencell $generator $name {*}$parameters
-}
-
 # Tie the substrate along the bottom
 set right 48.6
 tap psd psc 0.3 0.3 $right 0.9

@@ -35,14 +35,6 @@ array set kind [list \
     cmim  [list sg13g2::cap_cmim {w 25 l 25 doports 0} 0 0] \
 ]
 
-# Place one generated device by its origin
-proc place {name type x y} {
-    global kind
-    lassign $kind($type) generator parameters dx dy
-    box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    magic::gencell $generator $name {*}$parameters
-}
-
 # Set the grid: string pitch, switch rows and the inverter column
 # A 2 um string pitch keeps the SalBlock of adjacent units 0.6 um apart,
 # because Sal.b asks 0.42 um and the units are 1.4 um wide in SalBlock.

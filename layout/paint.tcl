@@ -17,3 +17,11 @@ proc via1 {x y} { via via1 metal1 metal2 $x $y 0.3 }
 proc via2 {x y} { via via2 metal2 metal3 $x $y 0.4 }
 proc via3 {x y} { via via3 metal3 metal4 $x $y 0.4 }
 proc via4 {x y} { via via4 metal4 metal5 $x $y 0.4 }
+
+# Place one generated device by its origin, with its generator and offsets from the kind table
+proc place {name type x y} {
+    global kind
+    lassign $kind($type) generator parameters dx dy
+    box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    magic::gencell $generator $name {*}$parameters
+}
