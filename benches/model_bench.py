@@ -135,7 +135,10 @@ def main(folder):
 
     # whole load, varactor branch fitted inside it
     print("fitting the load", flush=True)
-    coils = fit.read_load_coils(os.path.join(ROOT, "spice", "fp_load.spice"))
+    coils = fit.read_load_sizes(os.path.join(ROOT, "spice", "fp_load.spice"))
+    rf.print_figure("fitted_l1_ph", 1e12 * coils["l1"])
+    rf.print_figure("fitted_c1_um", 1e6 * coils["c1"])
+    rf.print_figure("fitted_l2_ph", 1e12 * coils["l2"])
     volts, frequency, impedance, block, z_c1, checks, load_mismatch = loads(folder, coils)
     params.update(vgb=VGB, l1=coils["l1"], l2=coils["l2"], coil_q=fit.COIL_Q,
                   q_frequency=fit.Q_FREQUENCY, fit_frequency=fit.FIT_FREQUENCY,

@@ -68,19 +68,34 @@ class FitError(Exception):
     pass
 
 
-# Parse the drawn coils of fp_load
-def read_load_coils(path):
+# Read the load sizes from their .param line
+SIZE_UNITS = {"l1": ("p", 1e-12), "c1": ("u", 1e-6), "l2": ("p", 1e-12)}
+
+
+def read_load_sizes(path, prefix="fp_load"):
+    """Sizes of fp_load as {l1, c1, l2} in H and m, from the .param line of the
+    netlist that sets {prefix}_l1, {prefix}_c1 and {prefix}_l2."""
     if not os.path.isfile(path):
         raise FitError(f"missing {path}")
-    coils = {}
+    sizes = {}
     with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*X(l[12])\s+\S+\s+\S+\s+fp_coil\s+inductance=([0-9.]+)p\s*$", line, re.I)
-            if match:
-                coils[match.group(1).lower()] = float(match.group(2)) * 1e-12
-    if sorted(coils) != ["l1", "l2"]:
-        raise FitError(f"{path} does not give both coils as fp_coil inductance=...p")
-    return coils
+        text = re.sub(r"\n\s*\+", " ", handle.read())
+    for line in text.splitlines():
+        if not re.match(r"\s*\.param\s", line, re.I):
+            continue
+        for name, value, suffix in re.findall(r"(\w+)\s*=\s*([0-9.]+)([a-z]*)", line, re.I):
+            key = name.lower()[len(prefix) + 1:] if name.lower().startswith(prefix.lower() + "_") else None
+            if key not in SIZE_UNITS:
+                continue
+            unit, scale = SIZE_UNITS[key]
+            if suffix.lower() != unit:
+                raise FitError(f"{path}: {name} must be given in {unit}, not '{suffix}'")
+            if key in sizes:
+                raise FitError(f"{path} sets {name} twice")
+            sizes[key] = float(value) * scale
+    if sorted(sizes) != sorted(SIZE_UNITS):
+        raise FitError(f"{path} does not set {prefix}_l1, {prefix}_c1 and {prefix}_l2 on a .param line")
+    return sizes
 
 
 # Fit the DAC and the buffer as straight lines

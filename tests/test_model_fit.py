@@ -241,12 +241,36 @@ def test_parameter_file_rejects_bad_input(tmp_path):
         fit.write_params(path, incomplete, ["test corner"])
 
 
-def test_coils_of_the_drawn_load(tmp_path):
-    coils = fit.read_load_coils(fit.os.path.join(fit.os.path.dirname(fit.__file__), "..", "spice", "fp_load.spice"))
-    assert coils == {"l1": pytest.approx(165e-12), "l2": pytest.approx(120e-12)}
+def test_sizes_of_the_drawn_load():
+    sizes = fit.read_load_sizes(fit.os.path.join(fit.os.path.dirname(fit.__file__), "..", "spice", "fp_load.spice"))
+    assert sizes == {"l1": pytest.approx(165e-12), "c1": pytest.approx(4.75e-6), "l2": pytest.approx(120e-12)}
+
+
+def test_sizes_of_a_parameterised_load(tmp_path):
+    path = tmp_path / "stages.spice"
+    path.write_text(".param fp_load_l1=165p fp_load_c1=4.75u fp_load_l2=120p\n"
+                    ".subckt fp_load RF CTL VGB VSS l1=fp_load_l1 c1=fp_load_c1 l2=fp_load_l2\n"
+                    "Xl1 mid gate fp_coil inductance={l1}\n.ends fp_load\n"
+                    ".param stage_a_l1=185p stage_a_c1=4.9u\n+ stage_a_l2=110p\n"
+                    ".param stage_b_l2=95p stage_b_c1=5.1u stage_b_l1=200p\n")
+    assert fit.read_load_sizes(path, "stage_b") == {"l1": pytest.approx(200e-12), "c1": pytest.approx(5.1e-6),
+                                                    "l2": pytest.approx(95e-12)}
+    assert fit.read_load_sizes(path)["l1"] == pytest.approx(165e-12)
+    assert fit.read_load_sizes(path, "stage_a")["l2"] == pytest.approx(110e-12)
+    with pytest.raises(fit.FitError):
+        fit.read_load_sizes(path, "stage_c")
+
+
+def test_sizes_fail_on_a_missing_or_garbled_file(tmp_path):
     path = tmp_path / "fp_load.spice"
     path.write_text("Xl2 blocked mid fp_coil inductance=110p\n")
     with pytest.raises(fit.FitError):
-        fit.read_load_coils(path)
+        fit.read_load_sizes(path)
+    path.write_text(".param fp_load_l1=165n fp_load_c1=4.75u fp_load_l2=120p\n")
     with pytest.raises(fit.FitError):
-        fit.read_load_coils(tmp_path / "none.spice")
+        fit.read_load_sizes(path)
+    path.write_text(".param fp_load_l1=165p fp_load_c1=4.75u fp_load_l2=120p fp_load_l1=160p\n")
+    with pytest.raises(fit.FitError):
+        fit.read_load_sizes(path)
+    with pytest.raises(fit.FitError):
+        fit.read_load_sizes(tmp_path / "none.spice")

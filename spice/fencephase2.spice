@@ -1,0 +1,27 @@
+* fencephase2 top level
+
+* load sizes of each stage
+* Only one stage sits at its lossy mid codes in the sequential map, so each stage
+* carries more range and more peak loss than the single stage's load.
+.param stage_a_l1=185p stage_a_c1=4.9u stage_a_l2=110p
+.param stage_b_l1=185p stage_b_c1=4.9u stage_b_l2=110p
+
+* interstage wire, TopMetal2 10 um wide and about 60 um long, as a pi section
+.param interstage_r=0.1 interstage_l=25p interstage_c=4f
+
+.subckt fencephase2 RFIN RFOUT VDD VSS CODEA0 CODEA1 CODEA2 CODEA3 CODEA4 CODEA5
++ CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 VREFH VREFL VGB IBIASA IBIASB
+
+* stages
+Xstagea RFIN rfa VDD VSS CODEA0 CODEA1 CODEA2 CODEA3 CODEA4 CODEA5 VREFH VREFL VGB IBIASA fencephase
++ l1=stage_a_l1 c1=stage_a_c1 l2=stage_a_l2
+Xstageb rfb RFOUT VDD VSS CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 VREFH VREFL VGB IBIASB fencephase
++ l1=stage_b_l1 c1=stage_b_c1 l2=stage_b_l2
+
+* interstage wire
+Cwire_a rfa VSS {interstage_c}
+Rwire rfa wire {interstage_r}
+Lwire wire rfb {interstage_l}
+Cwire_b rfb VSS {interstage_c}
+
+.ends fencephase2
