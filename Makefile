@@ -46,14 +46,17 @@ build/extracted/fp_varactor_rf.spice: build/layout/fp_varactor.gds layout/add_rf
 	signoff extract signoff/fp_varactor.toml fp_varactor -D rf_netlist=
 	$(PYTHON) layout/add_rfmode.py build/extracted/fp_varactor.spice $@
 
-# shortest benches at the crossings outside the corners, recorded whatever they give
+# shortest benches of both products at the crossings outside the corners, recorded whatever they give
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_lowv_hot
-CROSSING_BENCHES := hybrid varactor dac loop psrr sparams ripple step
+CROSSING_BENCHES := hybrid varactor dac loop psrr sparams ripple step cascade ripple2
 
 crossings: all python_packages
 	@mkdir -p doc/runs
 	{ echo "# Written by make crossings: signoff sim crossings/fencephase_crossings.toml at $(CROSSINGS)"; \
 	  signoff sim crossings/fencephase_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings 2>&1; \
+	  echo "# exit status $$?"; \
+	  echo "# fencephase2 with two mismatch seeds, each drawing both stages apart"; \
+	  signoff sim crossings/fencephase_crossings.toml cascade --corner $(CROSSINGS) --samples 2 --out build/crossings_mismatch 2>&1; \
 	  echo "# exit status $$?"; } > doc/runs/crossings.txt
 	@tail -3 doc/runs/crossings.txt
 

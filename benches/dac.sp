@@ -88,5 +88,6 @@ echo "dac_dnl_lsb = $&dac_dnl_lsb"
 echo "dac_monotonic = $&dac_monotonic"
 echo "dac_reversals = $&dac_reversals"
 echo "string_uw = $&string_uw"
+rusage
 .endc
 .end

@@ -15,5 +15,6 @@ sp lin 71 57e9 64e9
 set wr_singlescale
 set wr_vecnames
 wrdata hybrid_s.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+rusage
 .endc
 .end

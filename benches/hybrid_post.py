@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeasure as rf
+
 PORTS = 4
 BAND_HZ = (57e9, 64e9)
 SPOT_HZ = 60e9
@@ -104,8 +107,12 @@ def figures(network):
     }
 
 
+def run_folder():
+    return Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+
+
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     path = folder / DATA_NAME
     print(f"hybrid_post: reading {path}")
     try:
@@ -125,5 +132,18 @@ def main():
     return 0
 
 
+def print_cpu_time():
+    """Print the run's time from run.log, kept out of main so that main reduces a table alone."""
+    try:
+        rf.print_figure("cpu_s", rf.cpu_seconds(str(run_folder() / "run.log")))
+    except rf.MeasurementError as error:
+        print(f"hybrid_post: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    if status == 0:
+        status = print_cpu_time()
+    sys.exit(status)

@@ -119,5 +119,6 @@ echo "pm_code32_deg = $&pm_code32_deg"
 echo "pm_code63_deg = $&pm_code63_deg"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+rusage
 .endc
 .end

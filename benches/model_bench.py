@@ -194,6 +194,7 @@ def main(folder):
             handle.write(f"{code} {model_vctl[code]:.6f} {circuit_vctl[code]:.6f} {model_phase[code]:.4f} "
                          f"{circuit_phase[code]:.4f} {model_loss[code]:.4f} {circuit_loss[code]:.4f}\n")
     rf.print_figure("phase_error_deg", fit.phase_error(model_phase, circuit_phase))
+    rf.print_figure("cpu_s", rf.bench_cpu_seconds())
 
 
 def checked(folder):

@@ -260,5 +260,6 @@ foreach code 0 32 63
   echo "code $code swept"
 end
 rusage time
+rusage
 .endc
 .end

@@ -1,7 +1,6 @@
 """Reduce the p1db bench."""
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -77,23 +76,6 @@ def gain_error(gain_db, base_gain_db, gate_shift, control_shift, gate_offset, co
         raise rf.MeasurementError(f"the shifted run moved the varactor by only {1e3 * step:.3g} mV")
     slope = (gain_db - base_gain_db) / step
     return slope, slope * (gate_offset - control_offset)
-
-
-def cpu_seconds(log_path):
-    """ngspice's total analysis time, the last one in its log."""
-    if not os.path.isfile(log_path):
-        raise rf.MeasurementError(f"missing log {log_path}")
-    with open(log_path, errors="replace") as handle:
-        found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", handle.read(), re.M)
-    if not found:
-        raise rf.MeasurementError(f"{log_path} gives no analysis time")
-    try:
-        seconds = float(found[-1])
-    except ValueError:
-        raise rf.MeasurementError(f"{log_path}: analysis time '{found[-1]}' is not a number")
-    if not np.isfinite(seconds) or seconds <= 0:
-        raise rf.MeasurementError(f"{log_path}: analysis time {seconds} is not positive")
-    return seconds
 
 
 def read_point(path):
@@ -216,7 +198,7 @@ def main(folder):
         print(f"steady-state estimate at code {CODES[index]}", flush=True)
         for name, unit, value in estimates[index]:
             rf.print_figure(f"steady_{name}_{unit}", value)
-    rf.print_figure("cpu_s", cpu_seconds(os.path.join(folder, "run.log")))
+    rf.print_figure("cpu_s", rf.cpu_seconds(os.path.join(folder, "run.log")))
 
 
 if __name__ == "__main__":

@@ -118,5 +118,6 @@ let total = (total_mw_0 + total_mw_63)/2
 if code_errors = 0
   echo "total_mw = $&total"
 end
+rusage
 .endc
 .end

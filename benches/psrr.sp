@@ -62,5 +62,6 @@ foreach shunt 10k 30k 100k 300k 1meg
   let rejection = -db(v(out))
   echo "buffer_psrr_rout_$shunt = $&rejection"
 end
+rusage
 .endc
 .end

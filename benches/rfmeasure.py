@@ -229,3 +229,38 @@ def child_cpu_seconds():
     """CPU time of the simulations this process has run and waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def bench_cpu_seconds():
+    """CPU time of this process and of every simulation it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
+
+
+def cpu_seconds(log_path):
+    """Seconds of a whole ngspice run, from the last "Total elapsed time" in its log.
+
+    A bare rusage at the end of .control prints it. It runs from the start of ngspice,
+    so it covers loading the netlist, every analysis and the .control work between them.
+    "Total analysis time" is a running sum over every analysis so far and leaves out the
+    netlist. Both are wall-clock time, because ngspice 45 as built here prints no CPU
+    time, and a one-thread run on a core of its own spends the same in CPU. On a shared
+    core the figure reads high. A figure printed before the last analysis is refused.
+    """
+    if not os.path.isfile(log_path):
+        raise MeasurementError(f"missing log {log_path}")
+    with open(log_path, errors="replace") as handle:
+        text = handle.read()
+    found = list(re.finditer(r"^Total elapsed time \(seconds\) = (\S+)", text, re.M))
+    if not found:
+        raise MeasurementError(f"{log_path} gives no elapsed time; end .control with rusage")
+    analyses = [match.start() for match in re.finditer(r"^Doing analysis at TEMP", text, re.M)]
+    if analyses and analyses[-1] > found[-1].start():
+        raise MeasurementError(f"{log_path}: an analysis runs after the last elapsed time")
+    try:
+        seconds = float(found[-1].group(1))
+    except ValueError:
+        raise MeasurementError(f"{log_path}: elapsed time '{found[-1].group(1)}' is not a number")
+    if not np.isfinite(seconds) or seconds <= 0:
+        raise MeasurementError(f"{log_path}: elapsed time {seconds} is not positive")
+    return seconds

@@ -124,5 +124,6 @@ set vsupply = $&supply
   alter @vdd[sin] = [ $vsupply 0.05 10e6 ]
   tran 0.5n 2.5u 0 0.5n
   wrdata ripple_10mhz.dat v(xdut.vctla) v(xdut.vctlb) v(xdut.vbuf) v(vdd)
+rusage
 .endc
 .end

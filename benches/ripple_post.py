@@ -11,23 +11,39 @@ import rfmeasure as rf
 PHASE_LIMIT_DEG = 0.3
 
 
+def read_point(folder, tag, nodes=2):
+    """Control node voltages and S21 phase in degrees at 60 GHz of one operating point."""
+    row = rf.read_columns(os.path.join(folder, f"op_{tag}.dat"), 2 * nodes)[0]
+    network = rf.read_two_port(os.path.join(folder, f"sp_{tag}.dat"))
+    index = rf.frequency_index(network, 60e9)
+    return row[1::2], float(np.degrees(np.angle(network.s[index, 1, 0])))
+
+
 def control_and_phase(folder, code):
-    row = rf.read_columns(os.path.join(folder, f"op_{code}.dat"), 4)[0]
-    network = rf.read_two_port(os.path.join(folder, f"sp_{code}.dat"))
-    return (row[1] + row[3]) / 2, float(np.degrees(np.angle(network.s[0, 1, 0])))
+    controls, phase = read_point(folder, code)
+    return float(controls.mean()), phase
 
 
 def unwrap_pair(first, second):
     return second - 360 * np.round((second - first) / 360)
 
 
+def read_waveforms(path, labels):
+    """Time and one named waveform a vector of a wrdata transient."""
+    data = rf.read_columns(path, 2 * len(labels))
+    if not np.all(data[:, 0::2] == data[:, :1]):
+        raise rf.MeasurementError(f"{path}: the vectors have different time points")
+    return data[:, 0], {label: data[:, 2 * index + 1] for index, label in enumerate(labels)}
+
+
+def check_supply(amplitude, tag):
+    if not 0.04 < amplitude < 0.06:
+        raise rf.MeasurementError(f"supply tone at {tag} is {amplitude:.4g} V, not 50 mV")
+
+
 def ripple(folder, name, frequency, settle):
-    data = rf.read_columns(os.path.join(folder, name), 8)
-    time = data[:, 0]
-    amplitudes = {}
-    for label, column in [("vctla", 1), ("vctlb", 3), ("vbuf", 5), ("vdd", 7)]:
-        amplitudes[label] = rf.tone_amplitude(time, data[:, column], frequency, settle)
-    return amplitudes
+    time, waveforms = read_waveforms(os.path.join(folder, name), ("vctla", "vctlb", "vbuf", "vdd"))
+    return {label: rf.tone_amplitude(time, waveform, frequency, settle) for label, waveform in waveforms.items()}
 
 
 def reference_deviation(folder, source, gate_slope, control_slope):
@@ -75,12 +91,12 @@ def main(folder):
                                          ("10mhz", "ripple_10mhz.dat", 10e6, 1.5e-6)]:
         print(f"fitting the {tag} tone", flush=True)
         amplitude = ripple(folder, name, frequency, settle)
-        if not 0.04 < amplitude["vdd"] < 0.06:
-            raise rf.MeasurementError(f"supply tone at {tag} is {amplitude['vdd']:.4g} V, not 50 mV")
+        check_supply(amplitude["vdd"], tag)
         control = rf.worst_high([amplitude["vctla"], amplitude["vctlb"]])
         rf.print_figure(f"ripple_vctl_{tag}_uv", 1e6 * control)
         rf.print_figure(f"ripple_vbuf_{tag}_uv", 1e6 * amplitude["vbuf"])
         rf.print_figure(f"phase_{tag}_deg", local * control)
+    rf.print_figure("cpu_s", rf.cpu_seconds(os.path.join(folder, "run.log")))
 
 
 if __name__ == "__main__":

@@ -73,5 +73,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   * free the plots, which otherwise fill memory over 64 codes
   destroy all
 end
+rusage
 .endc
 .end

@@ -47,6 +47,7 @@ def main(folder):
     rf.print_figure("vctl_code0_v", controls[0, 0])
     rf.print_figure("vctl_code32_v", controls[32, 0])
     rf.print_figure("vctl_code63_v", controls[63, 0])
+    rf.print_figure("cpu_s", rf.cpu_seconds(os.path.join(folder, "run.log")))
 
 
 if __name__ == "__main__":

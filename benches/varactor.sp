@@ -48,5 +48,6 @@ foreach v 0.3 0.6 0.9
   let ratio = q1/q0
   echo "varactor_q_ratio_$&tag = $&ratio"
 end
+rusage
 .endc
 .end

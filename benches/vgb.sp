@@ -68,5 +68,6 @@ foreach limit 0.98 1.02
     destroy all
   end
 end
+rusage
 .endc
 .end

@@ -18,6 +18,7 @@ def main(folder):
             reversal_count += rf.reversals(phase)
         rf.print_figure(f"range_vgb_{name}_deg", rf.worst_low(ranges))
         rf.print_figure(f"reversals_vgb_{name}", reversal_count)
+    rf.print_figure("cpu_s", rf.cpu_seconds(os.path.join(folder, "run.log")))
 
 
 if __name__ == "__main__":

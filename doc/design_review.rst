@@ -197,3 +197,58 @@ The drawn core and the model were read once more against the plan's matching, po
      - moves settling, costs CI time
      - The curve comes from its own deck with its own bias (``benches/step_curve.sp``), and the transient deck holds only the controller and the shifter under test (``benches/step_tran.sp``). ``benches/step_bench.py`` runs both at the corner and prints its CPU time.
      - ``step`` at every corner. ``doc/notes/step_curve_shared_bias.md`` gives the old and new figures.
+
+Review of the two-stage plan
+----------------------------
+
+The plan for fencephase2 was read against the single stage's measured figures, and again after the drawn RF path was counted at every corner. The cases below were worked by arithmetic and by trial runs of the extracted stage cascaded in scikit-rf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - One stage with the single product's load gives 88.3 deg at 64 GHz at fast_hot and 86.3 deg at the ss/bcs crossing at 85 C. Two such stages cascade to 176.3 and 172.3 deg, and stage mismatch takes about 1 deg more.
+     - blocks the 180 deg rows
+     - In the sequential map only one stage sits at its lossy mid codes, so fencephase2's stages take their own load sizes. fp_load takes L1, C1 and L2 as parameters, fencephase passes them through, and ``spice/fencephase2.spice`` sets both stages. The single stage keeps its load and its rows.
+     - ``cascade`` rows ``cascade_steer_57``, ``cascade_steer_60p5`` and ``cascade_steer_64`` at every corner, and ``make crossings`` for both products.
+   * - 33
+     - The cascade's loss variation at 60 GHz is one stage's variation plus \|L(63) - L(0)\|. L(63) hardly moves over the corners, while L(0), with the varactor in strong inversion, follows its channel resistance from fast_cold to slow_hot. A sweep of C1, L1, L2 and the DAC's low reference over 36 loads reached only 180.1 deg at 4.29 dB and 187.6 deg at 4.54 dB.
+     - blocks the variation row or the range row
+     - Stage A and stage B take their own loads (A: L1 125 pH, C1 4.7 um, L2 100 pH; B: L1 210 pH, C1 4.9 um, L2 110 pH). Stage A's L(63) lies under its L(0) and stage B's L(0) under its L(63) at every case, so the pair's variation is the larger stage's own. A lower counted RF path and a deeper inversion at code 0, each with one load in both stages, did not reach the row.
+     - ``cascade`` row ``cascade_loss_spread``, with each stage's L(0), L(63) and own variation printed. Trial runs at the nine cases in ``doc/notes/cascade_load_stage_pair.md``, ``cascade_load_rf_path.md`` and ``cascade_load_deep_inversion.md``.
+   * - 34
+     - A connected 127-state sweep at every corner and mismatch sample, repeated by the step and model benches, would add 10 to 30 minutes to CI.
+     - blocks the CI aim
+     - One deck steps two uncoupled stages through 64 codes together, each on its own ports so that a mismatch sample draws each stage apart, and the post script cascades the 127 sequential states with the interstage wire as a two-port. A second deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. Both decks take about 50 s of one core at typical, against 196 s for the three circuits in one matrix.
+     - ``cascade`` rows ``cascade_connected_phase`` (0.5 deg) and ``cascade_connected_loss`` (0.1 dB), and each bench's ``cpu_s``.
+   * - 35
+     - A binding 10 MHz ripple row for two stages rested on an allocation that left 0.27 deg against a 0.2 deg target, while the specification keeps 10 MHz a stretch row.
+     - costs margin
+     - The two-stage 10 MHz figure is a stretch row. The 1 MHz row is held at P = 32 and P = 95, each with one stage at mid code and both control paths on one rail.
+     - ``ripple2`` rows ``cascade_ripple`` and ``cascade_ripple_10mhz``.
+   * - 36
+     - A clean-clone CI run took 46 min 54 s on 8 cores. The p1db bench (42 transients of the whole circuit) took 20 to 23 minutes a corner and the step bench 14.5 to 15.7 minutes.
+     - blocks the CI aim
+     - The p1db bench brackets the 1 dB point from the compression measured after each transient. The step bench takes its phase curve from a short deck of its own. Every bench prints its CPU time as ``cpu_s``.
+     - The clean-clone CI wall time, and ``cpu_s`` of every bench. Rows 30 and 31 give the old and new figures.
+   * - 37
+     - With the benches built as they were, a two-stage step costs 1.5 to 2 times the single stage's per time point, and a two-stage sparams run at least twice 70 s, about 9 minutes of wall time against the plan's 5.
+     - blocks the CI aim
+     - Two stages share one deck only where they must be apart (the cascade's 64 codes, for the mismatch samples), the connected circuit is run at six states only, and the ripple bench of fencephase2 holds two states.
+     - CI wall time and ``cpu_s`` of ``cascade`` and ``ripple2``.
+   * - 38
+     - The model's fit read literal ``inductance=`` lines of fp_load. Parameterised sizes would either stop the fit or leave the model on the single stage's load, about 12 deg a stage from fencephase2's transistors.
+     - blocks the model row
+     - The sizes sit on one ``.param`` line, which fp_load takes as its defaults and the fit reads (``read_load_sizes`` in ``model/fit_params.py``). fencephase2's sizes sit on their own lines in ``spice/fencephase2.spice``. The model bench prints the sizes it fitted, and the parameter file carries L1 and L2.
+     - ``model`` at every corner (``fitted_l1_ph``, ``fitted_c1_um``, ``fitted_l2_ph``), and the reader tests of ``tests/test_model_fit.py`` on a parameterised fp_load.
+   * - 39
+     - Both DAC strings of fencephase2 load the same VREFH and VREFL sources, about 1.7 mV of drop a side through the reference source resistance.
+     - costs margin
+     - The cascade and ripple2 decks feed both strings from the same reference sources through the same 100 ohm, as the chip's reference would, so every two-stage figure carries the drop.
+     - ``cascade`` prints ``reference_drop_high_mv`` and ``reference_drop_low_mv`` with both strings drawing (1.35 mV at typical, extracted core), and ``ripple2`` runs on the same shared references.

@@ -1,10 +1,12 @@
 * fencephase2 top level
 
 * load sizes of each stage
-* Only one stage sits at its lossy mid codes in the sequential map, so each stage
-* carries more range and more peak loss than the single stage's load.
-.param stage_a_l1=185p stage_a_c1=4.9u stage_a_l2=110p
-.param stage_b_l1=185p stage_b_c1=4.9u stage_b_l2=110p
+* Only one stage sits at its lossy mid codes in the sequential map, so each carries
+* more range and peak loss than the single stage (about 9.5 and 9.8 dB alone).
+* Stage A keeps L(63) below L(0) and stage B the reverse at every corner, so the
+* pair's loss variation is about the larger stage's own, not plus |L(63) - L(0)|.
+.param stage_a_l1=125p stage_a_c1=4.7u stage_a_l2=100p
+.param stage_b_l1=210p stage_b_c1=4.9u stage_b_l2=110p
 
 * interstage wire, TopMetal2 10 um wide and about 60 um long, as a pi section
 .param interstage_r=0.1 interstage_l=25p interstage_c=4f

@@ -67,3 +67,11 @@ done
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
+
+# Print the CPU time of the script and of every child it waited for
+times >"$work/times.log"
+cpu=$(awk '{ for (i = 1; i <= NF; i++) { if ($i !~ /^[0-9]+m[0-9]+[.][0-9]+s$/) bad = 1
+             split($i, part, "m"); total += part[1] * 60 + part[2] } }
+           END { if (bad || NR != 2 || total <= 0) exit 1; printf "%.6g", total }' "$work/times.log") \
+  || fail "no CPU time in ${work#$root/}/times.log"
+echo "cpu_s = $cpu"

@@ -5,6 +5,7 @@ import os
 import numpy as np
 import pytest
 
+import cpu_post
 import p1db_post
 import rfmeasure as rf
 import step_post
@@ -76,18 +77,16 @@ def test_gain_error_sign_and_size():
         p1db_post.gain_error(-5.9, -6.0, 0.0002, 0.0, -0.01, 0.0)
 
 
-def test_cpu_seconds_takes_the_last_total(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 1.5\nstep\nTotal analysis time (seconds) = 95.25\n")
-    assert p1db_post.cpu_seconds(str(log)) == pytest.approx(95.25)
-    log.write_text("Total analysis time (seconds) = nan-ish\n")
-    with pytest.raises(rf.MeasurementError):
-        p1db_post.cpu_seconds(str(log))
-    log.write_text("no totals\n")
-    with pytest.raises(rf.MeasurementError):
-        p1db_post.cpu_seconds(str(log))
-    with pytest.raises(rf.MeasurementError):
-        p1db_post.cpu_seconds(str(tmp_path / "missing.log"))
+def test_cpu_post_prints_the_run_time(tmp_path, capsys):
+    print("the shared post script on a run log and on a folder without one")
+    log = os.path.join(os.path.dirname(__file__), "cases", "ngspice_rusage.log")
+    with open(log) as handle:
+        (tmp_path / "run.log").write_text(handle.read())
+    cpu_post.main(str(tmp_path))
+    assert "cpu_s = 10.938" in capsys.readouterr().out
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(rf.MeasurementError, match="missing"):
+        cpu_post.main(str(tmp_path))
 
 
 def write_point(path, power, gain_db, gate=1.0, control=0.6, swing=0.2, source_scale=1.0):

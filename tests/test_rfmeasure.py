@@ -1,5 +1,7 @@
 """Tests of the shifter measurements."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -123,3 +125,43 @@ def test_frequency_off_grid_fails(tmp_path):
     make_sweep(tmp_path, np.zeros(64))
     with pytest.raises(rf.MeasurementError):
         rf.phase_by_code(rf.read_code_sweep(tmp_path), 61.3e9)
+
+
+RUSAGE_LOG = Path(__file__).parent / "cases" / "ngspice_rusage.log"
+
+
+def test_cpu_seconds_reads_the_elapsed_time_of_the_run():
+    print("bare rusage after the last analysis, elapsed and analysis times unequal")
+    assert rf.cpu_seconds(str(RUSAGE_LOG)) == pytest.approx(10.938)
+
+
+def test_cpu_seconds_takes_the_last_elapsed_time(tmp_path):
+    text = RUSAGE_LOG.read_text()
+    log = tmp_path / "run.log"
+    first = text.index("Doing analysis", text.index("Doing analysis") + 1)
+    log.write_text(text[:first] + "Total elapsed time (seconds) = 4.25 \n" + text[first:])
+    assert rf.cpu_seconds(str(log)) == pytest.approx(10.938)
+
+
+def test_cpu_seconds_refuses_a_figure_before_the_last_analysis(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(RUSAGE_LOG.read_text() + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    with pytest.raises(rf.MeasurementError, match="after"):
+        rf.cpu_seconds(str(log))
+
+
+@pytest.mark.parametrize("value", ["nan-ish", "nan", "0.000", "-3.5"])
+def test_cpu_seconds_refuses_a_garbled_time(tmp_path, value):
+    log = tmp_path / "run.log"
+    log.write_text(RUSAGE_LOG.read_text().replace("= 10.938 ", f"= {value} "))
+    with pytest.raises(rf.MeasurementError):
+        rf.cpu_seconds(str(log))
+
+
+def test_cpu_seconds_refuses_a_missing_log_or_time(tmp_path):
+    with pytest.raises(rf.MeasurementError, match="missing"):
+        rf.cpu_seconds(str(tmp_path / "run.log"))
+    log = tmp_path / "run.log"
+    log.write_text(RUSAGE_LOG.read_text().replace("Total elapsed", "Total analysed"))
+    with pytest.raises(rf.MeasurementError, match="no elapsed"):
+        rf.cpu_seconds(str(log))
