@@ -106,7 +106,7 @@ The first comment line of each file names the code, the corner and the run folde
 |---|---|
 | xschem/ | leaf schematics (fp_varactor, fp_hybrid, fp_dac, fp_buffer, fp_filter) |
 | layout/ | Magic scripts of the drawn core (fp_varactor, fp_dac, fp_buffer, fp_filter), the paint procedures and resistor-layer steps they share, the rfmode=1 marker of the varactor's extraction and the count of its RF path |
-| spice/ | fp_load, the fencephase top level and the coil models |
+| spice/ | fp_load, the fencephase and fencephase2 top levels and the coil models |
 | benches/ | ngspice decks, their post scripts, the model bench and the Touchstone writer |
 | rtl/, tb/, model/ | controller, its benches, the real-number model, its fitting code and its typical parameters |
 | flow/ | OpenROAD configuration, run script, gate netlist scripts |

@@ -78,7 +78,7 @@ The buffer offset is untrimmed. Over the ten samples of the run at 7d76327 (the 
 
 ## Crossings
 
-`make crossings` was last run on the tree of commit 7d76327, before the DAC was drawn and the buffer's mirror and divider were re-placed, and was not repeated for this edition. It runs the shortest bench of each block and the whole-circuit benches at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. The crossings take the RF path at the extraction values of their passives, low-end with bcs and high-end with wcs. Every row of the specification holds there. The worst figures are a range of 86.3 deg (ss_bcs_hot, 64 GHz), a loss of 8.46 dB (ff_wcs_cold), a ripple phase of 0.091 deg (ss_bcs_hot), a settling time of 0.86 us (ff_wcs_cold), a span of 91.2 deg through the controller (ss_bcs_hot) and a buffer rejection of 44.3 dB (ss_bcs_hot).
+`make crossings` was last run on the tree of commit c433b66, with the drawn DAC and the re-placed buffer. It runs the shortest bench of each block and the whole-circuit benches of both products at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. The crossings take the RF path at the extraction values of their passives, low-end with bcs and high-end with wcs. Every row of the specification holds there. The worst figures of fencephase are a range of 86.4 deg (ss_bcs_hot, 64 GHz), a loss of 8.46 dB (ff_wcs_cold), a ripple phase of 0.113 deg (ss_bcs_cold), a settling time of 0.85 us (ff_wcs_cold), a span of 91.4 deg through the controller (ss_bcs_hot) and a buffer rejection of 42.4 dB (ss_bcs_hot). fencephase2 keeps its own rows there: at least 187.8 deg at 64 GHz (ss_bcs_hot), at most 15.19 dB and 3.60 dB of loss variation (ff_wcs_cold), at least 19.3 dB of return loss and at most 0.149 deg of ripple phase at 1 MHz (ss_bcs_cold). Two mismatch seeds at each crossing, each drawing both stages apart, lower the range by up to 2.4 deg (185.3 deg at ss_bcs_hot) and move the variation by less than 0.06 dB.
 
 The record ends with exit status 1 for one reason. `make crossings` applies every row at every crossing, so the rows `rf_path_typical` and `rf_path_fast` read as missed at ff_wcs_cold. That crossing carries the high-end values of its wcs passives, 4.61 ohm, which is the figure that `rf_path_slow` holds to 5.0 ohm.
 
