@@ -201,12 +201,7 @@ def main(folder):
     states = cascade_states(stage_a, stage_b, wire)
 
     # steering
-    reversal_count = 0
-    for frequency, name in [(57e9, "57"), (60.5e9, "60p5"), (64e9, "64")]:
-        phase = rf.phase_by_code(states, frequency)
-        rf.print_figure(f"range_{name}_deg", rf.phase_range(phase))
-        reversal_count += rf.reversals(phase)
-    rf.print_figure("reversals", reversal_count)
+    rf.print_steering(states)
 
     # loss and match
     loss = rf.insertion_loss_db(states)

@@ -92,6 +92,19 @@ def reversals(phase):
     return int(np.count_nonzero(steps * direction < 0))
 
 
+STEER_FREQUENCIES = [(57e9, "57"), (60.5e9, "60p5"), (64e9, "64")]
+
+
+def print_steering(networks):
+    """Print the range at each steering frequency and the reversals summed over them."""
+    reversal_count = 0
+    for frequency, name in STEER_FREQUENCIES:
+        phase = phase_by_code(networks, frequency)
+        print_figure(f"range_{name}_deg", phase_range(phase))
+        reversal_count += reversals(phase)
+    print_figure("reversals", reversal_count)
+
+
 def largest_step(phase):
     """Largest phase change between adjacent codes, either sign."""
     phase = np.asarray(phase, float)

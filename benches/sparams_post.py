@@ -14,12 +14,7 @@ def main(folder):
     networks = rf.read_code_sweep(folder)
 
     # steering
-    reversal_count = 0
-    for frequency, name in [(57e9, "57"), (60.5e9, "60p5"), (64e9, "64")]:
-        phase = rf.phase_by_code(networks, frequency)
-        rf.print_figure(f"range_{name}_deg", rf.phase_range(phase))
-        reversal_count += rf.reversals(phase)
-    rf.print_figure("reversals", reversal_count)
+    rf.print_steering(networks)
 
     # code step and mid-code phase at 60.5 GHz
     phase = rf.phase_by_code(networks, 60.5e9)

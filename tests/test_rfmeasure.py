@@ -42,6 +42,19 @@ def test_range_unwraps_across_180(tmp_path):
     assert rf.phase_range(phase) == pytest.approx(100, abs=1e-6)
 
 
+def test_steering_figures_sum_reversals(tmp_path, capsys):
+    print("ramp of 90 degrees with one code stepping back")
+    phases = np.linspace(0, -90, 64)
+    phases[40] = phases[38]
+    make_sweep(tmp_path, phases)
+    rf.print_steering(rf.read_code_sweep(tmp_path))
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["range_57_deg"]) == pytest.approx(90, abs=1e-6)
+    assert float(lines["range_64_deg"]) == pytest.approx(90, abs=1e-6)
+    # the same reversal at each of the three frequencies
+    assert int(lines["reversals"]) == 3
+
+
 def test_loss_and_match(tmp_path):
     make_sweep(tmp_path, np.zeros(64), magnitude=0.5)
     networks = rf.read_code_sweep(tmp_path)

@@ -39,18 +39,18 @@ fencephase2 (`spice/fencephase2.spice`) cascades two fencephase stages for 180 d
 
 Each stage takes its own load through fp_load's parameters, set on `.param` lines of `spice/fencephase2.spice`: stage A has L1 125 pH, C1 4.7 um and L2 100 pH, and stage B has L1 210 pH, C1 4.9 um and L2 110 pH. Stage A's loss at code 63 lies under its loss at code 0 and stage B's the other way round, so the pair's loss variation is about the larger stage's own. Alone, each stage carries more loss than the single stage's 9 dB row, and fencephase itself keeps the single stage's load. `doc/notes/cascade_load_stage_pair.md` gives the choice and the two other attempts.
 
-The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, and cascades the 127 states with the interstage wire in scikit-rf. A second deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126, and the cascade must follow it within 0.5 deg and 0.1 dB. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows. The typical column is from `signoff sim signoff/fencephase.toml cascade` and `ripple2` at typical on the extracted core, at the tree of this commit. The worst column is the worst of the nine cases (five corners and four crossings) in the trial runs of the note above, which cascade full single-stage sparams runs of each stage's load in scikit-rf.
+The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, and cascades the 127 states with the interstage wire in scikit-rf. A second deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126, and the cascade must follow it within 0.5 deg and 0.1 dB. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 2110800, the run that `.ci/run` makes, on a clean clone (19 min 29 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
 
-| Row | Bench | Limit | Typical | Worst of nine cases, trial runs |
+| Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
-| Phase range at 57 / 60.5 / 64 GHz, 127 states | cascade | at least 180 deg | 217.8 / 208.3 / 201.3 deg | 208.3 / 197.3 / 188.1 deg (ss_bcs_hot) |
+| Phase range at 57 / 60.5 / 64 GHz, 127 states | cascade | at least 180 deg | 217.8 / 208.3 / 201.3 deg | 212.1 / 201.1 / 191.7 deg |
 | Steps against the phase direction | cascade | 0 | 0 | 0 |
-| Insertion loss, worst state, 57 to 64 GHz | cascade | at most 18 dB | 14.38 dB | 16.67 dB (slow_hot) |
+| Insertion loss, worst state, 57 to 64 GHz | cascade | at most 18 dB | 14.38 dB | 16.68 dB (slow_hot) |
 | Loss variation across states at 60 GHz | cascade | at most 4 dB | 3.10 dB | 3.69 dB (slow_cold) |
-| Input return loss, every state | cascade | at least 10 dB | 21.3 dB | 19.1 dB (fast_cold) |
-| Cascade against the connected pair, phase / loss | cascade | at most 0.5 deg / 0.1 dB | 2e-6 deg / 4e-8 dB | |
-| Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.092 deg (P = 95) | |
-| Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.044 deg (P = 95) | |
+| Input return loss, every state | cascade | at least 10 dB | 21.3 dB (21.26 dB worst of 10 mismatch seeds) | 19.1 dB (fast_cold) |
+| Cascade against the connected pair, phase / loss | cascade | at most 0.5 deg / 0.1 dB | 2e-6 deg / 4e-8 dB | 3e-6 deg / 2e-7 dB |
+| Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.092 deg | 0.115 deg (slow_hot) |
+| Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.044 deg | 0.061 deg (fast_cold) |
 
 Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. The step, span, power and model rows of fencephase2 wait for its controller.
 
