@@ -251,4 +251,4 @@ The plan for fencephase2 was read against the single stage's measured figures, a
      - Both DAC strings of fencephase2 load the same VREFH and VREFL sources, about 1.7 mV of drop a side through the reference source resistance.
      - costs margin
      - The cascade and ripple2 decks feed both strings from the same reference sources through the same 100 ohm, as the chip's reference would, so every two-stage figure carries the drop.
-     - ``cascade`` prints ``reference_drop_high_mv`` and ``reference_drop_low_mv`` with both strings drawing (1.35 mV at typical, extracted core), and ``ripple2`` runs on the same shared references.
+     - ``cascade`` prints ``reference_drop_high_mv`` and ``reference_drop_low_mv`` with both strings drawing (1.35 mV at typical in the CI run of 2110800, extracted core), and ``ripple2`` runs on the same shared references.
