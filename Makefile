@@ -78,7 +78,7 @@ plots: plot_packages
 clean:
 	rm -rf build
 
-# fencephase_ctrl logic, flow and gate-level co-simulation
+# controller logic, flow and gate-level co-simulation
 
 .PHONY: logic flow ctrl_spice
 
@@ -86,20 +86,23 @@ clean:
 logic:
 	bash tb/run_logic.sh
 
-# run ORFS and OpenSTA in build/flow
+# run ORFS and OpenSTA on both controllers, in build/flow and build/flow_fencephase2_ctrl
 flow:
-	bash flow/run_flow.sh
+	bash flow/run_flow.sh fencephase_ctrl
+	bash flow/run_flow.sh fencephase2_ctrl
 
 # controller gates as kit cells for the whole-circuit benches
-ctrl_spice: build/ctrl/fencephase_ctrl.spice
+CONTROLLERS := fencephase_ctrl fencephase2_ctrl
+ctrl_spice: $(CONTROLLERS:%=build/ctrl/%.spice)
+.SECONDARY: $(CONTROLLERS:%=build/ctrl/%_gates.v)
 
-build/ctrl/fencephase_ctrl_gates.v: rtl/fencephase_ctrl.sv flow/gates.tcl
+build/ctrl/%_gates.v: rtl/%.sv flow/gates.tcl
 	@mkdir -p build/ctrl
-	TMPDIR=/tmp GATES_OUT=$@ yosys -q -c flow/gates.tcl -l build/ctrl/gates.log >/dev/null
-	@grep -q '^module fencephase_ctrl' $@ || { echo "$@ has no fencephase_ctrl"; exit 1; }
+	TMPDIR=/tmp GATES_TOP=$* GATES_OUT=$@ yosys -q -c flow/gates.tcl -l build/ctrl/$*_gates.log >/dev/null
+	@grep -q '^module $* ' $@ || grep -q '^module $*(' $@ || { echo "$@ has no $*"; exit 1; }
 
-build/ctrl/fencephase_ctrl.spice: build/ctrl/fencephase_ctrl_gates.v flow/gates_to_spice.py
-	$(PYTHON) flow/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+build/ctrl/%.spice: build/ctrl/%_gates.v flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ $*
 
 # Python packages and Touchstone files
 
@@ -128,11 +131,14 @@ python_packages:
 plot_packages: python_packages
 	$(call install_missing,$(PLOT_MODULES))
 
-# one .s2p file per code from the sparams bench at one corner
+# one .s2p file per code of fencephase and per phase word of fencephase2, at one corner
 CORNER ?= typical
 TOUCHSTONE_RUN := build/touchstone/run
 
 touchstone: all python_packages
 	rm -rf $(TOUCHSTONE_RUN)
-	signoff sim signoff/fencephase.toml sparams --corner $(CORNER) --samples 0 --out $(TOUCHSTONE_RUN)
+	@# Go on past signoff sim's exit status, because it judges every row at the one corner,
+	@# the rows of other corners too. touchstone.py fails on a missing or garbled state.
+	-signoff sim signoff/fencephase.toml sparams cascade --corner $(CORNER) --samples 0 --out $(TOUCHSTONE_RUN)
 	$(PYTHON) benches/touchstone.py $(TOUCHSTONE_RUN)/spec/sparams/$(CORNER) build/touchstone --corner $(CORNER)
+	$(PYTHON) benches/touchstone.py $(TOUCHSTONE_RUN)/spec/cascade/$(CORNER) build/touchstone --corner $(CORNER) --cascade

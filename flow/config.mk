@@ -1,13 +1,15 @@
-# fencephase_ctrl on ihp-sg13g2
+# controllers on ihp-sg13g2
 
 FENCEPHASE_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-export DESIGN_NAME     = fencephase_ctrl
-export DESIGN_NICKNAME = fencephase_ctrl
+# run_flow.sh names the controller
+FENCEPHASE_DESIGN ?= fencephase_ctrl
+export DESIGN_NAME     = $(FENCEPHASE_DESIGN)
+export DESIGN_NICKNAME = $(FENCEPHASE_DESIGN)
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(FENCEPHASE_FLOW)/../rtl/fencephase_ctrl.sv
-export SDC_FILE      = $(FENCEPHASE_FLOW)/fencephase_ctrl.sdc
+export VERILOG_FILES = $(FENCEPHASE_FLOW)/../rtl/$(FENCEPHASE_DESIGN).sv
+export SDC_FILE      = $(FENCEPHASE_FLOW)/controller.sdc
 
 # Die and core
 # The power ring needs a core of at least 100 um, placed 20 um inside the die.

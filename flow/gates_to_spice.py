@@ -70,8 +70,9 @@ def convert(gates_verilog, kit_spice, top):
 
 if __name__ == "__main__":
     gates, kit, output = sys.argv[1:4]
-    text = convert(gates, kit, "fencephase_ctrl")
+    top = sys.argv[4] if len(sys.argv) > 4 else "fencephase_ctrl"
+    text = convert(gates, kit, top)
     with open(output, "w") as handle:
-        handle.write("* fencephase_ctrl gates, written by flow/gates_to_spice.py from the Yosys netlist\n")
+        handle.write(f"* {top} gates, written by flow/gates_to_spice.py from the Yosys netlist\n")
         handle.write(text)
     print(f"wrote {output}")

@@ -1,17 +1,28 @@
 #!/usr/bin/env bash
-# fencephase_ctrl through ORFS and OpenSTA
+# controller through ORFS and OpenSTA
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+design=${1:-fencephase_ctrl}
+
+# Pick the work folder, so that both controllers can run at once
+case $design in
+  fencephase_ctrl) work=$root/build/flow ;;
+  *) work=$root/build/flow_$design ;;
+esac
+config=$root/flow/config.mk
+sdc=$root/flow/controller.sdc
+for file in "$config" "$sdc" "$root/rtl/$design.sv"; do
+  test -s "$file" || { echo "flow: ${file#$root/} missing for $design"; exit 1; }
+done
 
 # Yosys-abc can hang with a long TMPDIR.
 export TMPDIR=/tmp
-work=$root/build/flow
 platform=ihp-sg13g2
 lib=${FLOW_HOME:?FLOW_HOME is not set}/platforms/$platform/lib
-results=$work/results/$platform/fencephase_ctrl/base
-logs=$work/logs/$platform/fencephase_ctrl/base
-reports=$work/reports/$platform/fencephase_ctrl/base
+results=$work/results/$platform/$design/base
+logs=$work/logs/$platform/$design/base
+reports=$work/reports/$platform/$design/base
 
 # Other jobs share the machine, so take two cores at most.
 cores=$(nproc)
@@ -23,9 +34,10 @@ mkdir -p "$work"
 start=$(date +%s)
 
 # Run the stock flow
-echo "flow: ORFS on $platform with $cores cores, log in build/flow/flow.log"
+echo "flow: ORFS on $design for $platform with $cores cores, log in ${work#$root/}/flow.log"
+export FENCEPHASE_DESIGN=$design
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    DESIGN_CONFIG="$config" WORK_HOME="$work" \
     NUM_CORES="$cores" finish >"$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
   echo "flow: ORFS failed"
@@ -58,7 +70,7 @@ for corner in slow fast; do
     fast) libs=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
   echo "flow: OpenSTA at the $corner corner"
-  STA_CORNER=$corner STA_LIBS=$libs STA_RESULTS=$results STA_SDC="$root/flow/fencephase_ctrl.sdc" \
+  STA_TOP=$design STA_CORNER=$corner STA_LIBS=$libs STA_RESULTS=$results STA_SDC=$sdc \
     sta -no_init -no_splash -exit "$root/flow/sta.tcl" >"$work/sta_$corner.log" 2>&1 || {
       tail -n 20 "$work/sta_$corner.log"; echo "flow: OpenSTA failed at $corner"; exit 1; }
   if grep -q -E '^(Error|\[ERROR)' "$work/sta_$corner.log"; then

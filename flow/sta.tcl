@@ -8,7 +8,7 @@ foreach lib $::env(STA_LIBS) {
   read_liberty $lib
 }
 read_verilog $results/6_final.v
-link_design fencephase_ctrl
+link_design $::env(STA_TOP)
 read_spef $results/6_final.spef
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]

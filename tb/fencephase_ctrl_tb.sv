@@ -95,6 +95,17 @@ module fencephase_ctrl_tb;
         cycle(6'd42, 1'b1, 1'b0);
         cycle(6'd42, 1'b0, 1'b1);
         expect_code(6'd42, "load then update after reset");
+
+        // load on one edge and update on the very next
+        @(negedge clk);
+        code_in = 6'd27;
+        load = 1'b1;
+        @(negedge clk);
+        load = 1'b0;
+        update = 1'b1;
+        @(negedge clk);
+        update = 1'b0;
+        expect_code(6'd27, "update on the edge after the load");
     endtask
 
     // Reflection phase and hybrid reduction against hand results

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# fencephase_ctrl logic benches
+# fencephase_ctrl and fencephase2_ctrl logic benches
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -17,12 +17,13 @@ fail() {
   exit 1
 }
 
-# Print one figure line from a log, or fail when it is missing
+# Read one figure from a log into a variable, or fail when it is missing
+# Assign in this shell, not in a command substitution, so that fail stops the script.
 figure() {
-  local name=$1 log=$2 line
+  local name=$1 log=$2 target=$3 line
   line=$(grep -E "^$name = [0-9]+$" "$log" | tail -n 1)
   [ -n "$line" ] || fail "no '$name' line in ${log#$root/}"
-  echo "${line##* }"
+  printf -v "$target" '%s' "${line##* }"
 }
 
 # Build the bench around the model
@@ -33,7 +34,7 @@ iverilog -g2012 -s fencephase_ctrl_tb -o "$work/model_tb.vvp" \
 
 # Synthesise the gates for the reset test
 echo "logic: synthesising the gate netlist"
-GATES_OUT=$work/fencephase_ctrl_gates.v yosys -q -c flow/gates.tcl -l "$work/gates.log" >/dev/null 2>&1 \
+GATES_TOP=fencephase_ctrl GATES_OUT=$work/fencephase_ctrl_gates.v yosys -q -c flow/gates.tcl -l "$work/gates.log" >/dev/null 2>&1 \
     || { tail -n 20 "$work/gates.log"; fail "yosys failed"; }
 
 # Build the reset test on RTL and on gates
@@ -51,7 +52,7 @@ echo "logic: running the model bench"
 vvp -n "$work/model_tb.vvp" +fencephase_params=model/typical.params >"$work/model_tb.log" 2>&1 \
     || { tail -n 20 "$work/model_tb.log"; fail "vvp failed on the model bench"; }
 grep -E '^(FAIL|model span|ripple phase)' "$work/model_tb.log"
-failures=$(figure failures "$work/model_tb.log")
+figure failures "$work/model_tb.log" failures
 
 # Run the reset tests
 unknown=0
@@ -60,13 +61,60 @@ for view in rtl gates; do
   vvp -n "$work/reset_$view.vvp" >"$work/reset_$view.log" 2>&1 \
       || { tail -n 20 "$work/reset_$view.log"; fail "vvp failed on the $view reset test"; }
   grep -E '^unknown CODE' "$work/reset_$view.log"
-  count=$(figure unknown_outputs "$work/reset_$view.log")
+  figure unknown_outputs "$work/reset_$view.log" count
   echo "logic: $count unknown outputs on $view"
   unknown=$(( unknown + count ))
 done
 
-echo "failures = $failures"
-echo "unknown_outputs = $unknown"
+# Synthesise the two-stage controller
+echo "logic: synthesising the fencephase2_ctrl gate netlist"
+GATES_TOP=fencephase2_ctrl GATES_OUT=$work/fencephase2_ctrl_gates.v \
+    yosys -q -c flow/gates.tcl -l "$work/gates2.log" >/dev/null 2>&1 \
+    || { tail -n 20 "$work/gates2.log"; fail "yosys failed on fencephase2_ctrl"; }
+
+# Build its testbench and reset test on RTL and on gates
+echo "logic: building the fencephase2_ctrl benches"
+for view in rtl gates; do
+  case $view in
+    rtl) design=(rtl/fencephase2_ctrl.sv) ;;
+    gates) design=("$work/fencephase2_ctrl_gates.v" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v") ;;
+  esac
+  for bench in tb reset_tb; do
+    stem=$work/ctrl2_${bench}_$view
+    iverilog -g2012 -gno-specify -s fencephase2_ctrl_$bench -o "$stem.vvp" \
+        "${design[@]}" "tb/fencephase2_ctrl_$bench.sv" >"$stem.build.log" 2>&1 \
+        || { tail -n 20 "$stem.build.log"; fail "iverilog failed on fencephase2_ctrl_$bench ($view)"; }
+  done
+done
+
+# Run the fencephase2_ctrl benches
+failures_ctrl2=0
+unknown_ctrl2=0
+for view in rtl gates; do
+  echo "logic: running the fencephase2_ctrl testbench on $view"
+  log=$work/ctrl2_tb_$view.log
+  vvp -n "$work/ctrl2_tb_$view.vvp" >"$log" 2>&1 \
+      || { tail -n 20 "$log"; fail "vvp failed on the fencephase2_ctrl testbench ($view)"; }
+  grep -E '^FAIL' "$log"
+  figure failures "$log" count
+  echo "logic: $count fencephase2_ctrl failures on $view"
+  failures_ctrl2=$(( failures_ctrl2 + count ))
+
+  echo "logic: running the fencephase2_ctrl reset test on $view"
+  log=$work/ctrl2_reset_tb_$view.log
+  vvp -n "$work/ctrl2_reset_tb_$view.vvp" >"$log" 2>&1 \
+      || { tail -n 20 "$log"; fail "vvp failed on the fencephase2_ctrl reset test ($view)"; }
+  grep -E '^unknown CODE' "$log"
+  figure unknown_outputs "$log" count
+  echo "logic: $count fencephase2_ctrl unknown outputs on $view"
+  unknown_ctrl2=$(( unknown_ctrl2 + count ))
+done
+
+# Figures of both controllers, then of fencephase2_ctrl alone
+echo "failures = $(( failures + failures_ctrl2 ))"
+echo "unknown_outputs = $(( unknown + unknown_ctrl2 ))"
+echo "failures_ctrl2 = $failures_ctrl2"
+echo "unknown_outputs_ctrl2 = $unknown_ctrl2"
 
 # Print the CPU time of the script and of every child it waited for
 times >"$work/times.log"

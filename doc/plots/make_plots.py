@@ -10,6 +10,7 @@ import numpy as np
 
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(here, "..", "..", "benches"))
+import cascade_post
 import rfmeasure as rf
 import step_post
 
@@ -84,6 +85,30 @@ def step(folder, output):
            "codes 0, 63, 0 via controller, extracted core, typical (step bench, signoff run)", output)
 
 
+def cascade_states(folder):
+    stage_a = rf.read_code_sweep(folder, prefix="stagea_")
+    stage_b = rf.read_code_sweep(folder, prefix="stageb_")
+    wire = cascade_post.wire_network(stage_a[0].frequency, *cascade_post.read_wire())
+    return cascade_post.cascade_states(stage_a, stage_b, wire)
+
+
+def cascade(folders, output):
+    words = np.arange(cascade_post.STATES)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner, folder in folders:
+        states = cascade_states(folder)
+        if corner == "typical":
+            for frequency in (57e9, 60.5e9, 64e9):
+                phase = rf.phase_by_code(states, frequency)
+                top.plot(words, phase - phase[0], label=f"{frequency / 1e9:g} GHz")
+        index = rf.frequency_index(states[0], 60.5e9)
+        bottom.plot(words, rf.insertion_loss_db(states)[:, index], label=corner)
+    top.legend(fontsize=8, title="typical", title_fontsize=8)
+    bottom.legend(fontsize=7, ncol=2, title="60.5 GHz", title_fontsize=8)
+    finish(figure, (top, "relative phase (deg)"), (bottom, "insertion loss (dB)"), "phase word P",
+           "fencephase2, stages on the extracted core, cascaded (cascade bench, signoff run)", output)
+
+
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 if __name__ == "__main__":
@@ -96,5 +121,7 @@ if __name__ == "__main__":
         ripple(os.path.join(spec, "ripple", "typical"), os.path.join(here, "ripple.png"))
         model([(corner, os.path.join(spec, "model", corner)) for corner in CORNERS],
               os.path.join(here, "model.png"))
+        cascade([(corner, os.path.join(spec, "cascade", corner)) for corner in CORNERS],
+                os.path.join(here, "cascade_phase_loss.png"))
     except (rf.MeasurementError, OSError) as error:
         sys.exit(f"make_plots: {error}")

@@ -1,6 +1,4 @@
-# fencephase_ctrl constraints
-
-current_design fencephase_ctrl
+# controller constraints
 
 set clk_period 20.0
 set io_delay 4.0
