@@ -48,7 +48,7 @@ build/extracted/fp_varactor_rf.spice: build/layout/fp_varactor.gds layout/add_rf
 
 # shortest benches of both products at the crossings outside the corners, recorded whatever they give
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_lowv_hot
-CROSSING_BENCHES := hybrid varactor dac loop psrr sparams ripple step cascade ripple2
+CROSSING_BENCHES := hybrid varactor dac loop psrr sparams ripple step cascade ripple2 step2
 
 crossings: all python_packages
 	@mkdir -p doc/runs
