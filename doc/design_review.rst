@@ -252,3 +252,13 @@ The plan for fencephase2 was read against the single stage's measured figures, a
      - costs margin
      - The cascade and ripple2 decks feed both strings from the same reference sources through the same 100 ohm, as the chip's reference would, so every two-stage figure carries the drop.
      - ``cascade`` prints ``reference_drop_high_mv`` and ``reference_drop_low_mv`` with both strings drawing (1.35 mV at typical in the CI run of 2110800, extracted core), and ``ripple2`` runs on the same shared references.
+   * - 40
+     - P = 127 gives CODEB = P - 63 = 64, which six bits wrap to 0, so the last phase word would drop the phase by a whole stage, about 100 deg.
+     - blocks the span at the top word
+     - fencephase2_ctrl holds P = 127 at 126 before the map, so P = 127 gives codes 63 and 63.
+     - The logic bench checks P = 127 on RTL and gates (rows ``logic_bench`` and ``logic_reset``), and the planted fault ``tests/faults/phase_word_no_hold.patch`` drops the hold and must fail ``logic_bench``. ``step2`` steps P = 95 to 127 through the controller's gates, and its row ``step2_hold127`` holds the settled phase at P = 127 to that at P = 126 within 1 deg at every corner (at most 0.0021 deg in the runs on the tree of 1d87681, extracted core).
+   * - 41
+     - P = 0 to 95 leaves stage B at mid code, where one degree is about 2.5 mV on its control node, so it settles slower than a full-scale step, about 1.6 us at slow_cold by estimate.
+     - costs margin on the settling row
+     - The step is part of the settling row. ``step2`` runs P = 0, 126, 0, 95 and 127 as one transient of the connected pair through the controller's gates, and each state holds 2.57 us, so that a 2 us settling still leaves the 0.5 us over which the settled phase is read.
+     - ``step2`` row ``step2_settle`` (at most 2 us, every corner), with ``settle_95_us`` printed. In the runs on the tree of 1d87681 (extracted core) the step to P = 95 is the slowest at every corner, 0.54 to 1.55 us (slow_cold), and 1.43 us at ff_wcs_cold, the slowest crossing.

@@ -106,7 +106,7 @@ def cascade(folders, output):
     top.legend(fontsize=8, title="typical", title_fontsize=8)
     bottom.legend(fontsize=7, ncol=2, title="60.5 GHz", title_fontsize=8)
     finish(figure, (top, "relative phase (deg)"), (bottom, "insertion loss (dB)"), "phase word P",
-           "fencephase2, stages on the extracted core, cascaded (cascade bench, signoff run)", output)
+           "fencephase2, stages on the extracted core, cascaded (cascade bench)", output)
 
 
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]

@@ -35,7 +35,7 @@ Every row of the specification holds at all five corners on the extracted core, 
 
 ## fencephase2
 
-fencephase2 (`spice/fencephase2.spice`) cascades two fencephase stages for 180 deg. RF leaves stage A straight into stage B over an estimated interstage wire, and each stage keeps its own DAC, buffer and filter. VDD, VSS, VREFH, VREFL and VGB are shared, and each stage has its own IBIAS pin and 6-bit code bus. A phase word P of 0 to 126 sets CODEA = min(P, 63) and CODEB = P - CODEA, so only one stage is at its lossy mid codes at a time. Its controller is not built yet, and the benches drive both code buses from sources through 1 kohm (`signoff/pending`).
+fencephase2 (`spice/fencephase2.spice`) cascades two fencephase stages for 180 deg. RF leaves stage A straight into stage B over an estimated interstage wire, and each stage keeps its own DAC, buffer and filter. VDD, VSS, VREFH, VREFL and VGB are shared, and each stage has its own IBIAS pin and 6-bit code bus. Its controller, fencephase2_ctrl (`rtl/fencephase2_ctrl.sv`), takes a 7-bit phase word P into a shadow register on LOAD and sets CODEA = min(P, 63) and CODEB = P - CODEA on UPDATE, so only one stage is at its lossy mid codes at a time. P = 127 is held at 126, because CODEB = 64 would wrap to 0. The controller goes through the same flow script as fencephase_ctrl and routes with 0.609 ns of slack at the slow corner, 0.137 ns at the fast one and no violation. The datasheet's fencephase2 section is its user guide.
 
 Each stage takes its own load through fp_load's parameters, set on `.param` lines of `spice/fencephase2.spice`: stage A has L1 125 pH, C1 4.7 um and L2 100 pH, and stage B has L1 210 pH, C1 4.9 um and L2 110 pH. Stage A's loss at code 63 lies under its loss at code 0 and stage B's the other way round, so the pair's loss variation is about the larger stage's own. Alone, each stage carries more loss than the single stage's 9 dB row, and fencephase itself keeps the single stage's load. `doc/notes/cascade_load_stage_pair.md` gives the choice and the two other attempts.
 
@@ -52,7 +52,16 @@ The `cascade` bench steps both stages, uncoupled and each on its own ports, thro
 | Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.092 deg | 0.115 deg (slow_hot) |
 | Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.044 deg | 0.061 deg (fast_cold) |
 
-Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. The step, span, power and model rows of fencephase2 wait for its controller.
+The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, and `power2` clocks the controller through a load and an update at P = 0 and P = 126. Their figures come from `signoff sim` at each corner on the tree of commit 1d87681, with the same extracted core:
+
+| Row | Bench | Limit | Typical | Worst of five corners |
+|---|---|---|---|---|
+| Settling to 1 deg, P = 0 to 126 to 0, 0 to 95, 95 to 127 | step2 | at most 2 us | 1.00 us (P = 0 to 95) | 1.55 us (slow_cold, P = 0 to 95) |
+| Span between settled P = 0 and 126, controller acting | step2 | at least 180 deg | 208.3 deg | 201.1 deg (fast_hot) |
+| Settled P = 127 against P = 126 | step2 | at most 1 deg | 4e-5 deg | 0.0021 deg (slow_cold) |
+| Power, both control paths and the clocked controller | power2 | at most 0.4 mW | 0.236 mW | |
+
+Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. The model of fencephase2 is not built yet (`signoff/pending`).
 
 ## Setting up
 
@@ -75,7 +84,7 @@ Run the tests of the measurement code:
     make all python_packages
     signoff sim signoff/fencephase.toml sparams --corner typical
 
-The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. The step and model benches are commands (`benches/step_bench.py`, `benches/model_bench.py`) that run several decks behind the corner's header, and the step and p1db benches print their CPU time as `cpu_s`, which no row judges. `make logic` runs the controller benches in Icarus and `make flow` takes the controller through the OpenROAD flow.
+The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. The step, step2, cascade and model benches are commands (`benches/step_bench.py` and the like) that run several decks behind the corner's header, and every bench prints its CPU time as `cpu_s`, which no row judges. `make logic` runs the benches of both controllers in Icarus and `make flow` takes both through the OpenROAD flow.
 
 The `model` bench is a command (`benches/model_bench.py`) that simulates the blocks, fits the real-number model at the corner, writes the corner's parameter file into its run folder and compares the model with the whole circuit. `make model_params` refits `model/typical.params`, which the logic bench reads, and `make plots` draws the datasheet's plots from the folders of the last `signoff run`.
 
@@ -83,11 +92,11 @@ The `model` bench is a command (`benches/model_bench.py`) that simulates the blo
 
 ## Touchstone files
 
-The S-parameters of every code can be written as Touchstone files for a system simulator:
+The S-parameters of every code of fencephase and of every phase word of fencephase2 can be written as Touchstone files for a system simulator:
 
     make touchstone CORNER=typical
 
-The target builds the design as `make all` does, runs the sparams bench through `signoff sim` at the corner into `build/touchstone/run/`, and converts each code with `benches/touchstone.py` into `build/touchstone/fencephase_typical_code00.s2p` to `fencephase_typical_code63.s2p`. CORNER defaults to typical and takes any corner of `signoff/fencephase.limits.toml`. The simulation takes about half a minute. The target fails if a code is missing or its data cannot be read.
+The target builds the design as `make all` does and runs the sparams and cascade benches through `signoff sim` at the corner into `build/touchstone/run/`. `benches/touchstone.py` then writes each code of fencephase to `build/touchstone/fencephase_typical_code00.s2p` to `fencephase_typical_code63.s2p`, and each phase word P = 0 to 126 of fencephase2 to `fencephase2_typical_p000.s2p` to `fencephase2_typical_p126.s2p`. The fencephase2 files are the cascade bench's two stages at CODEA = min(P, 63) and CODEB = P - CODEA, chained with the interstage wire of `spice/fencephase2.spice`, which the cascade bench holds to the connected circuit within 0.5 deg and 0.1 dB. P = 127 has no file of its own, because the controller holds it at 126. CORNER defaults to typical and takes any corner of `signoff/fencephase.limits.toml`. Both simulations take about a minute. `signoff sim` judges every row at the one corner, the rows of other corners too, so the target goes on past its exit status, and it fails instead if a code or a stage file is missing or its data cannot be read.
 
 | Property | Value |
 |---|---|
@@ -98,7 +107,7 @@ The target builds the design as `make all` does, runs the sparams bench through 
 | Frequency | 57 to 64 GHz in 15 points, written in GHz |
 | Circuit | the extracted core as signoff simulates it (varactor, DAC, buffer and filter extracted, hybrid and coils schematic) |
 
-The first comment line of each file names the code, the corner and the run folder. The files stay in `build/` and are not kept in the repository.
+The first comment lines of each file name the code or phase word, the corner and the run folder. The files stay in `build/` and are not kept in the repository.
 
 ## Repository
 
@@ -108,8 +117,8 @@ The first comment line of each file names the code, the corner and the run folde
 | layout/ | Magic scripts of the drawn core (fp_varactor, fp_dac, fp_buffer, fp_filter), the paint procedures and resistor-layer steps they share, the rfmode=1 marker of the varactor's extraction and the count of its RF path |
 | spice/ | fp_load, the fencephase and fencephase2 top levels and the coil models |
 | benches/ | ngspice decks, their post scripts, the model bench and the Touchstone writer |
-| rtl/, tb/, model/ | controller, its benches, the real-number model, its fitting code and its typical parameters |
-| flow/ | OpenROAD configuration, run script, gate netlist scripts |
+| rtl/, tb/, model/ | both controllers, their benches, the real-number model, its fitting code and its typical parameters |
+| flow/ | OpenROAD configuration and constraints shared by both controllers, run script, gate netlist scripts |
 | signoff/ | configurations, the copy of the locked limits, pending list |
 | crossings/ | configuration of the crossings outside CI |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |

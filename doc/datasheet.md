@@ -242,11 +242,11 @@ fencephase_model #(.PARAM_FILE("fencephase_slow_hot.params")) shifter (
 
 `model/typical.params` is the typical file, copied by `make model_params` from the model bench's run. The logic bench (`tb/fencephase_ctrl_tb.sv`) reads it. Fit again with `make model_params` after any change to a block.
 
-For array simulation at RF, `make touchstone CORNER=typical` writes the two-port S-parameters of every code from the sparams bench as Touchstone files in `build/touchstone/` (see the README).
+For array simulation at RF, `make touchstone CORNER=typical` writes the two-port S-parameters of every code from the sparams bench, and of every phase word of fencephase2 from the cascade bench, as Touchstone files in `build/touchstone/` (see the README).
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in its run at commit 49c0335, with the figures below. The Miller plate fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The first four faults of `signoff/fencephase.toml` were caught in its run at commit 49c0335, with the figures below, and the fault of fencephase2_ctrl on a patched copy as its row says. The Miller plate fault belongs to `signoff/fp_buffer.toml`, which `.ci/run` runs as well.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -255,6 +255,100 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 | `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
 | `tests/faults/vss_strap_single_cut.patch` | the varactor capacitor's VSS strap keeps its metal but only one cut a level, while DRC and LVS stay clean | own row rf_path_typical, 38.5 ohm against at most 2.9 ohm |
 | `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 68 failures in the logic bench |
+| `tests/faults/phase_word_no_hold.patch` | fencephase2_ctrl maps P = 127 without the hold at 126, so CODEB wraps to 0 | row logic_bench, 12 failures in the logic bench (6 on RTL, 6 on gates, `bash tb/run_logic.sh` on a patched copy of the tree of 1d87681) |
+
+## fencephase2, two stages for 180 degrees
+
+fencephase2 cascades two fencephase stages to reach at least 180 degrees at every corner. RF leaves stage A straight into stage B over an estimated interstage wire, and each stage keeps its own DAC, buffer and filter. A 7-bit phase word P sets both stages through fencephase2_ctrl, so that only one stage is ever between its end codes. The top level is `spice/fencephase2.spice` and the controller is `rtl/fencephase2_ctrl.sv`.
+
+```
+ RFIN ─► fencephase stage A ─► interstage wire ─► fencephase stage B ─► RFOUT
+          ▲ CODEA[5:0]                              ▲ CODEB[5:0]
+ CLK, RST_N, PHASE_IN[6:0], LOAD, UPDATE ─► fencephase2_ctrl
+```
+
+### Ports
+
+| Port | Level | Notes |
+|---|---|---|
+| RFIN, RFOUT | 50 ohm | stage A's input and stage B's output, DC at ground through the hybrids |
+| VDD, VSS | 1.08 to 1.32 V | shared by both stages and the controller |
+| CODEA[5:0], CODEB[5:0] | VDD logic | stage codes, from fencephase2_ctrl |
+| VREFH, VREFL | 0.30 V, 0.10 V | shared by both DAC strings, which draw 13.5 uA together |
+| VGB | 1.00 V | shared by both stages |
+| IBIASA, IBIASB | 10 uA each | one bias current for each stage, drawn out of the pin as for fencephase |
+| CLK, RST_N, PHASE_IN[6:0], LOAD, UPDATE | VDD logic | controller inputs |
+
+The reference, gate-bias and IBIAS limits of fencephase hold for each stage. Both strings load the same reference sources, so the testbenches feed them through one 100 ohm each, and every two-stage figure below carries the drop of 1.35 mV that both strings make there.
+
+### Controller and code map
+
+fencephase2_ctrl has a 7-bit shadow register and two 6-bit active registers. PHASE_IN is taken into the shadow register at a rising CLK edge while LOAD is high. At a rising edge while UPDATE is high, the mapped codes of the shadow word are copied to CODEA and CODEB together, so both buses change on the same edge. LOAD and UPDATE in the same cycle take the old shadow word. RST_N clears every register asynchronously, which gives P = 0.
+
+| P | CODEA | CODEB | State |
+|---|---|---|---|
+| 0 to 63 | P | 0 | stage A moves, stage B rests at code 0 |
+| 64 to 126 | 63 | P - 63 | stage A rests at code 63, stage B moves |
+| 127 | 63 | 63 | held at 126 |
+
+P = 127 is held at 126, because CODEB = P - 63 = 64 would wrap to 0 in six bits and drop the phase by a whole stage. The 127 states P = 0 to 126 are monotonic in phase. The phase against P is S-shaped within each stage (see the plot below), so a chip that wants equal steps in degrees maps its beam angle to P through a table from the Touchstone files or the cascade run.
+
+fencephase2_ctrl runs through the same ORFS flow script as fencephase_ctrl (`bash flow/run_flow.sh fencephase2_ctrl`, in `build/flow_fencephase2_ctrl/`), on the same 140 um die and with the same 20 ns clock and 4 ns port budgets (`flow/controller.sdc`). It holds 73 cells (1459 um2 in Yosys at typical). On the routed layout OpenSTA gives a worst slack of 0.609 ns at the slow Liberty corner and 0.137 ns at the fast one, both set by hold, with setup slack above 14 ns, and the router leaves no violation (`bash flow/run_flow.sh fencephase2_ctrl` on the tree of commit 8ebc4cc, which the `flow2` bench runs for the own rows `ctrl2_slack_slow`, `ctrl2_slack_fast` and `ctrl2_route`). The logic bench checks every P from 0 to 127 on RTL and on the gates, every one-step move, LOAD and UPDATE during a step, and that no output is unknown after reset with every input unknown.
+
+### The cascade's load
+
+Each stage of fencephase2 takes its own load through fp_load's parameters, set on `.param` lines of `spice/fencephase2.spice`:
+
+| Stage | L1 | C1 | L2 |
+|---|---|---|---|
+| fencephase (single stage) | 165 pH | 4.75 um | 120 pH |
+| fencephase2 stage A | 125 pH | 4.7 um | 100 pH |
+| fencephase2 stage B | 210 pH | 4.9 um | 110 pH |
+
+The single stage's load gives 88.3 deg at 64 GHz at fast_hot and 86.3 deg at the ss/bcs crossing at 85 C, so two such stages would cascade to less than 180 deg. In the sequential map only one stage is at its lossy mid codes at a time, and the other sits at an end code, so a stage of fencephase2 can carry more peak loss than the single product's 9 dB row (9.5 and 9.8 dB alone) for more range. The loss variation is then the binding row. It is one stage's variation plus the gap between the loss at code 0, L(0), and at code 63, L(63), because P = 0 puts both stages at code 0 and P = 126 both at code 63. L(0) follows the varactor's inversion resistance over the corners, while L(63) hardly moves. Stage A's load puts its L(63) under its L(0), and stage B's load puts its L(0) under its L(63), at every corner, so the two gaps cancel and the pair's variation is about the larger stage's own. With one load in both stages, no size met both the range and the variation row (`doc/notes/cascade_load_stage_pair.md` and the two notes it names).
+
+### Results
+
+The cascade rows are from the CI run at commit 2110800 (`signoff run signoff/fencephase.toml` on a clean clone), and the step and span rows from `signoff sim signoff/fencephase.toml step2` at each corner on the tree of commit 1d87681. The power row is from `signoff sim signoff/fencephase.toml power2 --corner typical` on the same tree. It averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Range at 57 GHz, 127 states (deg) | at least 180 | 217.8 | 220.3 | 212.1 | 218.3 | 212.5 |
+| Range at 60.5 GHz (deg) | at least 180 | 208.3 | 213.1 | 204.7 | 207.1 | 201.1 |
+| Range at 64 GHz (deg) | at least 180 | 201.3 | 209.3 | 200.7 | 197.9 | 191.7 |
+| Steps against the phase direction | 0 | 0 | 0 | 0 | 0 | 0 |
+| Insertion loss, worst state, 57 to 64 GHz (dB) | at most 18 | 14.38 | 15.94 | 16.68 | 13.80 | 13.91 |
+| Loss variation at 60 GHz (dB) | at most 4 | 3.10 | 3.69 | 3.68 | 3.59 | 2.97 |
+| Input return loss (dB) | at least 10 | 21.3 | 22.5 | 22.6 | 19.1 | 19.3 |
+| Ripple phase, 50 mV at 1 MHz, P = 32 and 95 (deg) | at most 0.3 | 0.092 | 0.102 | 0.115 | 0.079 | 0.059 |
+| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.044 | 0.027 | 0.036 | 0.061 | 0.047 |
+| Settling to 1 deg, worst step (us) | at most 2 | 1.00 | 1.55 | 1.22 | 0.72 | 0.54 |
+| Span, settled P = 0 and 126, controller acting (deg) | at least 180 | 208.3 | 213.1 | 204.7 | 207.1 | 201.1 |
+| Settled P = 127 against P = 126 (deg) | at most 1 | 4e-5 | 0.0021 | 3e-4 | 9e-7 | 7e-8 |
+| Power, both control paths and the clocked controller (mW) | at most 0.4 | 0.236 | | | | |
+
+The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, on the supply ramp. It reads each stage's control voltage and takes the phase at 60.5 GHz from both stages' S-parameters at that voltage, cascaded with the interstage wire. The settling of each step is:
+
+| Step | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| P = 0 to 126 (us) | 0.48 | 0.64 | 0.61 | 0.37 | 0.45 |
+| P = 126 to 0 (us) | 0.80 | 1.32 | 1.09 | 0.52 | 0.46 |
+| P = 0 to 95 (us) | 1.00 | 1.55 | 1.22 | 0.72 | 0.54 |
+| P = 95 to 127 (us) | 0.28 | 0.31 | 0.38 | 0.21 | 0.32 |
+
+The step to P = 95 settles slowest, because it leaves stage B at mid code, where one degree is about 2.5 mV on its control node, while a full-scale step ends at a flat end of each stage's curve. Every settled state holds the control voltages of its mapped codes within half an LSB (own row `step2_codes`).
+
+At the four crossings (`signoff sim crossings/fencephase_crossings.toml step2` at each, same tree) the worst settling is 1.43 us (ff_wcs_cold) and the smallest span 197.0 deg (ss_bcs_hot), with P = 127 within 0.002 deg of P = 126. The crossings of the cascade and ripple2 benches are given under Crossings above. A mismatch sample draws each stage apart in the cascade bench. Ten samples at typical keep the input return loss between 21.26 and 21.48 dB (CI run at 2110800), and two seeds at each crossing lower the range by up to 2.4 deg (`make crossings` on the tree of c433b66).
+
+![Relative phase and insertion loss of fencephase2 against the phase word](plots/cascade_phase_loss.png)
+
+The plot shows the relative phase of the 127 states at 57, 60.5 and 64 GHz at typical, and the loss at 60.5 GHz at the five corners. It is drawn by the `cascade` step of `doc/plots/make_plots.py` from `signoff sim signoff/fencephase.toml cascade` at each corner on the tree of commit 1d87681 (extracted core), whose figures equal those of the CI run at 2110800. Stage A's loss peaks at about P = 17 to 31 and stage B's at about P = 90 to 108, depending on the corner. Between them the flat top of stage A's curve makes the phase change slowly from about P = 45 to 63.
+
+### Using fencephase2 in a chip
+
+`make touchstone CORNER=typical` writes the 127 states as `build/touchstone/fencephase2_typical_p000.s2p` to `fencephase2_typical_p126.s2p`, next to the 64 codes of fencephase (see the README). Each file is the cascade of the two stages' extracted-core runs at that corner with the interstage wire. To change the wire, set `interstage_r`, `interstage_l` and `interstage_c` on their `.param` line in `spice/fencephase2.spice`. The cascade bench and the Touchstone writer read the same line.
+
+There is no real-number model of fencephase2 yet (`signoff/pending`), so a chip-level logic bench can place two `fencephase_model` instances only as an estimate, because the model is fitted to the single stage's load.
 
 ## Known limits of this release
 
@@ -265,4 +359,4 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 - The model gives phase and loss at 60 GHz only, and its ripple term is quasi-static. Use the Touchstone files for other frequencies.
 - The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
 
-No row of the specification is open, and `signoff run` ends in SIGNOFF PASS for all five configurations. `signoff/pending` lists the parts not built yet: the two-stage cascade for 180 deg and the model's comparison at VGB 0.98 and 1.02 V.
+No row of the specification is open. `signoff/pending` lists the parts not built yet: the real-number model of fencephase2 and the model's comparison at VGB 0.98 and 1.02 V.
