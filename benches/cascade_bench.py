@@ -10,10 +10,7 @@ import cascade_post
 
 
 def main(folder):
-    header = rf.environment("SIGNOFF_HEADER")
-    netlist = rf.environment("SIGNOFF_NETLIST")
-    circuit = [header, netlist] + [os.path.join(ROOT, "spice", name)
-                                   for name in ("fp_load.spice", "fencephase.spice", "fencephase2.spice")]
+    circuit = rf.circuit_includes("fp_load.spice", "fencephase.spice", "fencephase2.spice")
 
     # Run the stages and the pair as two decks, because one matrix holding all three
     # took three times as long as both decks together.

@@ -217,6 +217,13 @@ def environment(name):
     return value
 
 
+def circuit_includes(*spice_files):
+    """The corner's header and netlist that signoff gives, then the named files of spice/."""
+    spice = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice")
+    return ([environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")]
+            + [os.path.join(spice, name) for name in spice_files])
+
+
 def simulate(folder, deck, includes):
     """Run a deck from benches/ behind the given includes, failing on any ngspice error."""
     with open(deck) as handle:

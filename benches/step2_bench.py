@@ -10,10 +10,7 @@ import step2_post
 
 
 def main(folder):
-    header = rf.environment("SIGNOFF_HEADER")
-    netlist = rf.environment("SIGNOFF_NETLIST")
-    circuit = [header, netlist] + [os.path.join(ROOT, "spice", name)
-                                   for name in ("fp_load.spice", "fencephase.spice", "fencephase2.spice")]
+    circuit = rf.circuit_includes("fp_load.spice", "fencephase.spice", "fencephase2.spice")
 
     # stage curves, then the connected pair under the controller
     rf.simulate(folder, os.path.join(ROOT, "benches", "step2_curve.sp"), circuit)

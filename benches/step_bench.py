@@ -10,10 +10,7 @@ import step_post
 
 
 def main(folder):
-    header = rf.environment("SIGNOFF_HEADER")
-    netlist = rf.environment("SIGNOFF_NETLIST")
-    shifter = [header, netlist, os.path.join(ROOT, "spice", "fp_load.spice"),
-               os.path.join(ROOT, "spice", "fencephase.spice")]
+    shifter = rf.circuit_includes("fp_load.spice", "fencephase.spice")
 
     # Take the phase curve from its own deck, because a second shifter carried
     # through the transient costs most of the run.

@@ -20,16 +20,22 @@ def write_codes(run_folder, out_folder, corner):
     print(f"reading {CODES} codes from {run_folder}", flush=True)
     networks = rf.read_code_sweep(run_folder, codes=CODES)
 
+    comments = [f" fencephase code {code} at corner {corner}, sparams run in {run_folder}"
+                for code in range(CODES)]
+    return write_networks(networks, out_folder, [touchstone_name(corner, code) for code in range(CODES)], comments)
+
+
+def write_networks(networks, out_folder, names, comments):
+    """Write each network in GHz under its name, its comment above the port line."""
     os.makedirs(out_folder, exist_ok=True)
     paths = []
-    for code, network in enumerate(networks):
+    for network, name, comment in zip(networks, names, comments, strict=True):
         network.frequency.unit = "ghz"
-        network.comments = (f" fencephase code {code} at corner {corner}, sparams run in {run_folder}\n"
-                            " port 1 RFIN, port 2 RFOUT")
-        path = os.path.join(out_folder, touchstone_name(corner, code))
+        network.comments = f"{comment}\n port 1 RFIN, port 2 RFOUT"
+        path = os.path.join(out_folder, name)
         network.write_touchstone(path, skrf_comment=False)
         paths.append(path)
-        print(f"wrote {path}", flush=True)
+    print(f"wrote {len(paths)} files to {out_folder}", flush=True)
     return paths
 
 
@@ -48,20 +54,13 @@ def write_states(run_folder, out_folder, corner, netlist=None):
     wire = cascade_post.wire_network(stage_a[0].frequency, r, l, c)
     states = cascade_post.cascade_states(stage_a, stage_b, wire)
 
-    os.makedirs(out_folder, exist_ok=True)
-    paths = []
-    for state, network in enumerate(states):
+    comments = []
+    for state in range(len(states)):
         code_a, code_b = cascade_post.sequential_codes(state)
-        network.frequency.unit = "ghz"
-        network.comments = (f" fencephase2 phase word {state} (CODEA {code_a}, CODEB {code_b}) at corner {corner},\n"
-                            f" stages of the cascade run in {run_folder} cascaded with the interstage wire\n"
-                            f" ({r:g} ohm, {l * 1e12:g} pH, {c * 1e15:g} fF); P = 127 is held at 126\n"
-                            " port 1 RFIN, port 2 RFOUT")
-        path = os.path.join(out_folder, state_name(corner, state))
-        network.write_touchstone(path, skrf_comment=False)
-        paths.append(path)
-    print(f"wrote {len(paths)} files to {out_folder}", flush=True)
-    return paths
+        comments.append(f" fencephase2 phase word {state} (CODEA {code_a}, CODEB {code_b}) at corner {corner},\n"
+                        f" stages of the cascade run in {run_folder} cascaded with the interstage wire\n"
+                        f" ({r:g} ohm, {l * 1e12:g} pH, {c * 1e15:g} fF); P = 127 is held at 126")
+    return write_networks(states, out_folder, [state_name(corner, state) for state in range(len(states))], comments)
 
 
 def main(arguments):

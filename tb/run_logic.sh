@@ -87,27 +87,25 @@ for view in rtl gates; do
   done
 done
 
+# Run one fencephase2_ctrl bench and add its figure to a total
+run_ctrl2() {
+  local bench=$1 view=$2 name=$3 lines=$4 total=$5 count
+  local log=$work/ctrl2_${bench}_$view.log
+  echo "logic: running fencephase2_ctrl_$bench on $view"
+  vvp -n "$work/ctrl2_${bench}_$view.vvp" >"$log" 2>&1 \
+      || { tail -n 20 "$log"; fail "vvp failed on fencephase2_ctrl_$bench ($view)"; }
+  grep -E "$lines" "$log"
+  figure "$name" "$log" count
+  echo "logic: $count $name of fencephase2_ctrl on $view"
+  printf -v "$total" '%s' $(( ${!total} + count ))
+}
+
 # Run the fencephase2_ctrl benches
 failures_ctrl2=0
 unknown_ctrl2=0
 for view in rtl gates; do
-  echo "logic: running the fencephase2_ctrl testbench on $view"
-  log=$work/ctrl2_tb_$view.log
-  vvp -n "$work/ctrl2_tb_$view.vvp" >"$log" 2>&1 \
-      || { tail -n 20 "$log"; fail "vvp failed on the fencephase2_ctrl testbench ($view)"; }
-  grep -E '^FAIL' "$log"
-  figure failures "$log" count
-  echo "logic: $count fencephase2_ctrl failures on $view"
-  failures_ctrl2=$(( failures_ctrl2 + count ))
-
-  echo "logic: running the fencephase2_ctrl reset test on $view"
-  log=$work/ctrl2_reset_tb_$view.log
-  vvp -n "$work/ctrl2_reset_tb_$view.vvp" >"$log" 2>&1 \
-      || { tail -n 20 "$log"; fail "vvp failed on the fencephase2_ctrl reset test ($view)"; }
-  grep -E '^unknown CODE' "$log"
-  figure unknown_outputs "$log" count
-  echo "logic: $count fencephase2_ctrl unknown outputs on $view"
-  unknown_ctrl2=$(( unknown_ctrl2 + count ))
+  run_ctrl2 tb "$view" failures '^FAIL' failures_ctrl2
+  run_ctrl2 reset_tb "$view" unknown_outputs '^unknown CODE' unknown_ctrl2
 done
 
 # Figures of both controllers, then of fencephase2_ctrl alone

@@ -6,6 +6,7 @@ import skrf
 
 import cascade_post as cp
 import rfmeasure as rf
+from printed import figures
 
 # Ideal lines have no reflection, whose dB value skrf still computes
 pytestmark = pytest.mark.filterwarnings("ignore:divide by zero:RuntimeWarning")
@@ -66,15 +67,6 @@ def write_netlist(folder, text):
     path = folder / "fencephase2.spice"
     path.write_text("* fencephase2 top level\n" + text + ".subckt fencephase2 A B\n.ends fencephase2\n")
     return str(path)
-
-
-def figures(output):
-    values = {}
-    for text in output.splitlines():
-        if " = " in text:
-            name, value = text.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 # Known answers

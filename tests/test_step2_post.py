@@ -9,6 +9,7 @@ import skrf
 import cascade_post
 import rfmeasure as rf
 import step2_post
+from printed import figures
 
 CODES = 64
 LOW = 0.3
@@ -81,15 +82,6 @@ def write_transient(folder, shift_127=0.0, end=step2_post.END, bits_late=False, 
 
 def wrapped(degrees):
     return step2_post.wrapped_deg(degrees)
-
-
-def figures(output):
-    values = {}
-    for text in output.splitlines():
-        if " = " in text:
-            name, value = text.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def expected_settle(volts):
