@@ -88,7 +88,7 @@ The record ends with exit status 1 for one reason. `make crossings` applies ever
 |---|---|---|---|---|
 | fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split, capacitor strapped to VSS under its edge | 8.3 fF on RF (see below), 58.6 fF all nets | Q ratio 0.098 to 0.101 (at most 0.5) |
 | fp_dac | 164.0 x 26.2 | 64 equal rppd units in one row with a shorted dummy at each end, one row of switches a tree level under the string, the bit inverters at the left | 302.1 fF, all nets, most of it on the gate rails and VSS | no falling step over 64 codes at each corner |
-| fp_buffer | 48.4 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror MN1 MN2 MN2 MN1 between dummies, divider T B T T B T between dummies | 87.6 fF, all nets | rejection at 1 MHz 56.3 to 57.4 dB (at least 38); closed-loop gain 2.973 to 2.983 (2.94 to 3.06, printed by the same bench in the CI run at 0212de7 and a row since) |
+| fp_buffer | 48.4 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror MN1 MN2 MN2 MN1 between dummies, divider T B T T B T between dummies | 87.6 fF, all nets | rejection at 1 MHz 56.3 to 57.4 dB (at least 38); closed-loop gain 2.973 to 2.983 (at least 2.94 and at most 3.06, CI run at d4cc703) |
 | fp_filter | 50.6 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
 
 Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS, its LEF view and its row on the extraction). The figures in the table are from the CI run at commit 49c0335, and the layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at that commit.
@@ -246,12 +246,12 @@ For array simulation at RF, `make touchstone CORNER=typical` writes the two-port
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in the CI run at commit 0212de7, with the figures below. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well. The divider fault stood in `signoff/fencephase.toml` in that CI run and was caught there too, by the model bench's fitted gain (2.479 to 2.487 at the five corners). It moved to the buffer's own configuration, because the faults stage gives each fault of a configuration an equal share of the cores, and with five faults the model bench ran its five corners one after another (445 s).
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in the CI run at commit d4cc703, with the figures below. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well. In the CI run at 0212de7 the divider fault stood in `signoff/fencephase.toml` and was caught there too, by the model bench's fitted gain (2.479 to 2.487 at the five corners). It moved to the buffer's own configuration, because the faults stage gives each fault of a configuration an equal share of the cores, and with five faults the model bench ran its five corners one after another (445 s).
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/miller_on_mirror.patch` | Miller capacitor returned to the mirror node instead of the nulling resistor, schematic and layout | row buffer_pm, -77.2 to -72.0 deg at the five corners |
-| `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain of `signoff/fp_buffer.toml`, 2.479 to 2.487 at its three corners on the extracted buffer (`signoff run signoff/fp_buffer.toml` on the tree of the commit that moved it); the model bench's fitted gain moves with it, so the model row alone cannot see it |
+| `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain of `signoff/fp_buffer.toml`, 2.479 to 2.487 at its three corners on the extracted buffer (CI run at d4cc703); the model bench's fitted gain moves with it, so the model row alone cannot see it |
 | `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
 | `tests/faults/vss_strap_single_cut.patch` | the varactor capacitor's VSS strap keeps its metal but only one cut a level, while DRC and LVS stay clean | own row rf_path_typical, 38.5 ohm against at most 2.9 ohm |
 | `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 70 failures in the logic bench |
@@ -309,7 +309,7 @@ The single stage's load gives 88.3 deg at 64 GHz at fast_hot and 86.3 deg at the
 
 ### Results
 
-The cascade rows are from the CI run at commit 2110800 (`signoff run signoff/fencephase.toml` on a clean clone), and the step and span rows from `signoff sim signoff/fencephase.toml step2` at each corner on the tree of commit 1d87681. The power row is from `signoff sim signoff/fencephase.toml power2 --corner typical` on the same tree. It averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
+The cascade rows are from the CI run at commit 2110800 (`signoff run signoff/fencephase.toml` on a clean clone), and the step and span rows from `signoff sim signoff/fencephase.toml step2` at each corner on the tree of commit 1d87681. The CI run at d4cc703 (20 min 24 s for the whole of `.ci/run` on 8 cores) gave every figure of the table again to the digits shown. The power row is from `signoff sim signoff/fencephase.toml power2 --corner typical` on the same tree. It averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
