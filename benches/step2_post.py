@@ -14,8 +14,7 @@ import step_post
 FREQUENCY = 60.5e9
 CODES = cascade_post.CODES
 HELD_WORD = 126
-TOLERANCE_DEG = 1.0
-HOLD = 0.5e-6
+TOLERANCE_DEG = step_post.TOLERANCE_DEG
 
 # states of the transient: name, load time, word
 # Each word is updated 30 ns after its load and holds until the next load or the end.
@@ -153,13 +152,10 @@ def main(folder):
     ends = [load for _, load, _ in STATES[1:]] + [END]
     for (name, load, word), end in zip(STATES, ends):
         start = load + UPDATE_DELAY
-        window = (time >= start) & (time <= end)
-        settle = rf.settling_time(time[window], phase[window], start, TOLERANCE_DEG, HOLD)
+        settle, tail, settled[word] = step_post.settle_and_hold(time, phase, start, end)
         rf.print_figure(f"settle_{name}_us", 1e6 * settle)
         times.append(settle)
 
-        tail = window & (time >= end - HOLD)
-        settled[word] = phase[tail].mean()
         error = wrapped_deg(settled[word] - curve_phase(networks_a, networks_b, wire, word))
         rf.print_figure(f"phase_error_p{word}_deg", abs(error))
 

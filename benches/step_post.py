@@ -39,6 +39,14 @@ def phase_of_control(control, curve_controls, curve_phases):
     return phase
 
 
+def settle_and_hold(time, phase, start, end):
+    """Settling time from start, and the mask and mean phase of the hold window before end."""
+    window = (time >= start) & (time <= end)
+    settle = rf.settling_time(time[window], phase[window], start, TOLERANCE_DEG, HOLD)
+    tail = window & (time >= end - HOLD)
+    return settle, tail, phase[tail].mean()
+
+
 def main(folder):
     print("reading the 64-code phase curve", flush=True)
     curve_controls, curve_phases = read_curve(folder)
@@ -55,12 +63,9 @@ def main(folder):
     settled = {}
     times = []
     for name, start, end, code in STEPS:
-        window = (time >= start) & (time <= end)
-        settle = rf.settling_time(time[window], phase[window], start, TOLERANCE_DEG, HOLD)
+        settle, _, settled[code] = settle_and_hold(time, phase, start, end)
         rf.print_figure(f"settle_{name}_us", 1e6 * settle)
         times.append(settle)
-        tail = window & (time >= end - HOLD)
-        settled[code] = phase[tail].mean()
         expected = curve_phases[code]
         rf.print_figure(f"phase_error_code{code}_deg", abs(settled[code] - expected))
     rf.print_figure("settle_us", 1e6 * rf.worst_high(times))
