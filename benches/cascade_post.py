@@ -5,14 +5,9 @@ import re
 import sys
 
 import numpy as np
-import skrf
-from skrf.network import a2s
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NETLIST = os.path.join(ROOT, "spice", "fencephase2.spice")
 
 CODES = 64
 STATES = 127
@@ -23,72 +18,17 @@ Z0 = 50.0
 # Anything between the stages above this means their ports are not separate
 COUPLING_LIMIT = 1e-6
 
-WIRE_NAMES = ("interstage_r", "interstage_l", "interstage_c")
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.I)
+# A passive two-port's S matrix has no singular value above 1
+PASSIVE_LIMIT = 1 + 1e-6
 
 
-def spice_number(text):
-    """A plain SPICE number with at most a scale suffix, nothing after it."""
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise rf.MeasurementError(f"'{text}' is not a SPICE number")
-    value = float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
-    if not np.isfinite(value):
-        raise rf.MeasurementError(f"'{text}' is not finite")
-    return value
-
-
-def read_wire(path=None):
-    """Interstage R, L and C from the .param line of the netlist."""
-    path = path or NETLIST
-    if not os.path.isfile(path):
-        raise rf.MeasurementError(f"missing netlist {path}")
-    with open(path) as handle:
-        text = re.sub(r"\n\s*\+", " ", handle.read())
-    values = {}
-    for line in text.splitlines():
-        body = line.split("$")[0].strip()
-        if not re.match(r"\.param\s", body, re.I) or "interstage_" not in body.lower():
-            continue
-
-        # every token of the line must be name=value
-        assignments = re.findall(r"(\w+)\s*=\s*(\S+)", body[len(".param"):])
-        leftover = re.sub(r"(\w+)\s*=\s*(\S+)", "", body[len(".param"):]).strip()
-        if leftover:
-            raise rf.MeasurementError(f"{path}: garbled .param line: {line.strip()[:80]}")
-        for name, value in assignments:
-            key = name.lower()
-            if key not in WIRE_NAMES:
-                continue
-            if key in values:
-                raise rf.MeasurementError(f"{path} sets {key} twice")
-            values[key] = spice_number(value)
-    missing = [name for name in WIRE_NAMES if name not in values]
-    if missing:
-        raise rf.MeasurementError(f"{path} does not set {', '.join(missing)} on a .param line")
-    if any(value < 0 for value in values.values()):
-        raise rf.MeasurementError(f"{path}: the interstage wire has a negative element")
-    return values["interstage_r"], values["interstage_l"], values["interstage_c"]
-
-
-def wire_abcd(frequency, r, l, c):
-    """ABCD of the pi section: C to ground, R and L in series, C to ground."""
-    omega = 2 * np.pi * np.asarray(frequency, float)
-    z = r + 1j * omega * l
-    y = 1j * omega * c
-    abcd = np.empty((len(omega), 2, 2), complex)
-    abcd[:, 0, 0] = 1 + z * y
-    abcd[:, 0, 1] = z
-    abcd[:, 1, 0] = y * (2 + z * y)
-    abcd[:, 1, 1] = 1 + z * y
-    return abcd
-
-
-def wire_network(frequency, r, l, c):
-    s = a2s(wire_abcd(frequency.f, r, l, c), Z0)
-    return skrf.Network(frequency=frequency, s=s, z0=Z0)
+def read_interstage(folder, name="interstage.dat"):
+    """The interstage two-port as the bench simulated it, which must be passive."""
+    network = rf.read_two_port(os.path.join(folder, name))
+    gain = np.linalg.svd(network.s, compute_uv=False).max()
+    if gain > PASSIVE_LIMIT:
+        raise rf.MeasurementError(f"{name} is not passive: largest singular value {gain:.6g}")
+    return network
 
 
 def check_grid(networks, name):
@@ -107,14 +47,14 @@ def sequential_codes(state):
     return code_a, int(state) - code_a
 
 
-def cascade_states(stage_a, stage_b, wire, states=range(STATES)):
-    """Stage A at CODEA, the wire, stage B at CODEB, for each state."""
+def cascade_states(stage_a, stage_b, interstage, states=range(STATES)):
+    """Stage A at CODEA, the interstage net, stage B at CODEB, for each state."""
     if len(stage_a) != CODES or len(stage_b) != CODES:
         raise rf.MeasurementError(f"each stage needs {CODES} codes")
     networks = []
     for state in states:
         code_a, code_b = sequential_codes(state)
-        networks.append(stage_a[code_a] ** wire ** stage_b[code_b])
+        networks.append(stage_a[code_a] ** interstage ** stage_b[code_b])
     return networks
 
 
@@ -180,15 +120,14 @@ def read_echo(log_path, name):
 
 
 def main(folder):
-    # read both stages and the wire
-    print(f"reading {CODES} codes of each stage", flush=True)
+    # read both stages and the interstage net
+    print(f"reading {CODES} codes of each stage and the interstage net", flush=True)
     stage_a = rf.read_code_sweep(folder, codes=CODES, prefix="stagea_")
     stage_b = rf.read_code_sweep(folder, codes=CODES, prefix="stageb_")
     check_grid(stage_a, "stage A code")
     check_grid(stage_b, "stage B code")
-    r, l, c = read_wire()
-    print(f"interstage wire {r:g} ohm, {l * 1e12:g} pH, {c * 1e15:g} fF", flush=True)
-    wire = wire_network(stage_a[0].frequency, r, l, c)
+    interstage = read_interstage(folder)
+    check_grid([interstage], "interstage")
 
     # check that the stages are apart
     coupling = read_coupling(folder)
@@ -198,7 +137,7 @@ def main(folder):
 
     # cascade the sequential states
     print(f"cascading {STATES} states", flush=True)
-    states = cascade_states(stage_a, stage_b, wire)
+    states = cascade_states(stage_a, stage_b, interstage)
 
     # steering
     rf.print_steering(states)
@@ -212,6 +151,7 @@ def main(folder):
     rf.print_figure("il_best_state", best_state(loss[:, index]))
     rf.print_figure("rl_min_db", rf.worst_low(rf.return_loss_db(states)))
     rf.print_figure("rl_out_min_db", rf.worst_low(output_return_loss_db(states)))
+    rf.print_figure("interstage_il_max_db", rf.worst_high(rf.insertion_loss_db([interstage])))
 
     # each stage at 60 GHz
     for name, networks in [("stage_a", stage_a), ("stage_b", stage_b)]:
@@ -220,14 +160,13 @@ def main(folder):
         rf.print_figure(f"{name}_l63_db", last)
         rf.print_figure(f"{name}_spread_db", spread)
 
-    # cascade against the connected pair
+    # cascade against the connected pair, equal by construction
     print(f"comparing states {', '.join(map(str, CONNECTED_STATES))} with the connected pair", flush=True)
     connected = [rf.read_two_port(os.path.join(folder, f"pair_{state}.dat")) for state in CONNECTED_STATES]
     check_grid(connected, "connected state")
     cascade = [states[state] for state in CONNECTED_STATES]
     rf.print_figure("connected_phase_error_deg", phase_error_deg(cascade, connected))
     rf.print_figure("connected_loss_error_db", loss_error_db(cascade, connected))
-
 
     # the decks' own figures
     stages_log = os.path.join(folder, "cascade_stages.log")

@@ -2,9 +2,7 @@ fencephase2 supply ripple at P = 32 and P = 95
 .include spice/fp_load.spice
 .include spice/fencephase.spice
 .include spice/fencephase2.spice
-* 1 Tohm from every node to VSS, because the interstage net has no DC path and KLU
-* stops on it as a singular matrix
-.option num_threads=1 method=gear reltol=1e-5 rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-5
 
 Vdd vdd 0 dc {vdd} sin({vdd} 0 1e6)
 * supplies and references, shared by both stages

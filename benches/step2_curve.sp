@@ -48,18 +48,23 @@ Rcodeb4 cb4 codeb4 1k
 Rcodeb5 cb5 codeb5 1k
 
 * rf ports
-* Port numbers must run from 1 without a gap. Each stage reads as its own two-port,
-* because sp ends the ports it does not drive in z0.
+* Port numbers must run from 1 without a gap. Each stage and the interstage net read
+* as their own two-ports, because sp ends the ports it does not drive in z0.
 Vport1 rfina 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfouta 0 dc 0 ac 0 portnum 2 z0 50
 Vport3 rfinb 0 dc 0 ac 0 portnum 3 z0 50
 Vport4 rfoutb 0 dc 0 ac 0 portnum 4 z0 50
+Vport5 rfa 0 dc 0 ac 0 portnum 5 z0 50
+Vport6 rfb 0 dc 0 ac 0 portnum 6 z0 50
 
 * single stages with the fencephase2 sizes, uncoupled
 Xstagea rfina rfouta vdd 0 codea0 codea1 codea2 codea3 codea4 codea5 vrefh vrefl vgb ibiasa fencephase
 + l1=stage_a_l1 c1=stage_a_c1 l2=stage_a_l2
 Xstageb rfinb rfoutb vdd 0 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 vrefh vrefl vgb ibiasb fencephase
 + l1=stage_b_l1 c1=stage_b_c1 l2=stage_b_l2
+
+* interstage net of the connected pair
+Xinterstage rfa rfb 0 fp_interstage
 
 .control
 op
@@ -80,6 +85,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   sp lin 1 60.5e9 60.5e9
   wrdata curve_stagea_{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
   wrdata curve_stageb_{$code}.dat s_3_3 s_4_3 s_3_4 s_4_4
+  if $code = 0
+    wrdata curve_interstage.dat s_5_5 s_6_5 s_5_6 s_6_6
+  end
 
   * free the plots, which otherwise fill memory over 64 codes
   destroy all

@@ -66,13 +66,23 @@ def point_network(matrix, frequency):
     return skrf.Network(frequency=frequency, s=matrix[np.newaxis], z0=cascade_post.Z0)
 
 
-def cascade_phase(s_a, s_b, wire):
-    """Unwrapped S21 phase in degrees of stage A, the wire and stage B, point by point."""
+def read_interstage(folder):
+    """The interstage two-port at 60.5 GHz, from the curve deck."""
+    network = cascade_post.read_interstage(folder, "curve_interstage.dat")
+    if len(network.f) != 1:
+        raise rf.MeasurementError(f"interstage: {len(network.f)} frequencies, expected one")
+    rf.frequency_index(network, FREQUENCY)
+    return network
+
+
+def cascade_phase(s_a, s_b, interstage):
+    """Unwrapped S21 phase in degrees of stage A, the interstage net and stage B, point by point."""
     if len(s_a) != len(s_b) or len(s_a) == 0:
         raise rf.MeasurementError("the two stages differ in points")
     phases = []
     for matrix_a, matrix_b in zip(s_a, s_b):
-        pair = point_network(matrix_a, wire.frequency) ** wire ** point_network(matrix_b, wire.frequency)
+        pair = (point_network(matrix_a, interstage.frequency) ** interstage
+                ** point_network(matrix_b, interstage.frequency))
         phases.append(np.angle(pair.s[0, 1, 0]))
     return np.degrees(np.unwrap(phases))
 
@@ -82,9 +92,9 @@ def wrapped_deg(difference):
     return float(np.degrees(np.angle(np.exp(1j * np.radians(difference)))))
 
 
-def curve_phase(networks_a, networks_b, wire, word):
+def curve_phase(networks_a, networks_b, interstage, word):
     """Phase of the cascade at the mapped codes of a word, from the stage curves."""
-    pair = cascade_post.cascade_states(networks_a, networks_b, wire, [held(word)])[0]
+    pair = cascade_post.cascade_states(networks_a, networks_b, interstage, [held(word)])[0]
     return float(np.degrees(np.angle(pair.s[0, 1, 0])))
 
 
@@ -118,13 +128,12 @@ def read_transient(folder):
 
 
 def main(folder):
-    print(f"reading {CODES} codes of each stage", flush=True)
+    print(f"reading {CODES} codes of each stage and the interstage net", flush=True)
     curve_a = read_stage(folder, "a")
     curve_b = read_stage(folder, "b")
-    r, l, c = cascade_post.read_wire()
-    wire = cascade_post.wire_network(skrf.Frequency.from_f([FREQUENCY], unit="hz"), r, l, c)
-    networks_a = [point_network(matrix, wire.frequency) for matrix in curve_a[1]]
-    networks_b = [point_network(matrix, wire.frequency) for matrix in curve_b[1]]
+    interstage = read_interstage(folder)
+    networks_a = [point_network(matrix, interstage.frequency) for matrix in curve_a[1]]
+    networks_b = [point_network(matrix, interstage.frequency) for matrix in curve_b[1]]
     for name, (controls, matrices) in (("stage_a", curve_a), ("stage_b", curve_b)):
         phases = np.degrees(np.unwrap(np.angle(matrices[:, 1, 0])))
         if np.any(np.diff(controls) <= 0):
@@ -141,7 +150,7 @@ def main(folder):
     keep = time >= STATES[0][1]
     time, control_a, control_b = time[keep], control_a[keep], control_b[keep]
     print(f"cascading {time.size} time points", flush=True)
-    phase = cascade_phase(interpolate_s(control_a, *curve_a), interpolate_s(control_b, *curve_b), wire)
+    phase = cascade_phase(interpolate_s(control_a, *curve_a), interpolate_s(control_b, *curve_b), interstage)
 
     # settling of each state and its settled phase and controls
     settled = {}
@@ -156,7 +165,7 @@ def main(folder):
         rf.print_figure(f"settle_{name}_us", 1e6 * settle)
         times.append(settle)
 
-        error = wrapped_deg(settled[word] - curve_phase(networks_a, networks_b, wire, word))
+        error = wrapped_deg(settled[word] - curve_phase(networks_a, networks_b, interstage, word))
         rf.print_figure(f"phase_error_p{word}_deg", abs(error))
 
         code_a, code_b = mapped_codes(word)

@@ -1,7 +1,7 @@
 fencephase2 phase-word steps through the controller gates
 * The step bench's tolerances and 5 ns step limit, which carry the supply ramp past a
 * timestep failure at VREFH.
-.option num_threads=1 method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 klu
 
 * supply ramp, shared by the analog blocks and the logic levels
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})

@@ -1,5 +1,8 @@
 """Tests of the cascade reductions."""
 
+import os
+import shutil
+
 import numpy as np
 import pytest
 import skrf
@@ -13,7 +16,10 @@ pytestmark = pytest.mark.filterwarnings("ignore:divide by zero:RuntimeWarning")
 
 GRID = np.linspace(57e9, 64e9, 15)
 STEP = 0.05e-12
-WIRE_LINE = ".param interstage_r=0.1 interstage_l=25p interstage_c=4f\n"
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+# ngspice's sp of the case: C to ground, R and L in series, C to ground, and a shunt R at port 1
+CASE_R, CASE_L, CASE_C, CASE_SHUNT = 0.1, 25e-12, 4e-15, 10e3
 
 
 def line(delay, loss_db, frequencies=GRID, reflection=0.0):
@@ -29,8 +35,34 @@ def stage(delays, losses, reflection=0.0):
     return [line(d, l, reflection=reflection) for d, l in zip(delays, losses)]
 
 
-def ideal_wire():
-    return cp.wire_network(skrf.Frequency.from_f(GRID, unit="hz"), 0, 0, 0)
+def thru():
+    return line(0, 0)
+
+
+def case_abcd(frequencies):
+    """ABCD of the interstage case, element by element."""
+    omega = 2 * np.pi * np.asarray(frequencies, float)
+    one, zero = np.ones_like(omega), np.zeros_like(omega)
+    y_in = 1j * omega * CASE_C + 1 / CASE_SHUNT
+    y_out = 1j * omega * CASE_C
+    z = CASE_R + 1j * omega * CASE_L
+    shunt_in = np.moveaxis(np.array([[one, zero], [y_in, one]]), -1, 0)
+    series = np.moveaxis(np.array([[one, z], [zero, one]]), -1, 0)
+    shunt_out = np.moveaxis(np.array([[one, zero], [y_out, one]]), -1, 0)
+    return shunt_in @ series @ shunt_out
+
+
+def case_s(frequencies, z0=50.0):
+    """S11, S21, S12 and S22 of the case from its ABCD."""
+    abcd = case_abcd(frequencies)
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    total = a + b / z0 + c * z0 + d
+    return ((a + b / z0 - c * z0 - d) / total, 2 / total, 2 * (a * d - b * c) / total,
+            (-a + b / z0 - c * z0 + d) / total)
+
+
+def case_network():
+    return cp.read_interstage(CASES, "interstage_pi_shunt.dat")
 
 
 def write_two_port(path, network):
@@ -49,45 +81,41 @@ def write_zeros(path, pairs, frequencies=GRID, value=0.0):
             handle.write(" ".join(f"{c:.6e}" for c in [frequency, value, 0.0] * pairs) + "\n")
 
 
-def write_run(folder, stage_a, stage_b, wire_text=WIRE_LINE, drop="12.5"):
-    """A run folder as the deck leaves it, the connected pair equal to the cascade."""
+def write_run(folder, stage_a, stage_b, drop="12.5"):
+    """A run folder as the decks leave it, the connected pair equal to the cascade."""
     for code in range(64):
         write_two_port(folder / f"stagea_{code}.dat", stage_a[code])
         write_two_port(folder / f"stageb_{code}.dat", stage_b[code])
         write_zeros(folder / f"coupling_{code}.dat", 4)
-    r, l, c = cp.read_wire(write_netlist(folder, wire_text))
-    wire = cp.wire_network(stage_a[0].frequency, r, l, c)
+    shutil.copy(os.path.join(CASES, "interstage_pi_shunt.dat"), folder / "interstage.dat")
+    interstage = cp.read_interstage(str(folder))
     for state in cp.CONNECTED_STATES:
-        write_two_port(folder / f"pair_{state}.dat", cp.cascade_states(stage_a, stage_b, wire, [state])[0])
+        write_two_port(folder / f"pair_{state}.dat", cp.cascade_states(stage_a, stage_b, interstage, [state])[0])
     (folder / "cascade_stages.log").write_text("rf_path_ohm = 2.5\nNo. of Data Rows : 15\n")
     (folder / "cascade_pair.log").write_text(f"reference_drop_high_mv = {drop}\nreference_drop_low_mv = 1.5\n")
 
 
-def write_netlist(folder, text):
-    path = folder / "fencephase2.spice"
-    path.write_text("* fencephase2 top level\n" + text + ".subckt fencephase2 A B\n.ends fencephase2\n")
-    return str(path)
-
-
 # Known answers
-def test_pi_wire_against_hand_abcd():
-    print("pi wire at 60 GHz, 0.1 ohm, 25 pH, 4 fF")
-    wire = cp.wire_network(skrf.Frequency.from_f([60e9], unit="hz"), 0.1, 25e-12, 4e-15)
-    expected = np.array([[0.98578777 + 0.00015079645j, 0.1 + 9.4247780j],
-                         [-2.2739569e-07 + 0.0029944974j, 0.98578777 + 0.00015079645j]])
-    assert np.allclose(wire.a[0], expected, rtol=1e-6, atol=1e-12)
-    assert wire.s[0, 1, 0] == pytest.approx(0.98443109 - 0.16885775j, abs=1e-7)
-    assert wire.s[0, 0, 0] == pytest.approx(0.0042633931 + 0.018913718j, abs=1e-8)
+def test_interstage_case_against_hand_abcd():
+    print("ngspice's pi section with 10 kohm at port 1, against its ABCD")
+    network = case_network()
+    assert network.f == pytest.approx(GRID)
+    s11, s21, s12, s22 = case_s(GRID)
+    assert network.s[:, 0, 0] == pytest.approx(s11, abs=1e-8)
+    assert network.s[:, 1, 0] == pytest.approx(s21, abs=1e-8)
+    assert network.s[:, 0, 1] == pytest.approx(s12, abs=1e-8)
+    assert network.s[:, 1, 1] == pytest.approx(s22, abs=1e-8)
+
+    # the shunt sits at port 1 only, so a swap of S11 and S22 shows
+    assert abs(s11 - s22).min() > 5e-4
 
 
-def test_wire_between_matched_lines():
-    print("matched lines either side of the wire")
-    frequencies = np.array([60e9])
-    first, second = line(1e-12, 1.0, frequencies), line(2e-12, 2.0, frequencies)
-    wire = cp.wire_network(first.frequency, 0.1, 25e-12, 4e-15)
-    s21 = (first ** wire ** second).s[0, 1, 0]
-    expected = 10 ** (-3 / 20) * np.exp(-2j * np.pi * 60e9 * 3e-12) * (0.98443109 - 0.16885775j)
-    assert s21 == pytest.approx(expected, abs=1e-7)
+def test_interstage_between_matched_lines():
+    print("matched lines either side of the interstage case")
+    first, second = line(1e-12, 1.0), line(2e-12, 2.0)
+    s21 = (first ** case_network() ** second).s[:, 1, 0]
+    expected = 10 ** (-3 / 20) * np.exp(-2j * np.pi * GRID * 3e-12) * case_s(GRID)[1]
+    assert s21 == pytest.approx(expected, abs=1e-8)
 
 
 def test_cascade_of_two_lines():
@@ -95,7 +123,7 @@ def test_cascade_of_two_lines():
     codes = np.arange(64)
     stage_a = stage(codes * STEP, 5 + 0.02 * codes)
     stage_b = stage(codes * 2 * STEP, 6 + 0.03 * codes)
-    states = cp.cascade_states(stage_a, stage_b, ideal_wire())
+    states = cp.cascade_states(stage_a, stage_b, thru())
     assert len(states) == 127
 
     # the last 63 states step stage B, whose step is twice as long
@@ -150,7 +178,7 @@ def test_reversal_planted(sign, planted):
     bumped[40] = bumped[38]
     stage_a = stage(bumped if planted == "a" else delays, np.full(64, 5.0))
     stage_b = stage(bumped if planted == "b" else delays, np.full(64, 5.0))
-    states = cp.cascade_states(stage_a, stage_b, ideal_wire())
+    states = cp.cascade_states(stage_a, stage_b, thru())
     for frequency in (57e9, 60.5e9, 64e9):
         phase = rf.phase_by_code(states, frequency)
         assert np.sign(phase[-1] - phase[0]) == sign
@@ -164,10 +192,10 @@ def test_worst_state_either_half():
     losses_a[30], losses_b[20] = 9.0, 8.0
     index = 6
     loss = rf.insertion_loss_db(cp.cascade_states(stage(np.zeros(64), losses_a),
-                                                  stage(np.zeros(64), losses_b), ideal_wire()))[:, index]
+                                                  stage(np.zeros(64), losses_b), thru()))[:, index]
     assert cp.worst_state(loss) == 30
     loss = rf.insertion_loss_db(cp.cascade_states(stage(np.zeros(64), losses_b),
-                                                  stage(np.zeros(64), losses_a), ideal_wire()))[:, index]
+                                                  stage(np.zeros(64), losses_a), thru()))[:, index]
     assert cp.worst_state(loss) == 63 + 30
 
 
@@ -223,60 +251,34 @@ def test_echoed_figures(tmp_path):
         cp.read_echo(str(tmp_path / "absent.log"), "rf_path_ohm")
 
 
-# The wire's .param line
-def test_read_wire(tmp_path):
-    r, l, c = cp.read_wire(write_netlist(tmp_path, WIRE_LINE))
-    assert (r, l, c) == pytest.approx((0.1, 25e-12, 4e-15), rel=1e-12)
+# The interstage file
+def test_interstage_missing_fails(tmp_path):
+    with pytest.raises(rf.MeasurementError, match="missing"):
+        cp.read_interstage(str(tmp_path))
 
 
-def test_read_wire_continued_line(tmp_path):
-    path = write_netlist(tmp_path, ".param interstage_r=0.2\n+ interstage_l=30p interstage_c=5f $ pi\n")
-    assert cp.read_wire(path) == pytest.approx((0.2, 30e-12, 5e-15), rel=1e-12)
+def test_interstage_garbled_fails():
+    print("a wrdata line cut short")
+    with pytest.raises(rf.MeasurementError, match="columns"):
+        cp.read_interstage(CASES, "interstage_garbled.dat")
 
 
-@pytest.mark.parametrize("text", [
-    ".param interstage_r=0.1 interstage_l=25p\n",
-    ".param interstage_r=0.1 interstage_l=25 p interstage_c=4f\n",
-    ".param interstage_r=0.1 interstage_l=25ph interstage_c=4f\n",
-    ".param interstage_r=0.1 interstage_l={2*12.5p} interstage_c=4f\n",
-    ".param interstage_r=0.1 interstage_l=25p interstage_c=4f\n.param interstage_c=5f\n",
-    ".param interstage_r=-0.1 interstage_l=25p interstage_c=4f\n",
-    "* .param interstage_r=0.1 interstage_l=25p interstage_c=4f\n",
-])
-def test_read_wire_garbled(tmp_path, text):
-    with pytest.raises(rf.MeasurementError):
-        cp.read_wire(write_netlist(tmp_path, text))
-
-
-def test_read_wire_missing_file(tmp_path):
-    with pytest.raises(rf.MeasurementError):
-        cp.read_wire(str(tmp_path / "absent.spice"))
-
-
-def test_read_wire_of_the_netlist():
-    print("the committed fencephase2 netlist")
-    r, l, c = cp.read_wire()
-    assert r >= 0 and l > 0 and c > 0
-
-
-def test_spice_numbers():
-    assert cp.spice_number("4f") == pytest.approx(4e-15)
-    assert cp.spice_number("1Meg") == pytest.approx(1e6)
-    assert cp.spice_number("2m") == pytest.approx(2e-3)
-    assert cp.spice_number("1.5e-12") == pytest.approx(1.5e-12)
-    for text in ["", "p", "4 f", "4fF", "nan"]:
-        with pytest.raises(rf.MeasurementError):
-            cp.spice_number(text)
+def test_interstage_with_gain_fails(tmp_path):
+    print("S21 raised by 10 percent, which no passive net gives")
+    network = case_network()
+    network.s[:, 1, 0] *= 1.1
+    write_two_port(tmp_path / "interstage.dat", network)
+    with pytest.raises(rf.MeasurementError, match="passive"):
+        cp.read_interstage(str(tmp_path))
 
 
 # The whole reduction on a run folder
 @pytest.fixture
-def run_folder(tmp_path, monkeypatch):
+def run_folder(tmp_path):
     codes = np.arange(64)
     stage_a = stage(codes * STEP, 5 + 0.02 * codes, reflection=0.05)
     stage_b = stage(codes * STEP, 5 + 0.02 * codes, reflection=0.05)
     write_run(tmp_path, stage_a, stage_b)
-    monkeypatch.setattr(cp, "NETLIST", str(tmp_path / "fencephase2.spice"))
     return tmp_path
 
 
@@ -290,6 +292,7 @@ def test_main_figures(run_folder, capsys):
     assert values["stage_b_l63_db"] == pytest.approx(5 + 0.02 * 63, abs=1e-6)
     assert values["il_worst_state"] == 126
     assert values["il_best_state"] == 0
+    assert values["interstage_il_max_db"] == pytest.approx(max(-20 * np.log10(abs(case_s(GRID)[1]))), abs=1e-6)
     assert values["connected_phase_error_deg"] == pytest.approx(0, abs=1e-6)
     assert values["connected_loss_error_db"] == pytest.approx(0, abs=1e-6)
     assert values["rf_path_ohm"] == 2.5
@@ -297,7 +300,8 @@ def test_main_figures(run_folder, capsys):
 
 
 @pytest.mark.parametrize("damage", ["missing code", "short grid", "non-finite", "missing pair",
-                                    "coupled", "no path", "garbled drop", "garbled wire"])
+                                    "coupled", "no path", "garbled drop", "missing interstage",
+                                    "garbled interstage", "short interstage", "interstage with gain"])
 def test_main_fails(run_folder, damage):
     print(f"run folder with {damage}")
     if damage == "missing code":
@@ -318,8 +322,17 @@ def test_main_fails(run_folder, damage):
         (run_folder / "cascade_stages.log").write_text("No. of Data Rows : 15\n")
     elif damage == "garbled drop":
         (run_folder / "cascade_pair.log").write_text("reference_drop_high_mv = low\nreference_drop_low_mv = 1.5\n")
-    elif damage == "garbled wire":
-        (run_folder / "fencephase2.spice").write_text(".param interstage_r=0.1 interstage_l=25p\n")
+    elif damage == "missing interstage":
+        (run_folder / "interstage.dat").unlink()
+    elif damage == "garbled interstage":
+        shutil.copy(os.path.join(CASES, "interstage_garbled.dat"), run_folder / "interstage.dat")
+    elif damage == "short interstage":
+        lines = (run_folder / "interstage.dat").read_text().splitlines()
+        (run_folder / "interstage.dat").write_text("\n".join(lines[:14]) + "\n")
+    elif damage == "interstage with gain":
+        network = rf.read_two_port(str(run_folder / "interstage.dat"))
+        network.s[:, 0, 1] *= 1.2
+        write_two_port(run_folder / "interstage.dat", network)
     with pytest.raises(rf.MeasurementError):
         cp.main(str(run_folder))
 

@@ -1,6 +1,7 @@
 """Tests of the step2 reductions."""
 
 import os
+import shutil
 
 import numpy as np
 import pytest
@@ -18,6 +19,7 @@ SLOPE_DEG = -2.0
 TAU = 0.2e-6
 GRID = 5e-9
 FREQUENCY = skrf.Frequency.from_f([60.5e9], unit="hz")
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def curve_control(code):
@@ -30,18 +32,26 @@ def line_matrix(phase_deg, magnitude=0.5):
     return np.array([[0, t], [t, 0]], complex)
 
 
+def write_matrix(path, matrix):
+    columns = []
+    for row, col in [(0, 0), (1, 0), (0, 1), (1, 1)]:
+        columns += [60.5e9, matrix[row, col].real, matrix[row, col].imag]
+    path.write_text(" ".join(f"{c:.12e}" for c in columns) + "\n")
+
+
+def thru():
+    return skrf.Network(frequency=FREQUENCY, s=line_matrix(0, magnitude=1)[np.newaxis], z0=50)
+
+
 def write_curve(folder):
-    """Curve files of two matched lines whose phase falls 2 degrees a code."""
+    """Curve files of two matched lines whose phase falls 2 degrees a code, and a thru between them."""
     for code in range(CODES):
         a = b = curve_control(code)
         (folder / f"curve_op_{code}.dat").write_text(
             " ".join(f"{v:.10e}" for v in (1.2, a, 1.2, a, 1.2, b, 1.2, b)) + "\n")
         for stage in "ab":
-            matrix = line_matrix(SLOPE_DEG * code)
-            columns = []
-            for row, col in [(0, 0), (1, 0), (0, 1), (1, 1)]:
-                columns += [60.5e9, matrix[row, col].real, matrix[row, col].imag]
-            (folder / f"curve_stage{stage}_{code}.dat").write_text(" ".join(f"{c:.12e}" for c in columns) + "\n")
+            write_matrix(folder / f"curve_stage{stage}_{code}.dat", line_matrix(SLOPE_DEG * code))
+    write_matrix(folder / "curve_interstage.dat", line_matrix(0, magnitude=1))
 
 
 def control_trace(time, targets, shift=0.0, tau=TAU):
@@ -90,10 +100,7 @@ def expected_settle(volts):
 
 
 @pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    netlist = tmp_path / "fencephase2.spice"
-    netlist.write_text("* fencephase2 top level\n.param interstage_r=0 interstage_l=0 interstage_c=0\n")
-    monkeypatch.setattr(cascade_post, "NETLIST", str(netlist))
+def run_folder(tmp_path):
     write_curve(tmp_path)
     write_transient(tmp_path)
     return tmp_path
@@ -128,31 +135,31 @@ def test_interpolation_rejects_a_folded_curve():
         step2_post.interpolate_s(0.4, np.array([0.3, 0.5, 0.45]), matrices)
 
 
-def test_cascade_phase_adds_through_an_ideal_wire():
-    print("two matched lines through a wire of zero length")
-    wire = cascade_post.wire_network(FREQUENCY, 0, 0, 0)
+def test_cascade_phase_adds_through_a_thru():
+    print("two matched lines through an ideal thru")
     s_a = np.array([line_matrix(-100), line_matrix(-150)])
     s_b = np.array([line_matrix(-60), line_matrix(-120)])
-    phase = step2_post.cascade_phase(s_a, s_b, wire)
+    phase = step2_post.cascade_phase(s_a, s_b, thru())
     assert wrapped(phase[0] + 160) == pytest.approx(0, abs=1e-9)
     assert phase[1] - phase[0] == pytest.approx(-110, abs=1e-9)
 
 
-def test_cascade_phase_matches_skrf_with_the_wire():
-    print("a mismatched pair through the netlist's pi wire, against skrf's own cascade")
-    wire = cascade_post.wire_network(FREQUENCY, *cascade_post.read_wire())
+def test_cascade_phase_matches_skrf_with_the_interstage():
+    print("a mismatched pair through the interstage case at 60.5 GHz, against skrf's own cascade")
+    case = cascade_post.read_interstage(CASES, "interstage_pi_shunt.dat")
+    index = rf.frequency_index(case, 60.5e9)
+    interstage = skrf.Network(frequency=FREQUENCY, s=case.s[index:index + 1], z0=50)
     s_a = np.array([[[0.2 + 0.1j, 0.4 - 0.3j], [0.4 - 0.3j, -0.1 + 0.2j]]])
     s_b = np.array([[[-0.15j, 0.1 + 0.5j], [0.1 + 0.5j, 0.25]]])
-    direct = (skrf.Network(frequency=FREQUENCY, s=s_a, z0=50) ** wire
+    direct = (skrf.Network(frequency=FREQUENCY, s=s_a, z0=50) ** interstage
               ** skrf.Network(frequency=FREQUENCY, s=s_b, z0=50))
-    phase = step2_post.cascade_phase(s_a, s_b, wire)
+    phase = step2_post.cascade_phase(s_a, s_b, interstage)
     assert wrapped(phase[0] - np.degrees(np.angle(direct.s[0, 1, 0]))) == pytest.approx(0, abs=1e-9)
 
 
 def test_cascade_phase_needs_equal_points():
-    wire = cascade_post.wire_network(FREQUENCY, 0, 0, 0)
     with pytest.raises(rf.MeasurementError):
-        step2_post.cascade_phase(np.array([line_matrix(0)]), np.array([line_matrix(0)] * 2), wire)
+        step2_post.cascade_phase(np.array([line_matrix(0)]), np.array([line_matrix(0)] * 2), thru())
 
 
 def test_mapped_codes_hold_127():
@@ -209,7 +216,8 @@ def test_main_reports_a_slow_step(run_folder):
 
 
 @pytest.mark.parametrize("damage", ["missing op", "missing stage", "garbled op", "garbled transient",
-                                    "short transient", "late update", "folded curve", "two frequencies"])
+                                    "short transient", "late update", "folded curve", "two frequencies",
+                                    "interstage at two frequencies", "garbled interstage"])
 def test_main_fails(run_folder, damage):
     print(f"run folder with {damage}")
     if damage == "missing op":
@@ -231,11 +239,16 @@ def test_main_fails(run_folder, damage):
     elif damage == "two frequencies":
         text = (run_folder / "curve_stagea_3.dat").read_text()
         (run_folder / "curve_stagea_3.dat").write_text(text + text.replace("6.05", "6.10"))
+    elif damage == "interstage at two frequencies":
+        text = (run_folder / "curve_interstage.dat").read_text()
+        (run_folder / "curve_interstage.dat").write_text(text + text.replace("6.05", "6.10"))
+    elif damage == "garbled interstage":
+        shutil.copy(os.path.join(CASES, "interstage_garbled.dat"), run_folder / "curve_interstage.dat")
     with pytest.raises(rf.MeasurementError):
         step2_post.main(str(run_folder))
 
 
-def test_main_refuses_a_missing_wire(run_folder, monkeypatch):
-    monkeypatch.setattr(cascade_post, "NETLIST", os.path.join(str(run_folder), "absent.spice"))
-    with pytest.raises(rf.MeasurementError, match="missing netlist"):
+def test_main_refuses_a_missing_interstage(run_folder):
+    (run_folder / "curve_interstage.dat").unlink()
+    with pytest.raises(rf.MeasurementError, match="curve_interstage.dat"):
         step2_post.main(str(run_folder))

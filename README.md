@@ -39,7 +39,7 @@ fencephase2 (`spice/fencephase2.spice`) cascades two fencephase stages for 180 d
 
 Each stage takes its own load through fp_load's parameters, set on `.param` lines of `spice/fencephase2.spice`: stage A has L1 125 pH, C1 4.7 um and L2 100 pH, and stage B has L1 210 pH, C1 4.9 um and L2 110 pH. Stage A's loss at code 63 lies under its loss at code 0 and stage B's the other way round, so the pair's loss variation is about the larger stage's own. Alone, each stage carries more loss than the single stage's 9 dB row, and fencephase itself keeps the single stage's load. `doc/notes/cascade_load_stage_pair.md` gives the choice and the two other attempts.
 
-The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, and cascades the 127 states with the interstage wire in scikit-rf. A second deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126, and the cascade must follow it within 0.5 deg and 0.1 dB. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 2110800, the run that `.ci/run` makes, on a clean clone (19 min 29 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
+The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, simulates the interstage net as a two-port and cascades the 127 states in scikit-rf. The interstage net is the subcircuit fp_interstage, which holds the estimated wire and a 10 kohm rhigh to VSS, because RFIN and RFOUT of each stage are open at DC and the net would otherwise float. A third deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade equals the connected pair by construction, so the two rows on their difference (0.001 deg and 0.0001 dB) check the cascade's bookkeeping only and make no claim on interaction between the stages on the chip. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 2110800, the run that `.ci/run` makes, on a clean clone (19 min 29 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The `cascade` bench steps both stages, uncoupled and each on its own ports, thro
 | Insertion loss, worst state, 57 to 64 GHz | cascade | at most 18 dB | 14.38 dB | 16.68 dB (slow_hot) |
 | Loss variation across states at 60 GHz | cascade | at most 4 dB | 3.10 dB | 3.69 dB (slow_cold) |
 | Input return loss, every state | cascade | at least 10 dB | 21.3 dB (21.26 dB worst of 10 mismatch seeds) | 19.1 dB (fast_cold) |
-| Cascade against the connected pair, phase / loss | cascade | at most 0.5 deg / 0.1 dB | 2e-6 deg / 4e-8 dB | 3e-6 deg / 2e-7 dB |
+| Cascade bookkeeping against the connected pair, phase / loss | cascade | at most 0.001 deg / 0.0001 dB | 2e-6 deg / 4e-8 dB | 3e-6 deg / 2e-7 dB |
 | Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.092 deg | 0.115 deg (slow_hot) |
 | Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.044 deg | 0.061 deg (fast_cold) |
 
@@ -96,7 +96,7 @@ The S-parameters of every code of fencephase and of every phase word of fencepha
 
     make touchstone CORNER=typical
 
-The target builds the design as `make all` does and runs the sparams and cascade benches through `signoff sim` at the corner into `build/touchstone/run/`. `benches/touchstone.py` then writes each code of fencephase to `build/touchstone/fencephase_typical_code00.s2p` to `fencephase_typical_code63.s2p`, and each phase word P = 0 to 126 of fencephase2 to `fencephase2_typical_p000.s2p` to `fencephase2_typical_p126.s2p`. The fencephase2 files are the cascade bench's two stages at CODEA = min(P, 63) and CODEB = P - CODEA, chained with the interstage wire of `spice/fencephase2.spice`, which the cascade bench holds to the connected circuit within 0.5 deg and 0.1 dB. P = 127 has no file of its own, because the controller holds it at 126. CORNER defaults to typical and takes any corner of `signoff/fencephase.limits.toml`. Both simulations take about a minute. `signoff sim` judges every row at the one corner, the rows of other corners too, so the target goes on past its exit status, and it fails instead if a code or a stage file is missing or its data cannot be read.
+The target builds the design as `make all` does and runs the sparams and cascade benches through `signoff sim` at the corner into `build/touchstone/run/`. `benches/touchstone.py` then writes each code of fencephase to `build/touchstone/fencephase_typical_code00.s2p` to `fencephase_typical_code63.s2p`, and each phase word P = 0 to 126 of fencephase2 to `fencephase2_typical_p000.s2p` to `fencephase2_typical_p126.s2p`. The fencephase2 files are the cascade bench's two stages at CODEA = min(P, 63) and CODEB = P - CODEA, chained with the same run's two-port of fp_interstage (`spice/fencephase2.spice`). The connected-pair rows of the cascade bench check only that the chaining is done right, because the cascade equals the connected circuit by construction. P = 127 has no file of its own, because the controller holds it at 126. CORNER defaults to typical and takes any corner of `signoff/fencephase.limits.toml`. Both simulations take about a minute. `signoff sim` judges every row at the one corner, the rows of other corners too, so the target goes on past its exit status, and it fails instead if a code, a stage or the interstage file is missing or its data cannot be read.
 
 | Property | Value |
 |---|---|

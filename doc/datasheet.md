@@ -10,7 +10,7 @@ The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/r
 
 | Port | Level | Notes |
 |---|---|---|
-| RFIN, RFOUT | 50 ohm | DC at ground through the hybrid |
+| RFIN, RFOUT | 50 ohm | open at DC, because the hybrid's coils end on the loads' series DC blocks |
 | VDD, VSS | 1.08 to 1.32 V | shared with the logic |
 | CODE[5:0] | VDD logic | from fencephase_ctrl |
 | VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches; ripple at 1 MHz at most 0.78 mV peak on each |
@@ -271,7 +271,7 @@ fencephase2 cascades two fencephase stages to reach at least 180 degrees at ever
 
 | Port | Level | Notes |
 |---|---|---|
-| RFIN, RFOUT | 50 ohm | stage A's input and stage B's output, DC at ground through the hybrids |
+| RFIN, RFOUT | 50 ohm | stage A's input and stage B's output, open at DC as in fencephase. The interstage net has its own 10 kohm rhigh to VSS in fp_interstage. |
 | VDD, VSS | 1.08 to 1.32 V | shared by both stages and the controller |
 | CODEA[5:0], CODEB[5:0] | VDD logic | stage codes, from fencephase2_ctrl |
 | VREFH, VREFL | 0.30 V, 0.10 V | shared by both DAC strings, which draw 13.5 uA together |
