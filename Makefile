@@ -106,7 +106,7 @@ build/ctrl/%.spice: build/ctrl/%_gates.v flow/gates_to_spice.py
 
 # Python packages and Touchstone files
 
-.PHONY: python_packages plot_packages touchstone
+.PHONY: python_packages plot_packages touchstone touchstone_wide
 
 # module:package pairs that the scripts import
 PYTHON_MODULES := skrf:scikit-rf numpy:numpy scipy:scipy pytest:pytest
@@ -142,3 +142,14 @@ touchstone: all python_packages
 	-signoff sim signoff/fencephase.toml sparams cascade --corner $(CORNER) --samples 0 --out $(TOUCHSTONE_RUN)
 	$(PYTHON) benches/touchstone.py $(TOUCHSTONE_RUN)/spec/sparams/$(CORNER) build/touchstone --corner $(CORNER)
 	$(PYTHON) benches/touchstone.py $(TOUCHSTONE_RUN)/spec/cascade/$(CORNER) build/touchstone --corner $(CORNER) --cascade
+
+# the same files from 40 to 80 GHz in 81 points, named with _wide after the corner
+TOUCHSTONE_WIDE_RUN := build/touchstone/run_wide
+
+touchstone_wide: all python_packages
+	rm -rf $(TOUCHSTONE_WIDE_RUN)
+	@# Go on past signoff sim's exit status, as for the narrow files. touchstone.py fails on a
+	@# missing or garbled state and on any grid but 40 to 80 GHz in 81 points.
+	-signoff sim touchstone/fencephase_wide.toml sparams_wide cascade_wide --corner $(CORNER) --samples 0 --out $(TOUCHSTONE_WIDE_RUN)
+	$(PYTHON) benches/touchstone.py $(TOUCHSTONE_WIDE_RUN)/spec/sparams_wide/$(CORNER) build/touchstone --corner $(CORNER) --band wide
+	$(PYTHON) benches/touchstone.py $(TOUCHSTONE_WIDE_RUN)/spec/cascade_wide/$(CORNER) build/touchstone --corner $(CORNER) --band wide --cascade

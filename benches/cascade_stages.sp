@@ -76,6 +76,11 @@ let rf_path = @r.xstagea.xloada.rpath[resistance]
 echo "rf_path_ohm = $&rf_path"
 set vsupply = $&supply
 
+* sweep 57 to 64 GHz, unless the start-up file sets sp_sweep to points, start and stop
+if $?sp_sweep = 0
+  set sp_sweep = ( 15 57e9 64e9 )
+end
+
 * step both stages together
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   foreach bit 0 1 2 3 4 5
@@ -85,7 +90,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
 
   * each stage's own ports, then the terms between the stages
-  sp lin 15 57e9 64e9
+  sp lin $sp_sweep[1] $sp_sweep[2] $sp_sweep[3]
   wrdata stagea_{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
   wrdata stageb_{$code}.dat s_3_3 s_4_3 s_3_4 s_4_4
   wrdata coupling_{$code}.dat s_3_1 s_4_2 s_1_3 s_2_4
