@@ -10,7 +10,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/fp_*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout test signoff crossings model_params plots clean
+.PHONY: all netlist layout test signoff crossings model_params model_simulators plots clean
 
 all: netlist ctrl_spice layout
 
@@ -60,15 +60,29 @@ crossings: all python_packages
 	  echo "# exit status $$?"; } > doc/runs/crossings.txt
 	@tail -3 doc/runs/crossings.txt
 
-# fit the model at typical for the logic bench
+# fit the models at typical for the logic benches
 MODEL_RUN := build/model_params
+MODEL_FOLDER := $(MODEL_RUN)/spec/model/typical
+MODEL_FILES := typical:fencephase_typical typical_stage_a:fencephase2_typical_stage_a \
+	typical_stage_b:fencephase2_typical_stage_b typical_interstage:fencephase2_typical_interstage
 
 model_params: all python_packages
 	rm -rf $(MODEL_RUN)
-	signoff sim signoff/fencephase.toml model --corner typical --samples 0 --out $(MODEL_RUN)
-	{ echo "# Written by make model_params, a copy of the model bench's fit at typical on the"; \
-	  echo "# extracted core (signoff sim signoff/fencephase.toml model --corner typical)."; \
-	  echo "#"; cat $(MODEL_RUN)/spec/model/typical/fencephase_typical.params; } > model/typical.params
+	@# Go on past signoff sim's exit status, because the bench holds the committed files to
+	@# this fit and misses while they are stale. A file the fit did not write stops the loop.
+	-signoff sim signoff/fencephase.toml model --corner typical --samples 0 --out $(MODEL_RUN)
+	@for pair in $(MODEL_FILES); do \
+	  { echo "# Written by make model_params, a copy of the model bench's fit at typical on the"; \
+	    echo "# extracted core (signoff sim signoff/fencephase.toml model --corner typical)."; \
+	    echo "#"; cat $(MODEL_FOLDER)/$${pair#*:}.params; } > model/$${pair%%:*}.params || exit 1; \
+	  echo "wrote model/$${pair%%:*}.params"; \
+	done
+
+# both model sweeps in Icarus and in Verilator, compared table against table
+PARAMS_DIR ?= model
+
+model_simulators:
+	$(PYTHON) model/compare_simulators.py run --params $(PARAMS_DIR) --out build/model_simulators
 
 # datasheet plots from the last signoff run
 plots: plot_packages

@@ -1,6 +1,6 @@
-fencephase model: whole circuit at 60 GHz over all 64 codes
+fencephase model: whole circuit over all 64 codes, across the band and the gate bias tolerance
 * The model bench puts the corner header, the cells, fp_load and the top level ahead of this deck.
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-4 klu
 
 * supplies and references
 Vdd vdd 0 dc {vdd}
@@ -40,24 +40,36 @@ set wr_singlescale
 op
 let supply = v(vdd)
 set vsupply = $&supply
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let level0 = (floor($code/1) - 2*floor($code/2))*$vsupply
-  let level1 = (floor($code/2) - 2*floor($code/4))*$vsupply
-  let level2 = (floor($code/4) - 2*floor($code/8))*$vsupply
-  let level3 = (floor($code/8) - 2*floor($code/16))*$vsupply
-  let level4 = (floor($code/16) - 2*floor($code/32))*$vsupply
-  let level5 = (floor($code/32) - 2*floor($code/64))*$vsupply
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  alter vcode3 dc = $&level3
-  alter vcode4 dc = $&level4
-  alter vcode5 dc = $&level5
+* control voltages at the ends and the middle, which the model's control map must follow
+* The sp analyses find their own operating points, so no op runs at the other codes.
+foreach code 0 32 63
+  foreach bit 0 1 2 3 4 5
+    let level = (floor($code/2^$bit) - 2*floor($code/2^($bit+1)))*$vsupply
+    alter vcode$bit dc = $&level
+  end
   op
   wrdata circuit_bias.dat v(xdut.vctla) v(xdut.vctlb)
-  sp lin 1 60e9 60e9
-  wrdata circuit_s.dat s_1_1 s_2_1
   destroy all
+end
+
+* every code across the band, then at the ends of the gate bias tolerance at 60 GHz
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  foreach bit 0 1 2 3 4 5
+    let level = (floor($code/2^$bit) - 2*floor($code/2^($bit+1)))*$vsupply
+    alter vcode$bit dc = $&level
+  end
+  sp lin 15 57e9 64e9
+  wrdata circuit_s.dat s_1_1 s_2_1 s_1_2 s_2_2
+  destroy all
+  alter vgb dc = 0.98
+  sp lin 1 60e9 60e9
+  wrdata circuit_vgb_low.dat s_2_1
+  destroy all
+  alter vgb dc = 1.02
+  sp lin 1 60e9 60e9
+  wrdata circuit_vgb_high.dat s_2_1
+  destroy all
+  alter vgb dc = 1.00
 end
 .endc
 .end

@@ -1,6 +1,6 @@
 fencephase model: control path DC transfer and supply ripple
 * The model bench puts the corner header, the cells and fp_load ahead of this deck.
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-4 klu
 
 * supplies and references
 Vdd vdd 0 dc {vdd} ac 1
@@ -48,7 +48,7 @@ op
 let supply = v(vdd)
 set vsupply = $&supply
 
-* DC transfer over all 64 codes
+* DC transfer over all 64 codes, with the string's ends and current
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let level0 = (floor($code/1) - 2*floor($code/2))*$vsupply
   let level1 = (floor($code/2) - 2*floor($code/4))*$vsupply
@@ -63,7 +63,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vcode4 dc = $&level4
   alter vcode5 dc = $&level5
   op
-  wrdata control_dc.dat v(vdac) v(vbuf) v(vctla) v(vctlb)
+  wrdata control_dc.dat v(vdac) v(vbuf) v(vctla) v(vctlb) v(vrefh) v(vrefl) i(vrefh)
   destroy all
 end
 

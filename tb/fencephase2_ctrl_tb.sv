@@ -25,6 +25,21 @@ module fencephase2_ctrl_tb;
         .LOAD(load), .UPDATE(update), .CODEA(code_a), .CODEB(code_b)
     );
 
+    // two-stage model on the controller's codes
+    real vgb = 1.0;
+    real frequency_hz = 60e9;
+    real ripple_v = 0.0;
+    real ripple_hz = 1e6;
+    real vctl_a, vctl_b, phase_deg, loss_db;
+    real s11_re, s11_im, s21_re, s21_im, s22_re, s22_im;
+
+    fencephase2_model model (
+        .code_a(code_a), .code_b(code_b), .vgb(vgb), .frequency_hz(frequency_hz),
+        .ripple_v(ripple_v), .ripple_hz(ripple_hz),
+        .vctl_a(vctl_a), .vctl_b(vctl_b), .phase_deg(phase_deg), .loss_db(loss_db),
+        .s11_re(s11_re), .s11_im(s11_im), .s21_re(s21_re), .s21_im(s21_im), .s22_re(s22_re), .s22_im(s22_im)
+    );
+
     always #10 clk = ~clk;
 
     always @(code_a) begin
@@ -242,12 +257,41 @@ module fencephase2_ctrl_tb;
             $display("unit steps: %0d of 254 moves not sequential", failures - failures_before);
     endtask
 
+    // Step P through the controller into the two-stage model
+    // The phase must move one way over P = 0 to 126, and P = 127 must give the phase of 126.
+    task automatic check_model;
+        real phase [0:127];
+        real step, previous_step, relative;
+        int reversals = 0;
+
+        $display("model: P = 0 to 127 through LOAD and UPDATE into fencephase2_model");
+        for (int word = 0; word < 128; word++) begin
+            step_to(word);
+            #1 phase[word] = phase_deg;
+        end
+        relative = 0.0;
+        previous_step = 0.0;
+        for (int word = 1; word < 127; word++) begin
+            step = fencephase_complex::wrap_deg(phase[word] - phase[word - 1]);
+            if (step * previous_step < 0.0) reversals++;
+            if (step != 0.0) previous_step = step;
+            relative += step;
+        end
+        relative = relative < 0.0 ? -relative : relative;
+        report(reversals == 0, "model", $sformatf("%0d reversals over P = 0 to 126", reversals));
+        report(relative > 150.0 && relative < 360.0, "model",
+               $sformatf("span %f deg over P = 0 to 126, expected 150 to 360 deg", relative));
+        report(phase[127] == phase[126], "model",
+               $sformatf("P = 127 gives %f deg, P = 126 gives %f deg", phase[127], phase[126]));
+    endtask
+
     initial begin
         check_expected_map();
         check_sequence();
         check_sweep();
         check_same_edge();
         check_unit_steps();
+        check_model();
         $display("failures = %0d", failures);
         $finish;
     end

@@ -13,9 +13,12 @@ module fencephase_ctrl_tb;
     logic       update = 1'b0;
     logic [5:0] code;
 
+    real vgb = 1.0;
+    real frequency_hz = 60e9;
     real ripple_v = 0.0;
     real ripple_hz = 1e6;
     real vctl, phase_deg, loss_db;
+    real s11_re, s11_im, s21_re, s21_im, s22_re, s22_im;
 
     int failures = 0;
 
@@ -25,8 +28,9 @@ module fencephase_ctrl_tb;
     );
 
     fencephase_model model (
-        .code(code), .ripple_v(ripple_v), .ripple_hz(ripple_hz),
-        .vctl(vctl), .phase_deg(phase_deg), .loss_db(loss_db)
+        .code(code), .vgb(vgb), .frequency_hz(frequency_hz), .ripple_v(ripple_v), .ripple_hz(ripple_hz),
+        .vctl(vctl), .phase_deg(phase_deg), .loss_db(loss_db),
+        .s11_re(s11_re), .s11_im(s11_im), .s21_re(s21_re), .s21_im(s21_im), .s22_re(s22_re), .s22_im(s22_im)
     );
 
     always #10 clk = ~clk;
@@ -122,18 +126,25 @@ module fencephase_ctrl_tb;
 
         // Ideal quadrature hybrid with 0.1 leaked to port 4 and Gamma = 0.5 on both loads
         // gives T = 0.1 + j0.5.
+        ideal.s11 = cx(0.0, 0.0);
         ideal.s21 = cx(0.0, -1.0 / rt2);
         ideal.s31 = cx(-1.0 / rt2, 0.0);
         ideal.s41 = cx(0.1, 0.0);
         ideal.s42 = cx(-1.0 / rt2, 0.0);
         ideal.s43 = cx(0.0, -1.0 / rt2);
         ideal.s22 = cx(0.0, 0.0);
-        ideal.s23 = cx(0.0, 0.0);
         ideal.s32 = cx(0.0, 0.0);
         ideal.s33 = cx(0.0, 0.0);
+        ideal.s44 = cx(0.0, 0.0);
         t = transmission(ideal, cx(0.5, 0.0), cx(0.5, 0.0));
         expect_near(t.re, 0.1, 1e-9, "ideal hybrid, real part of T");
         expect_near(t.im, 0.5, 1e-9, "ideal hybrid, imaginary part of T");
+
+        // Equal loads cancel at IN, unequal ones reflect (S21^2 gamma_a + S31^2 gamma_b)
+        t = reduced(ideal, cx(0.5, 0.0), cx(0.5, 0.0), 1, 1);
+        expect_near(magnitude(t), 0.0, 1e-9, "ideal hybrid, S11 with equal loads");
+        t = reduced(ideal, cx(0.5, 0.0), cx(-0.5, 0.0), 1, 1);
+        expect_near(t.re, -0.5, 1e-9, "ideal hybrid, S11 with opposite loads");
 
         // Port matches of 0.2 and Gamma = 1 on both loads: each path
         // reflects 1/(1 - 0.2), so T = j/0.8.

@@ -54,6 +54,18 @@ vvp -n "$work/model_tb.vvp" +fencephase_params=model/typical.params >"$work/mode
 grep -E '^(FAIL|model span|ripple phase)' "$work/model_tb.log"
 figure failures "$work/model_tb.log" failures
 
+# Run two model instances on their own files, with the plusarg naming one
+echo "logic: running the model file bench"
+iverilog -g2012 -s fencephase_model_files_tb -o "$work/files_tb.vvp" \
+    model/fencephase_model.sv tb/fencephase_model_files_tb.sv >"$work/files_tb.build.log" 2>&1 \
+    || { cat "$work/files_tb.build.log"; fail "iverilog failed on the model file bench"; }
+vvp -n "$work/files_tb.vvp" +fencephase_params=model/typical_stage_a.params >"$work/files_tb.log" 2>&1 \
+    || { tail -n 20 "$work/files_tb.log"; fail "vvp failed on the model file bench"; }
+grep -E '^(FAIL|ok|fencephase2?_model)' "$work/files_tb.log"
+figure failures "$work/files_tb.log" failures_files
+echo "logic: $failures_files failures of the model file bench"
+failures=$(( failures + failures_files ))
+
 # Run the reset tests
 unknown=0
 for view in rtl gates; do
@@ -81,8 +93,10 @@ for view in rtl gates; do
   esac
   for bench in tb reset_tb; do
     stem=$work/ctrl2_${bench}_$view
+    model=()
+    [ "$bench" = tb ] && model=(model/fencephase_model.sv)
     iverilog -g2012 -gno-specify -s fencephase2_ctrl_$bench -o "$stem.vvp" \
-        "${design[@]}" "tb/fencephase2_ctrl_$bench.sv" >"$stem.build.log" 2>&1 \
+        "${model[@]}" "${design[@]}" "tb/fencephase2_ctrl_$bench.sv" >"$stem.build.log" 2>&1 \
         || { tail -n 20 "$stem.build.log"; fail "iverilog failed on fencephase2_ctrl_$bench ($view)"; }
   done
 done
@@ -104,7 +118,7 @@ run_ctrl2() {
 failures_ctrl2=0
 unknown_ctrl2=0
 for view in rtl gates; do
-  run_ctrl2 tb "$view" failures '^FAIL' failures_ctrl2
+  run_ctrl2 tb "$view" failures '^(FAIL|ok   model|fencephase2?_model)' failures_ctrl2
   run_ctrl2 reset_tb "$view" unknown_outputs '^unknown CODE' unknown_ctrl2
 done
 

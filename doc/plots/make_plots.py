@@ -59,9 +59,9 @@ def model(folders, output):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for corner, folder in folders:
         table = np.loadtxt(os.path.join(folder, "model_against_circuit.txt"), skiprows=1)
-        if table.shape != (64, 7):
+        if table.shape != (64, 6):
             raise rf.MeasurementError(f"{folder}: model_against_circuit.txt is not 64 codes")
-        codes, model_phase, circuit_phase = table[:, 0], table[:, 3], table[:, 4]
+        codes, model_phase, circuit_phase = table[:, 0], table[:, 2], table[:, 3]
         line, = top.plot(codes, circuit_phase, label=corner)
         top.plot(codes, model_phase, ":", color=line.get_color())
         error = (model_phase - circuit_phase + 180) % 360 - 180
