@@ -88,8 +88,7 @@ def step(folder, output):
 def cascade_states(folder):
     stage_a = rf.read_code_sweep(folder, prefix="stagea_")
     stage_b = rf.read_code_sweep(folder, prefix="stageb_")
-    wire = cascade_post.wire_network(stage_a[0].frequency, *cascade_post.read_wire())
-    return cascade_post.cascade_states(stage_a, stage_b, wire)
+    return cascade_post.cascade_states(stage_a, stage_b, cascade_post.read_interstage(folder))
 
 
 def cascade(folders, output):

@@ -26,12 +26,12 @@ The varactor, DAC, buffer and filter are drawn in Magic and simulated as their e
 | Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.037 deg | 0.052 deg (fast_cold) |
 | Full-scale settling to 1 deg | step | at most 2 us | 0.66 us | 1.12 us (slow_cold) |
 | Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.3 deg | 92.1 deg (slow_hot) |
-| Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.64 deg | 0.88 deg (fast_cold) |
+| Model phase at 60 GHz against the transistors, worst code (CI run at 3dd2016) | model | at most 4 deg | 0.64 deg | 0.88 deg (fast_cold) |
 | Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 82.9 deg | 82.4 deg |
 | Power, string current and clocked controller included | power | at most 0.4 mW | 0.120 mW | |
 | Input P1dB at 60 GHz, frozen charge (stretch) | p1db | at least 4 dBm | 3.90 dBm (missed, code 63) | 1.44 dBm (missed, slow_cold) |
 
-Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The stretch row on P1dB is missed at four corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
+Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The CI run at 3dd2016 (21 min 50 s) gave every figure of the table again to the digits shown. The project's own model rows at 57 and 64 GHz and at VGB 0.98 and 1.02 V hold within 1.5 deg at every corner in that run. The stretch row on P1dB is missed at four corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
 
 ## fencephase2
 
@@ -39,20 +39,20 @@ fencephase2 (`spice/fencephase2.spice`) cascades two fencephase stages for 180 d
 
 Each stage takes its own load through fp_load's parameters, set on `.param` lines of `spice/fencephase2.spice`: stage A has L1 125 pH, C1 4.7 um and L2 100 pH, and stage B has L1 210 pH, C1 4.9 um and L2 110 pH. Stage A's loss at code 63 lies under its loss at code 0 and stage B's the other way round, so the pair's loss variation is about the larger stage's own. Alone, each stage carries more loss than the single stage's 9 dB row, and fencephase itself keeps the single stage's load. `doc/notes/cascade_load_stage_pair.md` gives the choice and the two other attempts.
 
-The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, simulates the interstage net as a two-port and cascades the 127 states in scikit-rf. The interstage net is the subcircuit fp_interstage, which holds the estimated wire and a 10 kohm rhigh to VSS, because RFIN and RFOUT of each stage are open at DC and the net would otherwise float. A third deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade equals the connected pair by construction, so the two rows on their difference (0.001 deg and 0.0001 dB) check the cascade's bookkeeping only and make no claim on interaction between the stages on the chip. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 2110800, the run that `.ci/run` makes, on a clean clone (19 min 29 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
+The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, simulates the interstage net as a two-port and cascades the 127 states in scikit-rf. The interstage net is the subcircuit fp_interstage, which holds the estimated wire and a 10 kohm rhigh to VSS, because RFIN and RFOUT of each stage are open at DC and the net would otherwise float. A third deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade equals the connected pair by construction, so the two rows on their difference (0.001 deg and 0.0001 dB) check the cascade's bookkeeping only and make no claim on interaction between the stages on the chip. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 3dd2016, the run that `.ci/run` makes, on a clean clone (21 min 50 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
-| Phase range at 57 / 60.5 / 64 GHz, 127 states | cascade | at least 180 deg | 217.8 / 208.3 / 201.3 deg | 212.1 / 201.1 / 191.7 deg |
+| Phase range at 57 / 60.5 / 64 GHz, 127 states | cascade | at least 180 deg | 217.8 / 208.3 / 201.3 deg (216.1 / 206.5 / 199.4 deg least of 10 mismatch seeds) | 212.1 / 201.1 / 191.7 deg |
 | Steps against the phase direction | cascade | 0 | 0 | 0 |
-| Insertion loss, worst state, 57 to 64 GHz | cascade | at most 18 dB | 14.38 dB | 16.68 dB (slow_hot) |
-| Loss variation across states at 60 GHz | cascade | at most 4 dB | 3.10 dB | 3.69 dB (slow_cold) |
-| Input return loss, every state | cascade | at least 10 dB | 21.3 dB (21.26 dB worst of 10 mismatch seeds) | 19.1 dB (fast_cold) |
-| Cascade bookkeeping against the connected pair, phase / loss | cascade | at most 0.001 deg / 0.0001 dB | 2e-6 deg / 4e-8 dB | 3e-6 deg / 2e-7 dB |
+| Insertion loss, worst state, 57 to 64 GHz | cascade | at most 18 dB | 14.41 dB | 16.71 dB (slow_hot) |
+| Loss variation across states at 60 GHz | cascade | at most 4 dB | 3.09 dB | 3.69 dB (slow_cold) |
+| Input return loss, every state | cascade | at least 10 dB | 21.4 dB (21.28 dB worst of 10 mismatch seeds) | 19.1 dB (fast_cold) |
+| Cascade bookkeeping against the connected pair, phase / loss | cascade | at most 0.001 deg / 0.0001 dB | 9e-7 deg / 4e-8 dB | 4e-6 deg / 2e-7 dB |
 | Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.092 deg | 0.115 deg (slow_hot) |
 | Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.044 deg | 0.061 deg (fast_cold) |
 
-The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, and `power2` clocks the controller through a load and an update at P = 0 and P = 126. Their figures come from `signoff sim` at each corner on the tree of commit 1d87681, with the same extracted core:
+The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, and `power2` clocks the controller through a load and an update at P = 0 and P = 126. Their figures come from the same CI run at 3dd2016:
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencepha
 | Settled P = 127 against P = 126 | step2 | at most 1 deg | 4e-5 deg | 0.0021 deg (slow_cold) |
 | Power, both control paths and the clocked controller | power2 | at most 0.4 mW | 0.236 mW | |
 
-Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. The model of fencephase2 is not built yet (`signoff/pending`).
+Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. For chip-level simulation, `fencephase2_model` in `model/fencephase_model.sv` places the single stage's model twice, each instance on its own stage's parameter file, and cascades them with the interstage two-port. The model bench holds it to the transistor stages within 4 deg over the 127 states at 60 GHz, at VGB 1.00 V and 20 mV either side (own rows `model2`, `model2_vgb_low` and `model2_vgb_high`, at most 1.79 deg at fast_cold with VGB at 1.02 V in the CI run at 3dd2016).
 
 ## Setting up
 
@@ -86,7 +86,7 @@ Run the tests of the measurement code:
 
 The benches are plain ngspice decks in `benches/`. Each `*_post.py` script reduces what its deck wrote with scikit-rf and prints `name = number`. The step, step2, cascade and model benches are commands (`benches/step_bench.py` and the like) that run several decks behind the corner's header, and every bench prints its CPU time as `cpu_s`, which no row judges. `make logic` runs the benches of both controllers in Icarus and `make flow` takes both through the OpenROAD flow.
 
-The `model` bench is a command (`benches/model_bench.py`) that simulates the blocks, fits the real-number model at the corner, writes the corner's parameter file into its run folder and compares the model with the whole circuit. `make model_params` refits `model/typical.params`, which the logic bench reads, and `make plots` draws the datasheet's plots from the folders of the last `signoff run`.
+The `model` bench is a command (`benches/model_bench.py`) that simulates the blocks, fits the real-number models of both products at the corner, writes the corner's four parameter files into its run folder and compares the models with the transistors at 57, 60 and 64 GHz and at VGB 0.98, 1.00 and 1.02 V. `make model_params` refits the typical files in `model/`, which the logic benches read, and `make model_simulators` runs both models' sweeps in Icarus and in Verilator and compares them. `make plots` draws the datasheet's plots from the folders of the last `signoff run`.
 
 `make layout` runs the Magic scripts in `layout/` into `build/layout/`, where each script also writes its block's LEF view for floorplanning (`build/layout/<block>.lef`), and makes the varactor's rfmode=1 extraction in `build/extracted/`. The varactor's script also writes the resistance of its RF path for the kit's typical, high-end and low-end extraction values into `build/layout/fp_varactor_rf_path.spice`, and every bench takes the one that the corner's `rc_corner` selects. `make crossings` runs the shortest benches at the four crossings outside the locked corners (`crossings/fencephase_crossings.toml`) and records them in `doc/runs/crossings.txt`, failures included. It is not part of CI.
 
@@ -104,8 +104,14 @@ The target builds the design as `make all` does and runs the sparams and cascade
 | Port 1 | RFIN |
 | Port 2 | RFOUT |
 | Reference impedance | 50 ohm |
-| Frequency | 57 to 64 GHz in 15 points, written in GHz |
+| Frequency | 57 to 64 GHz in 15 points, or 40 to 80 GHz in 81 points with `make touchstone_wide`, written in GHz |
 | Circuit | the extracted core as signoff simulates it (varactor, DAC, buffer and filter extracted, hybrid and coils schematic) |
+
+The same files over 40 to 80 GHz in 0.5 GHz steps, for the LNA's stability and the array's filters, are written by
+
+    make touchstone_wide CORNER=typical
+
+The target runs `touchstone/fencephase_wide.toml`, which includes the sign-off configuration and widens the sweep of the sparams and cascade decks through the ngspice start-up line `set sp_sweep = ( 81 40e9 80e9 )`. Its benches `sparams_wide` and `cascade_wide` run those decks without their post scripts and without the connected pair, so no row is judged. It writes `build/touchstone/fencephase_typical_wide_code00.s2p` to `fencephase_typical_wide_code63.s2p` and `fencephase2_typical_wide_p000.s2p` to `fencephase2_typical_wide_p126.s2p`, and `benches/touchstone.py --band wide` fails if a file is missing or garbled or its grid is not 40 to 80 GHz in 81 points. At typical the run took 106 s, and at the 15 frequencies that both grids share the files hold the values of `make touchstone` (`doc/runs/touchstone_wide.txt`). Run only the two wide benches of that configuration, because a whole `signoff run` of it would judge the in-band rows on the wide sweep.
 
 The first comment lines of each file name the code or phase word, the corner and the run folder. The files stay in `build/` and are not kept in the repository.
 
@@ -120,6 +126,6 @@ The first comment lines of each file name the code or phase word, the corner and
 | rtl/, tb/, model/ | both controllers, their benches, the real-number model, its fitting code and its typical parameters |
 | flow/ | OpenROAD configuration and constraints shared by both controllers, run script, gate netlist scripts |
 | signoff/ | configurations, the copy of the locked limits, pending list |
-| crossings/ | configuration of the crossings outside CI |
+| crossings/, touchstone/ | configurations of the crossings and the wide Touchstone sweep, both outside CI |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
-| doc/ | datasheet, design review, design notes, plots, recorded crossing runs |
+| doc/ | datasheet, design review, design notes, plots, recorded runs outside CI |

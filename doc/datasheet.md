@@ -2,9 +2,9 @@
 
 fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over about 100 degrees from a 6-bit code. The signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. The code sets a DAC voltage, which a ground-referenced two-stage buffer amplifies by 3 and an rhigh/cap_cmim filter smooths before it reaches the source and drain of both varactors. Every analog block runs from the 1.2 V rail that the digital logic shares.
 
-The core is drawn: the varactor cell (placed by both loads), the DAC, the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, each with a LEF view for the chip's floorplan, and every bench simulates their extraction inside the schematic top level. The hybrid and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog model `fencephase_model`, which is fitted to the block runs at each corner and agrees with the transistors within 0.9 deg. Every figure below says which netlist and which run it comes from.
+The core is drawn: the varactor cell (placed by both loads), the DAC, the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, each with a LEF view for the chip's floorplan, and every bench simulates their extraction inside the schematic top level. The hybrid and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog models `fencephase_model` and `fencephase2_model`, which are fitted to the block runs at each corner. They agree with the transistors within 1.5 deg at 57, 60 and 64 GHz and at VGB 0.98 to 1.02 V for fencephase, and within 1.8 deg over the 127 states of fencephase2. Every figure below says which netlist and which run it comes from.
 
-The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 49c0335 (SIGNOFF PASS), with the varactor, DAC, buffer and filter extracted. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
+The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 49c0335 (SIGNOFF PASS), with the varactor, DAC, buffer and filter extracted. The CI run at 3dd2016 (21 min 50 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS in every configuration) gave every single-stage figure of the corner table again to the digits shown, and the model's figures, the planted faults and fencephase2's results come from that run. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
 
 ## Ports and conditions
 
@@ -48,7 +48,7 @@ Each cell is the extracted figure from the run named at the top. The corners are
 | Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.037 | 0.019 | 0.026 | 0.052 | 0.037 |
 | Full-scale settling to 1 deg (us) | at most 2 | 0.66 | 1.12 | 0.92 | 0.42 | 0.38 |
 | Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.3 | 96.2 | 92.1 | 95.9 | 93.2 |
-| Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.50 |
+| Model phase error at 60 GHz, worst code (deg, CI run at 3dd2016) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.51 |
 | Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.978 | 2.983 | 2.976 | 2.980 | 2.974 |
 | Buffer phase margin (deg) | at least 55 | 82.9 | 83.6 | 83.5 | 82.4 | 82.5 |
 | Power, controller clocked (mW) | at most 0.4 | 0.120 | | | | |
@@ -149,84 +149,144 @@ From the block benches in the same `signoff run` at typical (the hybrid schemati
 
 ## Real-number model
 
-`model/fencephase_model.sv` models the shifter for chip-level simulation in SystemVerilog with real numbers. It maps the code and the supply ripple to the control voltage, the S21 phase and the insertion loss at 60 GHz. It follows the signal path: the DAC and buffer give the control voltage, the control voltage and VGB give the varactor branch, the branch completes the load, the load gives its reflection, and the hybrid's four-port with both reflections gives the transmission.
+`model/fencephase_model.sv` models the shifter for chip-level simulation in SystemVerilog with real numbers. It maps the code, the gate bias, the frequency and the supply ripple to the control voltage and to the shifter's S11, S21 and S22, with the S21 phase and the insertion loss as their own outputs. It follows the signal path: the DAC's tap table and the buffer give the control voltage, the control voltage and VGB give the varactor branch, the branch completes the load, the load gives its reflection, and the hybrid's four-port with both reflections gives the two-port. The same file holds `fencephase2_model`, which places the single-stage model twice and cascades the stages with the interstage two-port.
 
 | Port | Direction | Type | Meaning |
 |---|---|---|---|
 | code | input | logic [5:0] | CODE from fencephase_ctrl |
+| vgb | input | real | varactor gate bias (V), 1.00 nominal |
+| frequency_hz | input | real | 57e9, 60e9, 60.5e9 or 64e9 (Hz) |
 | ripple_v | input | real | VDD ripple voltage at this moment (V) |
 | ripple_hz | input | real | ripple frequency (Hz) |
 | vctl | output | real | control voltage of both varactors (V) |
-| phase_deg | output | real | absolute S21 phase, RFIN to RFOUT, at 60 GHz (deg) |
-| loss_db | output | real | insertion loss at 60 GHz (dB) |
+| phase_deg | output | real | absolute S21 phase, RFIN to RFOUT (deg) |
+| loss_db | output | real | insertion loss (dB) |
+| s11_re, s11_im, s21_re, s21_im, s22_re, s22_im | output | real | S-parameters in 50 ohm, RFIN port 1 |
 
-The parameter file is named by the module parameter PARAM_FILE (default `model/typical.params`), or by the plusarg `+fencephase_params=FILE`, which takes precedence. The model stops with an error on a file that is missing, holds a line other than a name, a number and an optional comment, names an unknown parameter, repeats a name or lacks one.
+The model serves the four frequencies that its parameter file holds a set for, and stops with an error at any other frequency (1 MHz either side counts as the set's). For other frequencies use the Touchstone files.
 
 ### Equations
 
 | Step | Equation |
 |---|---|
-| control voltage | vctl = gain (dac_zero + code dac_lsb) + offset |
-| channel charge | q = ln(1 + exp((VGS - v0) / vw)), with VGS = vgb - vctl |
+| string ends | I = (vrefh - vrefl) / (string_ohm / strings + 2 reference_ohm), Vtop = vrefh - I reference_ohm, Vbottom = vrefl + I reference_ohm |
+| control voltage | vctl = gain (Vbottom + (Vtop - Vbottom) units(code) / dac_units) + offset |
+| gate drive | VGS = vgb_fit + body (vgb - vgb_fit) - vctl |
+| channel charge | q = ln(1 + exp((VGS - v0) / vw)) |
 | channel share | s = q / (q_knee + q) |
 | varactor capacitance | Cv = (cv_min + cv_slope VGS + cv_channel s) (1 + c_dispersion (f / fit_frequency - 1)) |
 | varactor resistance | Rv = (rs_off + (rs_on - rs_off) s + rs_peak sech^2((VGS - v_peak) / w_peak)) (1 + r_dispersion (f / fit_frequency - 1)) |
 | coil | ZL = 2 pi q_frequency L / coil_q + j 2 pi f L |
-| inner load | Z = ZL2 + ZC1 parallel (ZL1 + Rv + 1 / (j 2 pi f Cv)), with ZC1 = zc1_re + j zc1_im |
-| load | Zload = (A Z + B) / (C Z + D), with A to D the DC block's two-port (cdc_a to cdc_d) |
+| inner load | Z = ZL2 + ZC1 parallel (ZL1 + Rv + 1 / (j 2 pi f Cv)) |
+| load | Zload = (A Z + B) / (C Z + D), with A to D the DC block's two-port |
 | reflection | Gamma = (Zload - 50) / (Zload + 50), the same for both loads |
-| transmission | T = S41 + [S42 S43] Gamma (I - S_LL Gamma)^-1 [S21 S31]^T, S_LL = [S22 S23; S32 S33] |
-| outputs | phase_deg = arg T + (d arg T / d vctl) H(ripple_hz) ripple_v, loss_db = -20 log10 abs(T) |
+| two-port | with the loads on ports 2 and 3 and S_LL = [S22 S23; S32 S33], Sij' = Sij + [Si2 Si3] Gamma (I - S_LL Gamma)^-1 [S2j S3j]^T for i, j in 1 and 4 |
+| outputs | S11 = S11', S21 = S41', S22 = S44', phase_deg = arg S21 + (d arg S21 / d vctl) H(ripple_hz) ripple_v, loss_db = -20 log10 abs(S21) |
 
-H is the magnitude of the transfer from VDD to the control node, interpolated log-log between its values at 1 and 10 MHz and held outside them. The ripple term is quasi-static. It scales ripple_v by the rejection at ripple_hz but ignores the filter's delay, so drive ripple_v with the peak to read the peak deviation, as the logic bench does. The resistance peak in the C-V transition is a term of its own. Refitted with rs_peak held at 0, so that the resistance only blends its end values, the model erred by 0.67 to 1.75 deg over the corners instead of 0.44 to 0.89 deg, on the load before its capacitors became cap_rfcmim (`doc/notes/model_load_fit.md`).
+units(code) is the tap table: the number of string units below each code's tap, read from the parameter file. The uniform string gives units(code) = code, and a string with other taps needs a new table only. The string ends carry the drop of every string on the shared references, one for fencephase and two for fencephase2. body is the shift of the C-V curve in control voltage per volt of VGB. Fitted at two gate biases, it is about 0.9 where a one-for-one shift would be 1.
 
-### Parameters
+H is the magnitude of the transfer from VDD to the control node, interpolated log-log between its values at 1 and 10 MHz and held outside them. The ripple term is quasi-static. It scales ripple_v by the rejection at ripple_hz but ignores the filter's delay, so drive ripple_v with the peak to read the peak deviation, as the logic bench does. The resistance peak in the C-V transition is a term of its own. Refitted with rs_peak held at 0, the model erred by 0.67 to 1.75 deg over the corners instead of 0.44 to 0.89 deg, on the load before its capacitors became cap_rfcmim (`doc/notes/model_load_fit.md`).
 
-The model bench writes one parameter file per corner. The values below are from the five files of the `signoff run` at commit 7d76327 (extracted core).
+### Parameter file
+
+The file is plain text. Each line holds a name, a number and an optional comment after `#`. The global parameters come first, then one `tap CODE UNITS` line for each of the 64 codes, then a block for each frequency that starts with `set FREQUENCY` (Hz) and holds that frequency's C1 impedance (zc1), DC block two-port (cdc_a to cdc_d) and the hybrid's reciprocal four-port (s11 to s44), each as a real and an imaginary part. The model stops with an error on a file that is missing, a line it cannot read, an unknown, repeated or missing name, a missing tap, a set other than 57, 60, 60.5 and 64 GHz or a missing one.
+
+The file is named by the module parameter PARAM_FILE (default `model/typical.params`). A plusarg overrides it, and its name is the module parameter PLUSARG (default `fencephase_params`), so you give each instance its own plusarg when two of them must read different files. Every instance prints the file it loaded, with its hierarchical name.
+
+The model bench writes one file per corner. The values below are from the five files of the CI run at 3dd2016 (extracted core).
 
 | Parameter | Unit | Typical | Over the corners | Taken from |
 |---|---|---|---|---|
-| dac_zero | V | 0.1007 | 0.1006 to 0.1008 | DC sweep of DAC, buffer and filter over 64 codes |
-| dac_lsb | mV | 3.104 | 3.102 to 3.105 | same sweep |
-| gain | | 2.975 | 2.970 to 2.979 | same sweep |
-| offset | mV | -1.80 | -2.11 to -1.43 | same sweep, offset untrimmed |
-| vgb | V | 1.00 | 1.00 | bench condition |
-| cv_min, cv_slope, cv_channel, v0, vw, q_knee | | | | fit of the whole load, below |
+| vrefh, vrefl, reference_ohm | V, ohm | 0.30, 0.10, 100 | the same | bench condition |
+| string_ohm | kohm | 29.1 | 26.7 to 31.7 | DC sweep of DAC, buffer and filter over 64 codes, with the references' current |
+| strings | | 1, and 2 in fencephase2's files | | the circuit described |
+| dac_units, tap lines | | 64, units(code) = code | | `spice/fp_dac_taps.txt` |
+| gain | | 2.978 | 2.974 to 2.983 | same sweep, against the tap table's DAC voltage |
+| offset | mV | -4.08 | -4.50 to -3.96 | same sweep, untrimmed buffer offset included |
+| vgb_fit | V | 1.00 | 1.00 | bench condition |
+| body | | 0.896 | 0.890 to 0.902 | one load at VGB 1.05 V, varactor branch held |
+| cv_min, cv_slope, cv_channel, v0, vw, q_knee | | v0 0.342 V | v0 0.254 to 0.415 V | fit of the whole load |
 | rs_on, rs_off, rs_peak, v_peak, w_peak | ohm, V | 11.0, 16.7, 5.2, 0.48, 0.14 | rs_peak 4.6 to 5.6 | fit of the whole load, RF path included |
 | c_dispersion, r_dispersion | | -0.19, -0.56 | -0.22 to -0.18, -0.60 to -0.51 | fit over 57, 60.5 and 64 GHz |
 | fit_frequency | GHz | 60.5 | 60.5 | fixed |
-| l1, l2 | pH | 165, 120 | drawn | `spice/fp_load.spice` |
-| zc1_re, zc1_im | ohm | 0.45, -69.5 | 0.45 to 0.46, -76.9 to -63.3 | C1 with its wire, from the probed nodes of the load at 60 GHz |
-| cdc_a_re ... cdc_d_im | | B = 0.58 + j4.21 ohm, C = j4.01 mS | B 0.58 + j3.99 to j4.38 ohm | DC block two-port from RF to L2, least squares over the control sweep at 60 GHz |
+| l1, l2 | pH | 165, 120 | drawn | `.param` line of `spice/fp_load.spice`, or of `spice/fencephase2.spice` for its stages |
 | coil_q, q_frequency | | 15 at 60.5 GHz | fixed | coil model |
-| frequency | GHz | 60 | 60 | fixed |
-| s21 ... s43, s22, s23, s32, s33 | | | | hybrid four-port at 60 GHz with the top level's wire loads |
-| ripple_h_1mhz, ripple_h_10mhz | | 0.0032, 0.0017 | 0.0029 to 0.0038, 0.0009 to 0.0031 | AC run from VDD to both control nodes at code 32 |
+| ripple_h_1mhz, ripple_h_10mhz | | 0.0039, 0.0019 | 0.0037 to 0.0047, 0.0010 to 0.0036 | AC run from VDD to both control nodes at code 32 |
+| zc1 (each set) | ohm | 0.45 - j73.4 at 57 GHz, 0.45 - j69.5 at 60 GHz, 0.46 - j64.7 at 64 GHz | -j63.3 to -j76.9 at 60 GHz | C1 with its wire, from the probed nodes of the load |
+| cdc_a to cdc_d (each set) | | B = 0.58 + j4.21 ohm, C = j4.01 mS at 60 GHz | B 0.58 + j3.99 to j4.38 ohm at 60 GHz | DC block two-port from RF to L2, least squares over the control sweep |
+| s11 to s44 (each set) | | S41 = -0.018 - j0.025, abs(S11) = abs(S44) = 0.059 at 60 GHz, abs(S44) = 0.073 at 64 GHz | | hybrid four-port with the top level's wire loads, the mean of Sij and Sji |
 
-The varactor parameters are fitted together and trade against each other from corner to corner, so read them as a set rather than one by one. The fitted load reproduces the whole load's reflection phase within 1.4 deg at 57, 60.5 and 64 GHz over the control voltages that the codes reach, plus 30 mV on either side.
+The varactor parameters are fitted together and trade against each other from corner to corner, so read them as a set rather than one by one.
 
 ### Fitting and agreement
 
-The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits and checks the model at the corner that signoff gives it, on the same cells as every other bench (varactor, DAC, buffer and filter extracted). It runs four decks. `model_control.sp` sweeps the DAC, buffer and filter into both loads over 64 codes and takes the VDD transfer at code 32. `model_load.sp` drives both whole loads at their RF pins against control voltage from 0.10 to 1.10 V from 57 to 64 GHz in 0.5 GHz steps, and probes the nodes between Cdc, L2, C1 and L1. The current into L2 follows from the probed nodes and the drawn coil, so the bench fits the DC block's two-port from RF to L2 by least squares over the control sweep, and takes C1 as the impedance left at the coil junction. Both are measured at the corner, because cap_rfcmim is no longer one capacitance at 60 GHz (`doc/notes/model_load_two_port.md`). The varactor branch is fitted at 57, 60.5 and 64 GHz. `model_hybrid.sp` takes the hybrid's four-port with the wire loads of the top level. `model_circuit.sp` simulates the whole circuit over all 64 codes at 60 GHz. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus over all 64 codes (`tb/fencephase_model_sweep_tb.sv`) and compares its absolute phase with that of the transistors.
+The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits and checks the model at the corner that signoff gives it, on the same cells as every other bench (varactor, DAC, buffer and filter extracted). It runs five decks:
 
-The figures below are from the `signoff run` at commit 49c0335 (extracted core).
+| Deck | What it gives |
+|---|---|
+| `model_control.sp` | DAC, buffer and filter into both loads over 64 codes at DC, with the references' current, and the VDD transfer at code 32 |
+| `model_load.sp` | both loads of fencephase and one load of each fencephase2 stage, each pair behind a filter of its own, driven at their RF pins against control voltage from 0.20 to 1.00 V in 10 mV steps at 57 to 64 GHz in 0.5 GHz steps, with the nodes between Cdc, L2, C1 and L1 probed, and fencephase's loads again at VGB 1.05 V |
+| `model_hybrid.sp` | the hybrid's four-port with the wire loads of the top level, and fp_interstage as a two-port |
+| `model_circuit.sp` | the whole fencephase over 64 codes at 57 to 64 GHz, and at 60 GHz with VGB at 0.98 and 1.02 V |
+| `model_circuit2.sp` | both fencephase2 stages, uncoupled and on their own loads, over 64 codes at 60 GHz with VGB at 1.00, 0.98 and 1.02 V |
 
-| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| Phase error, worst of 64 codes (deg) | 0.64 | 0.70 | 0.42 | 0.88 | 0.50 |
-| Loss error, worst of 64 codes (dB) | 0.10 | 0.11 | 0.07 | 0.13 | 0.07 |
-| Worst loss at 60 GHz, model / transistors (dB) | 7.54 / 7.56 | 8.31 / 8.28 | 8.33 / 8.29 | 7.07 / 7.15 | 7.14 / 7.17 |
-| Load fit, reflection phase over the codes' control voltages (deg) | 1.08 | 1.35 | 1.10 | 1.29 | 0.85 |
-| Ripple phase at 1 MHz, model / `ripple` bench (deg) | 0.081 / 0.077 | 0.069 / 0.071 | 0.084 / 0.083 | 0.070 / 0.067 | 0.046 / 0.046 |
-| Ripple phase at 10 MHz, model / `ripple` bench (deg) | 0.039 / 0.037 | 0.018 / 0.019 | 0.026 / 0.026 | 0.054 / 0.052 | 0.036 / 0.037 |
+The gain and offset are fitted to the control voltage against the tap table's DAC voltage. The DC block's two-port and C1 are measured on the probed load at each frequency of a set (`doc/notes/model_load_two_port.md`). The varactor branch is fitted at 57, 60.5 and 64 GHz at VGB 1.00 V, and body from the load at 1.05 V with the branch held. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) and compares it with the transistors. The operating points of the decks follow `doc/notes/model_bench_operating_points.md`.
 
-The specification holds the phase error to 4 deg at every corner. The loss and ripple comparisons are printed by the bench and gate nothing. The model's ripple figure uses the local slope at the control voltage of code 32 and the AC rejection, while the `ripple` bench uses the slope between codes 31 and 33 and the transient amplitude, which explains the few percent between them.
+The figures below are from the CI run at 3dd2016 (`.ci/run` on a clean clone, extracted core). The first row is the specification's, rows marked own are the project's, and the rest are printed.
+
+| Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Phase error at 60 GHz, worst of 64 codes (deg) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.51 |
+| Phase error at 57 GHz (deg, own row) | at most 4 | 1.10 | 1.32 | 1.09 | 1.04 | 0.84 |
+| Phase error at 64 GHz (deg, own row) | at most 4 | 1.18 | 1.29 | 0.83 | 1.44 | 0.94 |
+| Phase error at 60 GHz, VGB 0.98 V (deg, own row) | at most 4 | 0.65 | 0.72 | 0.44 | 0.88 | 0.51 |
+| Phase error at 60 GHz, VGB 1.02 V (deg, own row) | at most 4 | 0.70 | 0.75 | 0.44 | 0.89 | 0.52 |
+| S11 and S22 at 60 GHz, largest vector difference (own row) | at most 0.01 | 3.4e-4 | 4.3e-4 | 2.8e-4 | 7.0e-4 | 3.8e-4 |
+| Loss error at 60 GHz, worst of 64 codes (dB) | | 0.10 | 0.11 | 0.07 | 0.13 | 0.07 |
+| Worst loss at 60 GHz, model / transistors (dB) | | 7.54 / 7.56 | 8.31 / 8.28 | 8.33 / 8.29 | 7.07 / 7.15 | 7.14 / 7.17 |
+| Control voltage, worst of 64 codes (mV) | | 0.067 | 0.143 | 0.429 | 0.041 | 0.272 |
+| Load fit at VGB 1.00 V, reflection phase over the codes' control voltages (deg) | | 1.08 | 1.35 | 1.10 | 1.29 | 0.85 |
+| Load fit at VGB 1.05 V with body (deg) | | 1.59 | 2.13 | 1.65 | 1.56 | 1.03 |
+| Body coefficient | | 0.896 | 0.896 | 0.890 | 0.902 | 0.896 |
+| Ripple phase at 1 MHz, model / `ripple` bench (deg) | | 0.081 / 0.077 | 0.069 / 0.071 | 0.084 / 0.083 | 0.070 / 0.067 | 0.046 / 0.046 |
+| Ripple phase at 10 MHz, model / `ripple` bench (deg) | | 0.039 / 0.037 | 0.018 / 0.019 | 0.026 / 0.026 | 0.054 / 0.052 | 0.036 / 0.037 |
+| Bench CPU time (s) | | 156 | 179 | 177 | 169 | 178 |
+
+The specification holds the phase error at 60 GHz to 4 deg at every corner, and the project holds the other frequencies and gate biases to the same. The model's ripple figure uses the local slope at the control voltage of code 32 and the AC rejection, while the `ripple` bench uses the slope between codes 31 and 33 and the transient amplitude, which explains the few percent between them. The band edges carry up to about twice the error at 60 GHz. The varactor's change with frequency rests on one dispersion term each for capacitance and resistance. The bench also runs the model's equations in Python and holds the Icarus model to them (within 4e-9 deg, printed as `model_equation_mismatch_deg`), which checks only that the two are the same equations.
 
 ![Model and transistors over the codes at the five corners](plots/model.png)
 
+### fencephase2's model
+
+`fencephase2_model` has the single stage's ports, with code_a and code_b in place of code and vctl_a and vctl_b in place of vctl. Its stages read their own files, PARAM_FILE_A and PARAM_FILE_B (defaults `model/typical_stage_a.params` and `model/typical_stage_b.params`), which the model bench fits with each stage's load sizes from the `.param` lines of `spice/fencephase2.spice` and with two strings on the references. WIRE_FILE (default `model/typical_interstage.params`) holds the interstage two-port (s11, s21 and s22 of fp_interstage, reciprocal) in the same four sets. The plusargs are `fencephase2_params_a`, `fencephase2_params_b` and `fencephase2_wire`. The model cascades stage A, the interstage two-port and stage B from their S11, S21 and S22, so the reflections between the stages are part of the result.
+
+The bench compares each stage's S11 and S22 with the transistors before it compares the cascade, and then the 127 states of the sequential map (P = 0 to 126) against the transistor stages cascaded with the simulated interstage two-port. VGB 1.02 V gives the largest error at every corner. The figures below are from the same CI run.
+
+| Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Stage A phase error at 60 GHz, worst of 64 codes (deg) | | 0.75 | 0.85 | 0.50 | 1.09 | 0.61 |
+| Stage B phase error at 60 GHz, worst of 64 codes (deg) | | 0.66 | 0.74 | 0.43 | 1.06 | 0.51 |
+| Each stage's S11 and S22, largest vector difference (own row) | at most 0.01 | 3.6e-4 | 4.8e-4 | 3.1e-4 | 7.5e-4 | 4.1e-4 |
+| Phase error over 127 states, VGB 1.00 V (deg, own row) | at most 4 | 1.10 | 1.01 | 0.56 | 1.58 | 0.90 |
+| Phase error over 127 states, VGB 0.98 V (deg, own row) | at most 4 | 0.98 | 0.99 | 0.59 | 1.36 | 0.82 |
+| Phase error over 127 states, VGB 1.02 V (deg, own row) | at most 4 | 1.47 | 1.54 | 0.93 | 1.79 | 1.10 |
+| Loss error over 127 states (dB) | | 0.14 | 0.17 | 0.12 | 0.16 | 0.09 |
+| Control voltage with both strings on the references, worst code (mV) | | 0.065 | 0.137 | 0.412 | 0.041 | 0.263 |
+
+### Icarus and Verilator
+
+The model compiles in Icarus and in Verilator. `make model_simulators` runs both sweeps (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) in both simulators on the committed typical files and compares the printed tables line by line (`model/compare_simulators.py`). Verilator builds with `--binary --timing`. On the tree of 3dd2016, both tables agree to the last printed digit:
+
+| Sweep | Lines compared | Largest difference | Icarus run | Verilator build, run |
+|---|---|---|---|---|
+| fencephase, 64 codes at four frequencies, two gate biases and two ripple frequencies | 322 | 0 | 0.30 s | 22.7 s, 0.04 s |
+| fencephase2, both stages at 64 codes and 127 states at three gate biases | 445 | 0 | 0.56 s | 34.2 s, 0.08 s |
+
+The tools were Icarus Verilog 13.0 (stable) and Verilator 5.046 (2026-02-28). The comparison's tolerance is 1e-6 in every column. Verilator needs a comment mark after the number on a parameter line for its `$sscanf`, which the reader appends.
+
 ### Using the model in a chip-level bench
 
-Make the parameter file of the corner you need, then compile the model with your bench and name the file at run time:
+Make the parameter files of the corner you need, then compile the model with your bench and name the files at run time:
 
     make all
     signoff sim signoff/fencephase.toml model --corner slow_hot --out build/model_slow_hot
@@ -235,18 +295,29 @@ Make the parameter file of the corner you need, then compile the model with your
 
 ```systemverilog
 fencephase_model #(.PARAM_FILE("fencephase_slow_hot.params")) shifter (
-    .code(code), .ripple_v(vdd_ripple), .ripple_hz(1e6),
-    .vctl(vctl), .phase_deg(phase_deg), .loss_db(loss_db)
+    .code(code), .vgb(1.0), .frequency_hz(60e9), .ripple_v(vdd_ripple), .ripple_hz(1e6),
+    .vctl(vctl), .phase_deg(phase_deg), .loss_db(loss_db),
+    .s11_re(), .s11_im(), .s21_re(s21_re), .s21_im(s21_im), .s22_re(), .s22_im()
+);
+
+fencephase2_model #(
+    .PARAM_FILE_A("fencephase2_slow_hot_stage_a.params"),
+    .PARAM_FILE_B("fencephase2_slow_hot_stage_b.params"),
+    .WIRE_FILE("fencephase2_slow_hot_interstage.params")
+) shifter2 (
+    .code_a(code_a), .code_b(code_b), .vgb(1.0), .frequency_hz(60e9), .ripple_v(0.0), .ripple_hz(1e6),
+    .vctl_a(), .vctl_b(), .phase_deg(phase2_deg), .loss_db(loss2_db),
+    .s11_re(), .s11_im(), .s21_re(), .s21_im(), .s22_re(), .s22_im()
 );
 ```
 
-`model/typical.params` is the typical file, copied by `make model_params` from the model bench's run. The logic bench (`tb/fencephase_ctrl_tb.sv`) reads it. Fit again with `make model_params` after any change to a block.
+The same run folder holds all four files of the corner. `model/typical.params`, `model/typical_stage_a.params`, `model/typical_stage_b.params` and `model/typical_interstage.params` are the typical files, copied by `make model_params` from the model bench's run. The logic benches read them, and the model bench's own row `model_params_committed` (typical only) fails when they no longer match the fit, so fit again with `make model_params` after any change to a block.
 
 For array simulation at RF, `make touchstone CORNER=typical` writes the two-port S-parameters of every code from the sparams bench, and of every phase word of fencephase2 from the cascade bench, as Touchstone files in `build/touchstone/` (see the README).
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The four faults of `signoff/fencephase.toml` were caught in the CI run at commit d4cc703, with the figures below. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well. In the CI run at 0212de7 the divider fault stood in `signoff/fencephase.toml` and was caught there too, by the model bench's fitted gain (2.479 to 2.487 at the five corners). It moved to the buffer's own configuration, because the faults stage gives each fault of a configuration an equal share of the cores, and with five faults the model bench ran its five corners one after another (445 s).
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The five faults of `signoff/fencephase.toml` were caught in the CI run at commit 3dd2016, with the figures below, in 140 s for the faults stage. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well (divider figures from the CI run at d4cc703). The divider slip is planted a second time in `signoff/fencephase.toml`, where the model bench's fit shows it. Its fitted gain falls to 2.483 at typical, and the committed typical parameter files, which no longer describe the circuit, then differ from the run's fit by 58.9 deg (row `model_params_committed`, typical only, so the faulted run is one model bench).
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -254,8 +325,9 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 | `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain of `signoff/fp_buffer.toml`, 2.479 to 2.487 at its three corners on the extracted buffer (CI run at d4cc703); the model bench's fitted gain moves with it, so the model row alone cannot see it |
 | `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
 | `tests/faults/vss_strap_single_cut.patch` | the varactor capacitor's VSS strap keeps its metal but only one cut a level, while DRC and LVS stay clean | own row rf_path_typical, 38.5 ohm against at most 2.9 ohm |
+| `tests/faults/divider_three_over_two.patch`, fault `divider_in_the_model_fit` | the same slip in `signoff/fencephase.toml` | own row model_params_committed, 58.9 deg against at most 0.1 deg, with the model bench's fitted gain at 2.483 |
 | `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 70 failures in the logic bench |
-| `tests/faults/phase_word_no_hold.patch` | fencephase2_ctrl maps P = 127 without the hold at 126, so CODEB wraps to 0 | row logic_bench, 12 failures in the logic bench (6 on RTL, 6 on gates) |
+| `tests/faults/phase_word_no_hold.patch` | fencephase2_ctrl maps P = 127 without the hold at 126, so CODEB wraps to 0 | row logic_bench, 14 failures in the logic bench (7 on RTL, 7 on gates, one of each from the check around fencephase2_model, where P = 127 gives 6.5 deg against 115.8 deg at P = 126) |
 
 ## fencephase2, two stages for 180 degrees
 
@@ -309,7 +381,7 @@ The single stage's load gives 88.3 deg at 64 GHz at fast_hot and 86.3 deg at the
 
 ### Results
 
-The cascade rows are from the CI run at commit 2110800 (`signoff run signoff/fencephase.toml` on a clean clone), and the step and span rows from `signoff sim signoff/fencephase.toml step2` at each corner on the tree of commit 1d87681. The CI run at d4cc703 (20 min 24 s for the whole of `.ci/run` on 8 cores) gave every figure of the table again to the digits shown. The power row is from `signoff sim signoff/fencephase.toml power2 --corner typical` on the same tree. It averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
+Every row is from the CI run at commit 3dd2016 (`signoff run signoff/fencephase.toml` on a clean clone, 21 min 50 s for the whole of `.ci/run` on 8 cores), with the interstage net's DC return of fp_interstage in place. The power row averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -317,17 +389,19 @@ The cascade rows are from the CI run at commit 2110800 (`signoff run signoff/fen
 | Range at 60.5 GHz (deg) | at least 180 | 208.3 | 213.1 | 204.7 | 207.1 | 201.1 |
 | Range at 64 GHz (deg) | at least 180 | 201.3 | 209.3 | 200.7 | 197.9 | 191.7 |
 | Steps against the phase direction | 0 | 0 | 0 | 0 | 0 | 0 |
-| Insertion loss, worst state, 57 to 64 GHz (dB) | at most 18 | 14.38 | 15.94 | 16.68 | 13.80 | 13.91 |
+| Range at 57 / 60.5 / 64 GHz, least of 10 mismatch samples (deg) | at least 180 | 216.1 / 206.5 / 199.4 | | | | |
+| Insertion loss, worst state, 57 to 64 GHz (dB) | at most 18 | 14.41 | 15.96 | 16.71 | 13.83 | 13.95 |
 | Loss variation at 60 GHz (dB) | at most 4 | 3.10 | 3.69 | 3.68 | 3.59 | 2.97 |
-| Input return loss (dB) | at least 10 | 21.3 | 22.5 | 22.6 | 19.1 | 19.3 |
+| Input return loss (dB) | at least 10 | 21.4 | 22.6 | 22.6 | 19.1 | 19.2 |
+| Interstage net's own loss, fp_interstage (dB, printed) | | 0.032 | 0.026 | 0.030 | 0.036 | 0.043 |
 | Ripple phase, 50 mV at 1 MHz, P = 32 and 95 (deg) | at most 0.3 | 0.092 | 0.102 | 0.115 | 0.079 | 0.059 |
 | Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.044 | 0.027 | 0.036 | 0.061 | 0.047 |
 | Settling to 1 deg, worst step (us) | at most 2 | 1.00 | 1.55 | 1.22 | 0.72 | 0.54 |
 | Span, settled P = 0 and 126, controller acting (deg) | at least 180 | 208.3 | 213.1 | 204.7 | 207.1 | 201.1 |
-| Settled P = 127 against P = 126 (deg) | at most 1 | 4e-5 | 0.0021 | 3e-4 | 9e-7 | 7e-8 |
+| Settled P = 127 against P = 126 (deg) | at most 1 | 4e-5 | 0.0021 | 3e-4 | 9e-7 | 5e-8 |
 | Power, both control paths and the clocked controller (mW) | at most 0.4 | 0.236 | | | | |
 
-The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, on the supply ramp. It reads each stage's control voltage and takes the phase at 60.5 GHz from both stages' S-parameters at that voltage, cascaded with the interstage wire. The settling of each step is:
+The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, on the supply ramp. It reads each stage's control voltage and takes the phase at 60.5 GHz from both stages' S-parameters at that voltage, cascaded with the two-port of fp_interstage. The settling of each step is:
 
 | Step | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -338,25 +412,29 @@ The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencepha
 
 The step to P = 95 settles slowest, because it leaves stage B at mid code, where one degree is about 2.5 mV on its control node, while a full-scale step ends at a flat end of each stage's curve. Every settled state holds the control voltages of its mapped codes within half an LSB (own row `step2_codes`).
 
-At the four crossings (`signoff sim crossings/fencephase_crossings.toml step2` at each, same tree) the worst settling is 1.43 us (ff_wcs_cold) and the smallest span 197.0 deg (ss_bcs_hot), with P = 127 within 0.002 deg of P = 126. The crossings of the cascade and ripple2 benches are given under Crossings above. A mismatch sample draws each stage apart in the cascade bench. Ten samples at typical keep the input return loss between 21.26 and 21.48 dB (CI run at 2110800), and two seeds at each crossing lower the range by up to 2.4 deg (`make crossings` on the tree of c433b66).
+At the four crossings (`signoff sim crossings/fencephase_crossings.toml step2` at each, on the tree of commit 1d87681, before fp_interstage) the worst settling is 1.43 us (ff_wcs_cold) and the smallest span 197.0 deg (ss_bcs_hot), with P = 127 within 0.002 deg of P = 126. The crossings of the cascade and ripple2 benches are given under Crossings above. A mismatch sample draws each stage apart in the cascade bench. Ten samples at typical keep the range at 64 GHz between 199.4 and 201.7 deg with no step against the phase direction, and the input return loss between 21.28 and 21.50 dB (CI run at 3dd2016, rows with `_mismatch` in their names). Two seeds at each crossing lower the range by up to 2.4 deg (`make crossings` on the tree of c433b66).
+
+The cascade bench also runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade of the parts equals the connected pair by construction, so its two rows (at most 0.001 deg and 0.0001 dB, 4e-6 deg and 2e-7 dB at worst over the corners) check the cascade's bookkeeping and make no claim on interaction between the stages on the chip. In the ten mismatch samples, which those rows do not judge, the difference reaches 0.0024 deg and 0.0028 dB, so the decks do not draw exactly the same circuit there.
 
 ![Relative phase and insertion loss of fencephase2 against the phase word](plots/cascade_phase_loss.png)
 
-The plot shows the relative phase of the 127 states at 57, 60.5 and 64 GHz at typical, and the loss at 60.5 GHz at the five corners. It is drawn by the `cascade` step of `doc/plots/make_plots.py` from `signoff sim signoff/fencephase.toml cascade` at each corner on the tree of commit 1d87681 (extracted core), whose figures equal those of the CI run at 2110800. Stage A's loss peaks at about P = 17 to 31 and stage B's at about P = 90 to 108, depending on the corner. Between them the flat top of stage A's curve makes the phase change slowly from about P = 45 to 63.
+The plot shows the relative phase of the 127 states at 57, 60.5 and 64 GHz at typical, and the loss at 60.5 GHz at the five corners. It is drawn by the `cascade` step of `doc/plots/make_plots.py` from the cascade folders of the CI run at 3dd2016 (extracted core). Stage A's loss peaks at about P = 17 to 31 and stage B's at about P = 90 to 108, depending on the corner. Between them the flat top of stage A's curve makes the phase change slowly from about P = 45 to 63.
 
 ### Using fencephase2 in a chip
 
-`make touchstone CORNER=typical` writes the 127 states as `build/touchstone/fencephase2_typical_p000.s2p` to `fencephase2_typical_p126.s2p`, next to the 64 codes of fencephase (see the README). Each file is the cascade of the two stages' extracted-core runs at that corner with the interstage wire. To change the wire, set `interstage_r`, `interstage_l` and `interstage_c` on their `.param` line in `spice/fencephase2.spice`. The cascade bench and the Touchstone writer read the same line.
+`make touchstone CORNER=typical` writes the 127 states as `build/touchstone/fencephase2_typical_p000.s2p` to `fencephase2_typical_p126.s2p`, next to the 64 codes of fencephase (see the README). Each file is the cascade of the two stages' extracted-core runs at that corner with the same run's two-port of fp_interstage. `make touchstone_wide` writes the same states over 40 to 80 GHz. To change the wire, set `interstage_r`, `interstage_l` and `interstage_c` on their `.param` line inside fp_interstage in `spice/fencephase2.spice`. The cascade and model benches simulate fp_interstage from there.
 
-There is no real-number model of fencephase2 yet (`signoff/pending`), so a chip-level logic bench can place two `fencephase_model` instances only as an estimate, because the model is fitted to the single stage's load.
+RFIN and RFOUT are open at DC. If your RF path ahead of RFIN or after RFOUT has no DC path of its own, give that net one, as fp_interstage does between the stages.
+
+For chip-level logic simulation, place `fencephase2_model` (see Real-number model) with the three files of your corner.
 
 ## Known limits of this release
 
 - The stretch row on input P1dB is missed at four corners, at 1.44 to 3.90 dBm against 4 dBm, and met at slow_hot (4.70 dBm). These are frozen-charge figures, and the steady state lies 0.2 to 0.6 dB lower. The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
 - The gate side of the varactor's RF path is 2.2 ohm typical and 3.9 ohm with the high-end values, against its 0.5 ohm budget. The loss rows are met with the whole path included.
-- C1 is simulated as cap_rfcmim below the 7 um side that the kit states for that model.
+- C1 is simulated as cap_rfcmim below the 7 um side that the kit states for that model. Against cap_cmim with the kit's terms at 7 um added by hand, no row of either product moves by more than half its margin at slow_hot and fast_hot (`doc/notes/c1_model_range.md`).
 - The largest step between adjacent codes is 3.3 to 5.0 deg at 60.5 GHz (extracted), over the 3 deg that the plan aimed at. It is printed and is not a row of the specification.
-- The model gives phase and loss at 60 GHz only, and its ripple term is quasi-static. Use the Touchstone files for other frequencies.
+- The models serve 57, 60, 60.5 and 64 GHz only, and their ripple term is quasi-static. Use the Touchstone files for other frequencies.
 - The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
 
-No row of the specification is open. `signoff/pending` lists the parts not built yet: the real-number model of fencephase2 and the model's comparison at VGB 0.98 and 1.02 V.
+No row of the specification is open, and `signoff/pending` is empty.
