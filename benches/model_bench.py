@@ -377,11 +377,14 @@ def main(folder):
         print("comparing the committed typical files with this fit", flush=True)
         committed = {name: fit.read_params(COMMITTED[name]) for name in ("single", "stage_a", "stage_b")}
         committed_wire = fit.read_wire(COMMITTED["wire"])
-        drift = max(fit.phase_error(fit.stage_phases(*committed["single"], f), fit.stage_phases(single_params, taps, f))
-                    for f in fit.SET_FREQUENCIES)
-        drift = max(drift, fit.phase_error(
-            np.degrees(np.angle(fit.pair_transmission(committed["stage_a"], committed["stage_b"], committed_wire))),
-            python2))
+        drift = 0.0
+        for f in fit.SET_FREQUENCIES:
+            drift = max(drift, fit.phase_error(fit.stage_phases(*committed["single"], f),
+                                               fit.stage_phases(single_params, taps, f)))
+            pair = [np.degrees(np.angle(fit.pair_transmission(first, second, wire, f)))
+                    for first, second, wire in ((committed["stage_a"], committed["stage_b"], committed_wire),
+                                                (*stage_files, wires))]
+            drift = max(drift, fit.phase_error(*pair))
         rf.print_figure("committed_params_error_deg", drift)
     rf.print_figure("cpu_s", rf.bench_cpu_seconds())
 

@@ -160,6 +160,27 @@ package fencephase_complex;
         ok = $sscanf({line, " #"}, "%s %f %s", name, value, rest) == 3 && rest.substr(0, 0) == "#";
     endtask
 
+    // Open a parameter file, named by its default or by the instance's plusarg
+    task automatic open_parameters(input string default_file, input string plusarg,
+                                   output string file_name, output int fd);
+        string plusarg_format;
+        file_name = default_file;
+        plusarg_format = {plusarg, "=%s"};
+        void'($value$plusargs(plusarg_format, file_name));
+        fd = $fopen(file_name, "r");
+    endtask
+
+    // Read on to the next line that holds more than a comment
+    task automatic next_entry(input int fd, output string line, output string keyword, output bit found);
+        found = 1'b0;
+        while (!found && !$feof(fd)) begin
+            line = "";
+            void'($fgets(line, fd));
+            keyword = "";
+            found = $sscanf(line, "%s", keyword) == 1 && keyword.substr(0, 0) != "#";
+        end
+    endtask
+
 endpackage
 
 module fencephase_model #(
@@ -255,26 +276,21 @@ module fencephase_model #(
     // Read the parameter file
     // The plusarg is named per instance, so that two instances never read one file unasked.
     initial begin : read_parameters
-        string line, name, keyword, plusarg_format;
+        string line, name, keyword;
         int fd, slot, set, missing, tap_code, tap_value;
         real value;
-        bit ok;
+        bit ok, found;
         hybrid_sparameters four_port;
 
-        file_name = PARAM_FILE;
-        plusarg_format = {PLUSARG, "=%s"};
-        void'($value$plusargs(plusarg_format, file_name));
-        fd = $fopen(file_name, "r");
+        open_parameters(PARAM_FILE, PLUSARG, file_name, fd);
         if (fd == 0)
             $fatal(1, "fencephase_model %m: cannot open %s", file_name);
 
         set = -1;
-        while (!$feof(fd)) begin
-            line = "";
-            void'($fgets(line, fd));
-            keyword = "";
-            if ($sscanf(line, "%s", keyword) != 1 || keyword.substr(0, 0) == "#")
-                continue;
+        forever begin
+            next_entry(fd, line, keyword, found);
+            if (!found)
+                break;
 
             // start a frequency set
             if (keyword == "set") begin
@@ -564,24 +580,20 @@ module fencephase2_model #(
 
     // Read the interstage two-port
     initial begin : read_wire
-        string line, name, keyword, plusarg_format;
+        string line, name, keyword;
         int fd, slot, set, missing;
         real value;
-        bit ok;
+        bit ok, found;
 
-        wire_file = WIRE_FILE;
-        plusarg_format = {PLUSARG_WIRE, "=%s"};
-        void'($value$plusargs(plusarg_format, wire_file));
-        fd = $fopen(wire_file, "r");
+        open_parameters(WIRE_FILE, PLUSARG_WIRE, wire_file, fd);
         if (fd == 0)
             $fatal(1, "fencephase2_model %m: cannot open %s", wire_file);
+
         set = -1;
-        while (!$feof(fd)) begin
-            line = "";
-            void'($fgets(line, fd));
-            keyword = "";
-            if ($sscanf(line, "%s", keyword) != 1 || keyword.substr(0, 0) == "#")
-                continue;
+        forever begin
+            next_entry(fd, line, keyword, found);
+            if (!found)
+                break;
             name_and_value(line, name, value, ok);
             if (!ok)
                 $fatal(1, "fencephase2_model %m: garbled line in %s: %s", wire_file, line);

@@ -301,6 +301,14 @@ def reflection(impedance):
     return (impedance - Z0) / (impedance + Z0)
 
 
+def _fit_points(vctl, impedance, window, sweep):
+    """Control voltages inside the window as a column, the load's reflection there, and the mask."""
+    inside = (vctl >= window[0]) & (vctl <= window[1])
+    if np.count_nonzero(inside) < 20:
+        raise FitError(f"only {np.count_nonzero(inside)} points of {sweep} inside {window}")
+    return vctl[inside][:, None], reflection(impedance[inside]), inside
+
+
 # Fit the varactor branch to the whole load at the fit's gate bias
 def fit_varactor(fixed, vctl, frequency, impedance, window, block, z_c1):
     """fixed: vgb_fit, l1, l2, coil_q, q_frequency, fit_frequency.
@@ -314,11 +322,7 @@ def fit_varactor(fixed, vctl, frequency, impedance, window, block, z_c1):
     if impedance.shape != (vctl.size, frequency.size) or block.shape != (4, frequency.size) \
             or z_c1.shape != frequency.shape:
         raise FitError("the load, the Cdc two-port and Z_C1 do not match the frequencies")
-    inside = (vctl >= window[0]) & (vctl <= window[1])
-    if np.count_nonzero(inside) < 20:
-        raise FitError(f"only {np.count_nonzero(inside)} load points inside {window}")
-    volts = vctl[inside][:, None]
-    target = reflection(impedance[inside])
+    volts, target, inside = _fit_points(vctl, impedance, window, "the load sweep")
 
     def unpack(values):
         params = dict(fixed, body=1.0)
@@ -376,11 +380,7 @@ def fit_body(params, vgb, vctl, frequency, impedance, window, block, z_c1):
         raise FitError("the second load sweep does not match its frequencies")
     if abs(vgb - params["vgb_fit"]) < 0.01:
         raise FitError(f"a second gate bias of {vgb} V is too close to the fit's {params['vgb_fit']} V")
-    inside = (vctl >= window[0]) & (vctl <= window[1])
-    if np.count_nonzero(inside) < 20:
-        raise FitError(f"only {np.count_nonzero(inside)} load points of the second sweep inside {window}")
-    volts = vctl[inside][:, None]
-    target = reflection(impedance[inside])
+    volts, target, _ = _fit_points(vctl, impedance, window, "the second load sweep")
 
     def residual(values):
         trial = dict(params, body=float(values[0]))
