@@ -281,7 +281,7 @@ The landed fencephase2, its benches and the model were read again for faults bet
      - The net between the stages (stage A's RFOUT, the wire, stage B's RFIN) ends only on the loads' Cdc and the hybrids' cap_cmim, so it has no DC path. KLU stops on it, and ripple2 and step2 hid it with ``rshunt=1e12``. The port tables called RFIN and RFOUT DC at ground, but the hybrid's coils run IN to THRU and CPL to ISO, so every RF port is open at DC.
      - a delivered netlist that fails in KLU, a floating net on silicon
      - ``fp_interstage`` in ``spice/fencephase2.spice`` holds the wire and a 10 kohm rhigh (w 0.5 um, l 3 um) to VSS, which adds 0.022 dB at typical and 0.033 dB at fast_hot over 57 to 64 GHz. ripple2 and step2 run without ``rshunt``. The port tables say open at DC (``doc/notes/interstage_dc_return.md``).
-     - ``cascade`` simulates fp_interstage as a two-port and prints ``interstage_il_max_db`` (0.026 to 0.043 dB over the corners in the CI run at 3dd2016, extracted core), with the loss rows on the whole cascade. ``ripple2`` and ``step2`` converge on KLU without ``rshunt`` at every corner.
+     - ``cascade`` simulates fp_interstage as a two-port and prints ``interstage_il_max_db`` (0.026 to 0.043 dB over the corners in the CI run at 3b894fa, extracted core), with the loss rows on the whole cascade. ``ripple2`` and ``step2`` converge on KLU without ``rshunt`` at every corner.
    * - 43
      - The rows on the cascade against the connected pair cannot fail, because a linear circuit at one operating point equals its cascade by construction (1e-7 to 3e-6 deg, in the mismatch samples too), yet the README offered them as a validation of the Touchstone files.
      - a row that cannot fail
@@ -291,7 +291,7 @@ The landed fencephase2, its benches and the model were read again for faults bet
      - The cascade's range and monotonicity rows ran without the mismatch samples that the same bench draws for the return loss, while two seeds at the ss/bcs hot crossing took 2.4 deg off the range.
      - the headline row never judged under mismatch
      - ``samples = 10`` on the range rows at 57, 60.5 and 64 GHz and on the monotonicity row, with no added simulation.
-     - ``cascade`` rows ``cascade_steer_57_mismatch``, ``cascade_steer_60p5_mismatch``, ``cascade_steer_64_mismatch`` and ``cascade_monotonic_mismatch`` at typical (least of the ten samples 216.1, 206.5 and 199.4 deg with no reversal, CI run at 3dd2016).
+     - ``cascade`` rows ``cascade_steer_57_mismatch``, ``cascade_steer_60p5_mismatch``, ``cascade_steer_64_mismatch`` and ``cascade_monotonic_mismatch`` at typical (least of the ten samples 216.1, 206.5 and 199.4 deg with no reversal, CI run at 3b894fa).
    * - 45
      - fp_load's C1 is a 4.7 to 4.9 um cap_rfcmim, under the 7 um smallest side of the kit's fitted model, so its feed, plate and substrate terms are extrapolated in all three loads.
      - unbounded model error in the loss and range rows
@@ -301,17 +301,17 @@ The landed fencephase2, its benches and the model were read again for faults bet
      - No planted circuit fault moved a figure of the model after the divider slip moved to fp_buffer's configuration.
      - the specification's fault set incomplete
      - The divider slip is planted in ``signoff/fencephase.toml`` a second time. It moves the model bench's fitted gain, so the committed typical parameter files no longer describe the circuit, which row ``model_params_committed`` (at most 0.1 deg, typical only) sees. The faulted run is one model bench at typical.
-     - Fault ``divider_in_the_model_fit`` in the faults stage of ``signoff/fencephase.toml`` (58.9 deg against at most 0.1 deg, with the fitted gain at 2.483, CI run at 3dd2016).
+     - Fault ``divider_in_the_model_fit`` in the faults stage of ``signoff/fencephase.toml`` (61.5 deg against at most 0.1 deg, with the fitted gain at 2.483, CI run at 3b894fa).
    * - 47
      - The model moved the C-V curve one for one with VGB, while the body effect moves the transistors' curve by less. Fitted at 1.00 V only, it erred by 1.3 to 1.6 deg at VGB 0.98 and 1.02 V.
      - costs model margin
      - A body coefficient fitted from a second load sweep at VGB 1.05 V (0.896 at typical), with VGS = vgb_fit + body (VGB - vgb_fit) - vctl in the model.
-     - ``model`` rows ``model_vgb_low`` and ``model_vgb_high`` (at most 4 deg, every corner, at most 0.89 deg in the CI run at 3dd2016).
+     - ``model`` rows ``model_vgb_low`` and ``model_vgb_high`` (at most 4 deg, every corner, at most 0.89 deg in the CI run at 3b894fa).
    * - 48
      - The parameter file held the hybrid at 60 GHz only, without S11 and S44, and the reader took a file for any frequency, so a 64 GHz evaluation was about 7 deg off without an error, and a cascade could not form its interaction term.
      - blocks the model across the band and fencephase2's model
      - One set for each of 57, 60, 60.5 and 64 GHz with the hybrid's reciprocal four-port and the Cdc and C1 terms, all from the same block runs. The model takes a frequency input, gives complex S11, S21 and S22, and stops on a frequency it has no set for.
-     - ``model`` rows ``model_57`` and ``model_64`` (at most 1.32 and 1.44 deg in the CI run at 3dd2016), ``model_reflections``, and ``tests/test_model_fit.py``, whose reader cases include a file without the 64 GHz set and a model asked for 62 GHz (``tests/cases/model_other_frequency_tb.sv``).
+     - ``model`` rows ``model_57`` and ``model_64`` (at most 1.32 and 1.44 deg in the CI run at 3b894fa), ``model_reflections``, and ``tests/test_model_fit.py``, whose reader cases include a file without the 64 GHz set and a model asked for 62 GHz (``tests/cases/model_other_frequency_tb.sv``).
    * - 49
      - The model's plusarg overrode PARAM_FILE in every instance, so two instances for stage A and stage B would both read one file without a message, about 12 deg a stage.
      - blocks fencephase2's model
@@ -321,4 +321,4 @@ The landed fencephase2, its benches and the model were read again for faults bet
      - At P = 126 both stages carry the model's error, and the cascade used model S11 and S22 that were never compared with the transistors.
      - costs model margin
      - fencephase2_model places the single-stage model twice on each stage's own file and cascades their S11, S21 and S22 with the interstage two-port. Each stage's S11 and S22 are compared at 60 GHz before the cascade uses them.
-     - ``model`` rows ``model2_stage_reflections``, ``model2``, ``model2_vgb_low`` and ``model2_vgb_high`` over 127 states at every corner (at most 1.79 deg in the CI run at 3dd2016), and the check of fencephase2_ctrl's logic bench around the model (no reversal over P = 0 to 126, P = 127 equal to 126).
+     - ``model`` rows ``model2_stage_reflections``, ``model2``, ``model2_vgb_low`` and ``model2_vgb_high`` over 127 states at every corner (at most 1.79 deg in the CI run at 3b894fa), and the check of fencephase2_ctrl's logic bench around the model (no reversal over P = 0 to 126, P = 127 equal to 126).

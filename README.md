@@ -26,12 +26,12 @@ The varactor, DAC, buffer and filter are drawn in Magic and simulated as their e
 | Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.037 deg | 0.052 deg (fast_cold) |
 | Full-scale settling to 1 deg | step | at most 2 us | 0.66 us | 1.12 us (slow_cold) |
 | Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.3 deg | 92.1 deg (slow_hot) |
-| Model phase at 60 GHz against the transistors, worst code (CI run at 3dd2016) | model | at most 4 deg | 0.64 deg | 0.88 deg (fast_cold) |
+| Model phase at 60 GHz against the transistors, worst code (CI run at 3b894fa) | model | at most 4 deg | 0.64 deg | 0.88 deg (fast_cold) |
 | Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 82.9 deg | 82.4 deg |
 | Power, string current and clocked controller included | power | at most 0.4 mW | 0.120 mW | |
 | Input P1dB at 60 GHz, frozen charge (stretch) | p1db | at least 4 dBm | 3.90 dBm (missed, code 63) | 1.44 dBm (missed, slow_cold) |
 
-Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The CI run at 3dd2016 (21 min 50 s) gave every figure of the table again to the digits shown. The project's own model rows at 57 and 64 GHz and at VGB 0.98 and 1.02 V hold within 1.5 deg at every corner in that run. The stretch row on P1dB is missed at four corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
+Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The CI run at 3b894fa (19 min 3 s) gave every figure of the table again to the digits shown. The project's own model rows at 57 and 64 GHz and at VGB 0.98 and 1.02 V hold within 1.5 deg at every corner in that run. The stretch row on P1dB is missed at four corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
 
 ## fencephase2
 
@@ -39,7 +39,7 @@ fencephase2 (`spice/fencephase2.spice`) cascades two fencephase stages for 180 d
 
 Each stage takes its own load through fp_load's parameters, set on `.param` lines of `spice/fencephase2.spice`: stage A has L1 125 pH, C1 4.7 um and L2 100 pH, and stage B has L1 210 pH, C1 4.9 um and L2 110 pH. Stage A's loss at code 63 lies under its loss at code 0 and stage B's the other way round, so the pair's loss variation is about the larger stage's own. Alone, each stage carries more loss than the single stage's 9 dB row, and fencephase itself keeps the single stage's load. `doc/notes/cascade_load_stage_pair.md` gives the choice and the two other attempts.
 
-The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, simulates the interstage net as a two-port and cascades the 127 states in scikit-rf. The interstage net is the subcircuit fp_interstage, which holds the estimated wire and a 10 kohm rhigh to VSS, because RFIN and RFOUT of each stage are open at DC and the net would otherwise float. A third deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade equals the connected pair by construction, so the two rows on their difference (0.001 deg and 0.0001 dB) check the cascade's bookkeeping only and make no claim on interaction between the stages on the chip. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 3dd2016, the run that `.ci/run` makes, on a clean clone (21 min 50 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
+The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, simulates the interstage net as a two-port and cascades the 127 states in scikit-rf. The interstage net is the subcircuit fp_interstage, which holds the estimated wire and a 10 kohm rhigh to VSS, because RFIN and RFOUT of each stage are open at DC and the net would otherwise float. A third deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade equals the connected pair by construction, so the two rows on their difference (0.001 deg and 0.0001 dB) check the cascade's bookkeeping only and make no claim on interaction between the stages on the chip. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 3b894fa, the run that `.ci/run` makes, on a clean clone (19 min 3 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The `cascade` bench steps both stages, uncoupled and each on its own ports, thro
 | Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.092 deg | 0.115 deg (slow_hot) |
 | Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.044 deg | 0.061 deg (fast_cold) |
 
-The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, and `power2` clocks the controller through a load and an update at P = 0 and P = 126. Their figures come from the same CI run at 3dd2016:
+The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, and `power2` clocks the controller through a load and an update at P = 0 and P = 126. Their figures come from the same CI run at 3b894fa:
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencepha
 | Settled P = 127 against P = 126 | step2 | at most 1 deg | 4e-5 deg | 0.0021 deg (slow_cold) |
 | Power, both control paths and the clocked controller | power2 | at most 0.4 mW | 0.236 mW | |
 
-Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. For chip-level simulation, `fencephase2_model` in `model/fencephase_model.sv` places the single stage's model twice, each instance on its own stage's parameter file, and cascades them with the interstage two-port. The model bench holds it to the transistor stages within 4 deg over the 127 states at 60 GHz, at VGB 1.00 V and 20 mV either side (own rows `model2`, `model2_vgb_low` and `model2_vgb_high`, at most 1.79 deg at fast_cold with VGB at 1.02 V in the CI run at 3dd2016).
+Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. For chip-level simulation, `fencephase2_model` in `model/fencephase_model.sv` places the single stage's model twice, each instance on its own stage's parameter file, and cascades them with the interstage two-port. The model bench holds it to the transistor stages within 4 deg over the 127 states at 60 GHz, at VGB 1.00 V and 20 mV either side (own rows `model2`, `model2_vgb_low` and `model2_vgb_high`, at most 1.79 deg at fast_cold with VGB at 1.02 V in the CI run at 3b894fa).
 
 ## Setting up
 

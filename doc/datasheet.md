@@ -4,7 +4,7 @@ fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over a
 
 The core is drawn: the varactor cell (placed by both loads), the DAC, the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, each with a LEF view for the chip's floorplan, and every bench simulates their extraction inside the schematic top level. The hybrid and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog models `fencephase_model` and `fencephase2_model`, which are fitted to the block runs at each corner. They agree with the transistors within 1.5 deg at 57, 60 and 64 GHz and at VGB 0.98 to 1.02 V for fencephase, and within 1.8 deg over the 127 states of fencephase2. Every figure below says which netlist and which run it comes from.
 
-The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 49c0335 (SIGNOFF PASS), with the varactor, DAC, buffer and filter extracted. The CI run at 3dd2016 (21 min 50 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS in every configuration) gave every single-stage figure of the corner table again to the digits shown, and the model's figures, the planted faults and fencephase2's results come from that run. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
+The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 49c0335 (SIGNOFF PASS), with the varactor, DAC, buffer and filter extracted. The CI run at 3b894fa (19 min 3 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS in every configuration) gave every single-stage figure of the corner table again to the digits shown, and the model's figures, the planted faults and fencephase2's results come from that run. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
 
 ## Ports and conditions
 
@@ -48,7 +48,7 @@ Each cell is the extracted figure from the run named at the top. The corners are
 | Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.037 | 0.019 | 0.026 | 0.052 | 0.037 |
 | Full-scale settling to 1 deg (us) | at most 2 | 0.66 | 1.12 | 0.92 | 0.42 | 0.38 |
 | Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.3 | 96.2 | 92.1 | 95.9 | 93.2 |
-| Model phase error at 60 GHz, worst code (deg, CI run at 3dd2016) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.51 |
+| Model phase error at 60 GHz, worst code (deg, CI run at 3b894fa) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.51 |
 | Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.978 | 2.983 | 2.976 | 2.980 | 2.974 |
 | Buffer phase margin (deg) | at least 55 | 82.9 | 83.6 | 83.5 | 82.4 | 82.5 |
 | Power, controller clocked (mW) | at most 0.4 | 0.120 | | | | |
@@ -193,7 +193,7 @@ The file is plain text. Each line holds a name, a number and an optional comment
 
 The file is named by the module parameter PARAM_FILE (default `model/typical.params`). A plusarg overrides it, and its name is the module parameter PLUSARG (default `fencephase_params`), so you give each instance its own plusarg when two of them must read different files. Every instance prints the file it loaded, with its hierarchical name.
 
-The model bench writes one file per corner. The values below are from the five files of the CI run at 3dd2016 (extracted core).
+The model bench writes one file per corner. The values below are from the five files of the CI run at 3b894fa (extracted core).
 
 | Parameter | Unit | Typical | Over the corners | Taken from |
 |---|---|---|---|---|
@@ -232,7 +232,7 @@ The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits a
 
 The gain and offset are fitted to the control voltage against the tap table's DAC voltage. The DC block's two-port and C1 are measured on the probed load at each frequency of a set (`doc/notes/model_load_two_port.md`). The varactor branch is fitted at 57, 60.5 and 64 GHz at VGB 1.00 V, and body from the load at 1.05 V with the branch held. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) and compares it with the transistors. The operating points of the decks follow `doc/notes/model_bench_operating_points.md`.
 
-The figures below are from the CI run at 3dd2016 (`.ci/run` on a clean clone, extracted core). The first row is the specification's, rows marked own are the project's, and the rest are printed.
+The figures below are from the CI run at 3b894fa (`.ci/run` on a clean clone, extracted core). The first row is the specification's, rows marked own are the project's, and the rest are printed.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -250,7 +250,7 @@ The figures below are from the CI run at 3dd2016 (`.ci/run` on a clean clone, ex
 | Body coefficient | | 0.896 | 0.896 | 0.890 | 0.902 | 0.896 |
 | Ripple phase at 1 MHz, model / `ripple` bench (deg) | | 0.081 / 0.077 | 0.069 / 0.071 | 0.084 / 0.083 | 0.070 / 0.067 | 0.046 / 0.046 |
 | Ripple phase at 10 MHz, model / `ripple` bench (deg) | | 0.039 / 0.037 | 0.018 / 0.019 | 0.026 / 0.026 | 0.054 / 0.052 | 0.036 / 0.037 |
-| Bench CPU time (s) | | 156 | 179 | 177 | 169 | 178 |
+| Bench CPU time (s) | | 125 | 144 | 147 | 142 | 157 |
 
 The specification holds the phase error at 60 GHz to 4 deg at every corner, and the project holds the other frequencies and gate biases to the same. The model's ripple figure uses the local slope at the control voltage of code 32 and the AC rejection, while the `ripple` bench uses the slope between codes 31 and 33 and the transient amplitude, which explains the few percent between them. The band edges carry up to about twice the error at 60 GHz. The varactor's change with frequency rests on one dispersion term each for capacitance and resistance. The bench also runs the model's equations in Python and holds the Icarus model to them (within 4e-9 deg, printed as `model_equation_mismatch_deg`), which checks only that the two are the same equations.
 
@@ -275,12 +275,12 @@ The bench compares each stage's S11 and S22 with the transistors before it compa
 
 ### Icarus and Verilator
 
-The model compiles in Icarus and in Verilator. `make model_simulators` runs both sweeps (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) in both simulators on the committed typical files and compares the printed tables line by line (`model/compare_simulators.py`). Verilator builds with `--binary --timing`. On the tree of 3dd2016, both tables agree to the last printed digit:
+The model compiles in Icarus and in Verilator. `make model_simulators` runs both sweeps (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) in both simulators on the committed typical files and compares the printed tables line by line (`model/compare_simulators.py`). Verilator builds with `--binary --timing`. On the tree of 3b894fa, both tables agree to the last printed digit:
 
 | Sweep | Lines compared | Largest difference | Icarus run | Verilator build, run |
 |---|---|---|---|---|
-| fencephase, 64 codes at four frequencies, two gate biases and two ripple frequencies | 322 | 0 | 0.30 s | 22.7 s, 0.04 s |
-| fencephase2, both stages at 64 codes and 127 states at three gate biases | 445 | 0 | 0.56 s | 34.2 s, 0.08 s |
+| fencephase, 64 codes at 57, 60 and 64 GHz and at VGB 0.98 and 1.02 V, and ripple at 1 and 10 MHz | 322 | 0 | 0.27 s | 26.8 s, 0.04 s |
+| fencephase2, both stages at 64 codes and 127 states at three gate biases | 445 | 0 | 0.46 s | 35.2 s, 0.06 s |
 
 The tools were Icarus Verilog 13.0 (stable) and Verilator 5.046 (2026-02-28). The comparison's tolerance is 1e-6 in every column. Verilator needs a comment mark after the number on a parameter line for its `$sscanf`, which the reader appends.
 
@@ -317,7 +317,7 @@ For array simulation at RF, `make touchstone CORNER=typical` writes the two-port
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The five faults of `signoff/fencephase.toml` were caught in the CI run at commit 3dd2016, with the figures below, in 140 s for the faults stage. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well (divider figures from the CI run at d4cc703). The divider slip is planted a second time in `signoff/fencephase.toml`, where the model bench's fit shows it. Its fitted gain falls to 2.483 at typical, and the committed typical parameter files, which no longer describe the circuit, then differ from the run's fit by 58.9 deg (row `model_params_committed`, typical only, so the faulted run is one model bench).
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The five faults of `signoff/fencephase.toml` were caught in the CI run at commit 3b894fa, with the figures below, in 122 s for the faults stage. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well (divider figures from the CI run at d4cc703). The divider slip is planted a second time in `signoff/fencephase.toml`, where the model bench's fit shows it. Its fitted gain falls to 2.483 at typical, and the committed typical parameter files, which no longer describe the circuit, then differ from the run's fit by 61.5 deg (row `model_params_committed`, typical only, so the faulted run is one model bench).
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -325,7 +325,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 | `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain of `signoff/fp_buffer.toml`, 2.479 to 2.487 at its three corners on the extracted buffer (CI run at d4cc703); the model bench's fitted gain moves with it, so the model row alone cannot see it |
 | `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
 | `tests/faults/vss_strap_single_cut.patch` | the varactor capacitor's VSS strap keeps its metal but only one cut a level, while DRC and LVS stay clean | own row rf_path_typical, 38.5 ohm against at most 2.9 ohm |
-| `tests/faults/divider_three_over_two.patch`, fault `divider_in_the_model_fit` | the same slip in `signoff/fencephase.toml` | own row model_params_committed, 58.9 deg against at most 0.1 deg, with the model bench's fitted gain at 2.483 |
+| `tests/faults/divider_three_over_two.patch`, fault `divider_in_the_model_fit` | the same slip in `signoff/fencephase.toml` | own row model_params_committed, 61.5 deg against at most 0.1 deg, with the model bench's fitted gain at 2.483 |
 | `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 70 failures in the logic bench |
 | `tests/faults/phase_word_no_hold.patch` | fencephase2_ctrl maps P = 127 without the hold at 126, so CODEB wraps to 0 | row logic_bench, 14 failures in the logic bench (7 on RTL, 7 on gates, one of each from the check around fencephase2_model, where P = 127 gives 6.5 deg against 115.8 deg at P = 126) |
 
@@ -381,7 +381,7 @@ The single stage's load gives 88.3 deg at 64 GHz at fast_hot and 86.3 deg at the
 
 ### Results
 
-Every row is from the CI run at commit 3dd2016 (`signoff run signoff/fencephase.toml` on a clean clone, 21 min 50 s for the whole of `.ci/run` on 8 cores), with the interstage net's DC return of fp_interstage in place. The power row averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
+Every row is from the CI run at commit 3b894fa (`signoff run signoff/fencephase.toml` on a clean clone, 19 min 3 s for the whole of `.ci/run` on 8 cores), with the interstage net's DC return of fp_interstage in place. The power row averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -412,13 +412,13 @@ The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencepha
 
 The step to P = 95 settles slowest, because it leaves stage B at mid code, where one degree is about 2.5 mV on its control node, while a full-scale step ends at a flat end of each stage's curve. Every settled state holds the control voltages of its mapped codes within half an LSB (own row `step2_codes`).
 
-At the four crossings (`signoff sim crossings/fencephase_crossings.toml step2` at each, on the tree of commit 1d87681, before fp_interstage) the worst settling is 1.43 us (ff_wcs_cold) and the smallest span 197.0 deg (ss_bcs_hot), with P = 127 within 0.002 deg of P = 126. The crossings of the cascade and ripple2 benches are given under Crossings above. A mismatch sample draws each stage apart in the cascade bench. Ten samples at typical keep the range at 64 GHz between 199.4 and 201.7 deg with no step against the phase direction, and the input return loss between 21.28 and 21.50 dB (CI run at 3dd2016, rows with `_mismatch` in their names). Two seeds at each crossing lower the range by up to 2.4 deg (`make crossings` on the tree of c433b66).
+At the four crossings (`signoff sim crossings/fencephase_crossings.toml step2` at each, on the tree of commit 1d87681, before fp_interstage) the worst settling is 1.43 us (ff_wcs_cold) and the smallest span 197.0 deg (ss_bcs_hot), with P = 127 within 0.002 deg of P = 126. The crossings of the cascade and ripple2 benches are given under Crossings above. A mismatch sample draws each stage apart in the cascade bench. Ten samples at typical keep the range at 64 GHz between 199.4 and 201.7 deg with no step against the phase direction, and the input return loss between 21.28 and 21.50 dB (CI run at 3b894fa, rows with `_mismatch` in their names). Two seeds at each crossing lower the range by up to 2.4 deg (`make crossings` on the tree of c433b66).
 
 The cascade bench also runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade of the parts equals the connected pair by construction, so its two rows (at most 0.001 deg and 0.0001 dB, 4e-6 deg and 2e-7 dB at worst over the corners) check the cascade's bookkeeping and make no claim on interaction between the stages on the chip. In the ten mismatch samples, which those rows do not judge, the difference reaches 0.0024 deg and 0.0028 dB, so the decks do not draw exactly the same circuit there.
 
 ![Relative phase and insertion loss of fencephase2 against the phase word](plots/cascade_phase_loss.png)
 
-The plot shows the relative phase of the 127 states at 57, 60.5 and 64 GHz at typical, and the loss at 60.5 GHz at the five corners. It is drawn by the `cascade` step of `doc/plots/make_plots.py` from the cascade folders of the CI run at 3dd2016 (extracted core). Stage A's loss peaks at about P = 17 to 31 and stage B's at about P = 90 to 108, depending on the corner. Between them the flat top of stage A's curve makes the phase change slowly from about P = 45 to 63.
+The plot shows the relative phase of the 127 states at 57, 60.5 and 64 GHz at typical, and the loss at 60.5 GHz at the five corners. It is drawn by the `cascade` step of `doc/plots/make_plots.py` from the cascade folders of the CI run at 3b894fa (extracted core). Stage A's loss peaks at about P = 17 to 31 and stage B's at about P = 90 to 108, depending on the corner. Between them the flat top of stage A's curve makes the phase change slowly from about P = 45 to 63.
 
 ### Using fencephase2 in a chip
 
