@@ -71,7 +71,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 
   * gate bias and control point
   op
-  wrdata op_{$code}.dat v(xdut.xloada.gate) v(xdut.xloadb.gate) v(vgb) i(vgb) v(xdut.vctla) v(xdut.vctlb)
+  wrdata op_{$code}.dat v(xdut.xloada.gate) v(xdut.xloadb.gate) v(vgb) i(vgb) v(xdut.vctla) v(xdut.vctlb) v(xdut.vdac)
 
   sp lin $sp_sweep[1] $sp_sweep[2] $sp_sweep[3]
   wrdata code_{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
