@@ -32,6 +32,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) spic
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@ names a missing symbol"; exit 1; }
 
+# the DAC's string and taps follow its tap table
+build/xschem/fp_dac.spice build/layout/fp_dac.gds: spice/fp_dac_taps.txt
+
 # draw the core blocks, one Magic script each
 layout: $(LAYOUTS) build/extracted/fp_varactor_rf.spice
 

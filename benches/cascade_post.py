@@ -139,8 +139,11 @@ def main(folder):
     print(f"cascading {STATES} states", flush=True)
     states = cascade_states(stage_a, stage_b, interstage)
 
-    # steering
+    # steering, and the state steps at 60.5 GHz
     rf.print_steering(states)
+    phase = rf.phase_by_code(states, 60.5e9)
+    rf.print_figure("max_step_deg", rf.largest_step(phase))
+    rf.print_figure("line_rms_deg", rf.line_deviation_rms(phase))
 
     # loss and match
     loss = rf.insertion_loss_db(states)

@@ -39,7 +39,8 @@ setplot const
 let high = {$first}.supply
 let string_uw = high * {$first}.current * 1e6
 
-* step through all codes
+* step through all codes, keeping each level for the post script
+shell rm -f dac_levels.txt
 let level = vector(64)
 let code = 0
 while code < 64
@@ -57,6 +58,8 @@ while code < 64
   set point = $curplot
   setplot const
   let level[code] = {$point}.sample
+  let value = level[code]
+  echo "$&code $&value" >> dac_levels.txt
   destroy $point
   if code % 16 = 15
     echo "codes up to $&code done"
@@ -67,9 +70,7 @@ end
 * reduce the sweep
 let dac_min_v = level[0]
 let dac_max_v = level[63]
-let lsb = (dac_max_v - dac_min_v) / 63
 let step = level[1,63] - level[0,62]
-let dac_dnl_lsb = vecmax(abs(step / lsb - 1))
 let dac_monotonic = 0
 if vecmin(step) > 0
   let dac_monotonic = 1
@@ -84,7 +85,6 @@ while index < 63
 end
 echo "dac_min_v = $&dac_min_v"
 echo "dac_max_v = $&dac_max_v"
-echo "dac_dnl_lsb = $&dac_dnl_lsb"
 echo "dac_monotonic = $&dac_monotonic"
 echo "dac_reversals = $&dac_reversals"
 echo "string_uw = $&string_uw"

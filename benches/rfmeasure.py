@@ -113,6 +113,16 @@ def largest_step(phase):
     return float(np.max(np.abs(np.diff(phase))))
 
 
+def line_deviation_rms(phase):
+    """Rms distance of a phase curve from its least-squares straight line against code."""
+    phase = np.asarray(phase, float)
+    if phase.size < 3 or not np.all(np.isfinite(phase)):
+        raise MeasurementError("a straight-line fit needs three finite points")
+    codes = np.arange(phase.size)
+    residual = phase - np.polyval(np.polyfit(codes, phase, 1), codes)
+    return float(np.sqrt(np.mean(residual ** 2)))
+
+
 def insertion_loss_db(networks):
     """Insertion loss in dB, codes by frequencies."""
     return np.array([-network.s_db[:, 1, 0] for network in networks])

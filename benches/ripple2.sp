@@ -92,12 +92,9 @@ foreach point 3200 3100 3300 3201 3202 6332 6331 6333 6232 6132
   wrdata sp_a{$name_a}_b{$name_b}.dat s_1_1 s_2_1 s_1_2 s_2_2
 
   * 50 mV peak on VDD at the two states
-  * The transients run on KLU, because Sparse 1.3 fills the pair's matrix three times as
-  * much and takes five times as long, while it finds the operating points faster. The
-  * steps are 10 ns and 2 ns against 5 ns and 0.5 ns in ripple.sp, which moved the single
+  * The steps are 10 ns and 2 ns against 5 ns and 0.5 ns in ripple.sp, which moved the single
   * stage's control ripple by under 1 %.
   if $ripple
-    option klu
     save v(xdut.xstagea.vctla) v(xdut.xstagea.vctlb) v(xdut.xstageb.vctla) v(xdut.xstageb.vctlb) v(vdd)
     alter @vdd[sin] = [ $vsupply 0.05 1e6 ]
     tran 10n 7u 0 10n
@@ -106,7 +103,6 @@ foreach point 3200 3100 3300 3201 3202 6332 6331 6333 6232 6132
     tran 2n 2.5u 0 2n
     wrdata ripple_a{$name_a}_b{$name_b}_10mhz.dat v(xdut.xstagea.vctla) v(xdut.xstagea.vctlb) v(xdut.xstageb.vctla) v(xdut.xstageb.vctlb) v(vdd)
     delete all
-    option sparse
   end
   destroy all
 end

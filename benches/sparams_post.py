@@ -25,6 +25,7 @@ def main(folder):
     # code step and mid-code phase at 60.5 GHz
     phase = rf.phase_by_code(networks, 60.5e9)
     rf.print_figure("max_step_deg", rf.largest_step(phase))
+    rf.print_figure("line_rms_deg", rf.line_deviation_rms(phase))
     rf.print_figure("phase_code32_deg", phase[32] - phase[0])
     steepest = fit_params.read_tap_file(TAP_TABLE)["steepest"]
     print(f"steepest code of the tap table: {steepest}", flush=True)

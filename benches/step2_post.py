@@ -156,8 +156,8 @@ def main(folder):
     settled = {}
     times = []
     errors = []
-    lsb_a = (curve_a[0][-1] - curve_a[0][0]) / (CODES - 1)
-    lsb_b = (curve_b[0][-1] - curve_b[0][0]) / (CODES - 1)
+    bound_a = step_post.half_steps(curve_a[0])
+    bound_b = step_post.half_steps(curve_b[0])
     ends = [load for _, load, _ in STATES[1:]] + [END]
     for (name, load, word), end in zip(STATES, ends):
         start = load + UPDATE_DELAY
@@ -173,7 +173,7 @@ def main(folder):
         miss_b = abs(control_b[tail].mean() - curve_b[0][code_b])
         print(f"word {word}: codes {code_a} and {code_b}, controls off by "
               f"{1e3 * miss_a:.3f} and {1e3 * miss_b:.3f} mV", flush=True)
-        errors.append(int(miss_a > lsb_a / 2 or miss_b > lsb_b / 2))
+        errors.append(int(miss_a > bound_a[code_a] or miss_b > bound_b[code_b]))
 
     rf.print_figure("settle_us", 1e6 * rf.worst_high(times))
     rf.print_figure("span_deg", abs(settled[126] - settled[0]))

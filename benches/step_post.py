@@ -47,6 +47,15 @@ def settle_and_hold(time, phase, start, end):
     return settle, tail, phase[tail].mean()
 
 
+def half_steps(controls):
+    """Half the control step from each code to its nearer neighbour, which the tap table sets."""
+    steps = np.abs(np.diff(np.asarray(controls, float)))
+    if steps.size < 1 or not np.all(np.isfinite(steps)) or np.any(steps == 0):
+        raise rf.MeasurementError("the control curve needs distinct finite codes")
+    nearer = np.minimum(np.append(steps, np.inf), np.insert(steps, 0, np.inf))
+    return nearer / 2
+
+
 def main(folder):
     print("reading the 64-code phase curve", flush=True)
     curve_controls, curve_phases = read_curve(folder)
@@ -78,7 +87,7 @@ def main(folder):
         if np.count_nonzero(tail) < 2:
             raise rf.MeasurementError(f"no samples at the end of code {code}")
         errors.append(abs(control[tail].mean() - curve_controls[code]))
-    lsb = (curve_controls[-1] - curve_controls[0]) / 63
+    bounds = half_steps(curve_controls)[[code for code, _ in SINGLE_BITS]]
     rf.print_figure("code_check_worst_mv", 1e3 * rf.worst_high(errors))
-    rf.print_figure("code_check_errors", int(np.count_nonzero(np.array(errors) > lsb / 2)))
+    rf.print_figure("code_check_errors", int(np.count_nonzero(np.array(errors) > bounds)))
 

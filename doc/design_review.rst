@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had the requirements and
      - Codes 0 and 63 alone can't show a bus from the controller to the DAC wired in reverse order.
      - blocks function
      - The step bench drives the DAC through the controller's gate netlist and also loads codes 1, 2, 4, 8, 16 and 32.
-     - ``step`` prints ``code_check_errors``, the codes whose settled control voltage misses the DC value by over half an LSB, held to zero by the project's row ``code_map``.
+     - ``step`` prints ``code_check_errors``, the codes whose settled control voltage misses the DC value by over half the step to the nearer neighbouring code, held to zero by the project's row ``code_map``.
    * - 13
      - At the fast corners the range at 64 GHz falls by about 4 deg for each fF at the varactor's RF node, so 2 fF of drawn gate wiring would take fast_cold from 87.3 to about 79 deg.
      - blocks steering after layout
@@ -101,7 +101,7 @@ The plan was reviewed before design work by readers who had the requirements and
      - Centring the C-V transition with VGB needs about 1.15 V, above the 1.08 V rail, and would not shrink the largest step between codes.
      - costs margin
      - VGB stays 1.00 V.
-     - ``sparams`` prints ``max_step_deg`` at 60.5 GHz, shown in the datasheet at each corner.
+     - ``sparams`` prints ``max_step_deg`` at 60.5 GHz, held by the row ``phase_step`` of finding 51.
    * - 19
      - CI never ran the hybrid, psrr, varactor and dac benches, because no row used them, so the covers of findings 2, 4 and 6 gated nothing.
      - covers gate nothing
@@ -322,3 +322,8 @@ The landed fencephase2, its benches and the model were read again for faults bet
      - costs model margin
      - fencephase2_model places the single-stage model twice on each stage's own file and cascades their S11, S21 and S22 with the interstage two-port. Each stage's S11 and S22 are compared at 60 GHz before the cascade uses them.
      - ``model`` rows ``model2_stage_reflections``, ``model2``, ``model2_vgb_low`` and ``model2_vgb_high`` over 127 states at every corner (at most 1.79 deg in the CI run at 3b894fa), and the check of fencephase2_ctrl's logic bench around the model (no reversal over P = 0 to 126, P = 127 equal to 126).
+   * - 51
+     - The phase against code is S-shaped, so the largest step between codes was 3.3 to 5.0 deg for fencephase and 4.35 to 6.61 deg over fencephase2's 127 states at 60.5 GHz. The C-V transition moves from 0.52 V (slow_cold) to 0.67 V (fast_hot), so a table made linear at typical would give 14 deg steps at fast_hot. The buffer's offset moved the control voltage by 9.3 mV sigma over the ten mismatch samples, 3.8 deg at the steepest code.
+     - beyond the specification: accuracy for beam steering without calibration
+     - The string keeps equal rppd units in one row, 448 of them, and its 64 taps sit at unit boundaries chosen by ``spice/fp_dac_taps.txt``. ``benches/dac_taps.py`` places them from the sparams and cascade runs at the five corners so that no curve of either product steps by more than its row allows. The schematic (``xschem/fp_dac_sch.py``), the layout script, the model and the tests read the table. Rounding the taps to whole units needed about 450 units rather than the 120 to 200 of the first estimate (``doc/notes/dac_tap_rounding.md``). The buffer's input pair and nMOS mirror have four times their gate area, which halves their share of the offset (``doc/notes/buffer_offset_area.md``).
+     - Own rows ``phase_step`` (at most 3 deg, every corner), ``cascade_phase_step`` (at most 4 deg, every corner) and ``phase_spread_mismatch`` (sigma at most 2 deg over the ten mismatch samples at typical, code 37). The ``dac`` bench lists every code's voltage against the table.

@@ -24,88 +24,89 @@ proc vwire {layer x y1 y2} { rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15
 set mos {nf 1 viasrc 0 viadrn 0 viagate 0 doports 0}
 array set kind [list \
     punit [list sg13g2::sg13_lv_pmos [concat $mos w 4 l 1 botc 0] -1.15 -2.405] \
-    ptop  [list sg13g2::sg13_lv_pmos [concat $mos w 5 l 0.5 botc 0] -0.9 -2.905] \
-    pbot  [list sg13g2::sg13_lv_pmos [concat $mos w 5 l 0.5 topc 0 botc 1] -0.9 -2.775] \
-    nhalf [list sg13g2::sg13_lv_nmos [concat $mos w 2 l 1 botc 0] -0.84 -1.275] \
+    ptop  [list sg13g2::sg13_lv_pmos [concat $mos w 10 l 1 botc 0] -1.15 -5.405] \
+    pbot  [list sg13g2::sg13_lv_pmos [concat $mos w 10 l 1 topc 0 botc 1] -1.15 -5.275] \
+    nhalf [list sg13g2::sg13_lv_nmos [concat $mos w 4 l 2 botc 0] -1.34 -2.275] \
     nout  [list sg13g2::sg13_lv_nmos [concat $mos w 16 l 1 botc 0] -0.84 -8.275] \
     rdiv  [list sg13g2::rppd {w 0.5 l 19 guard 0 bar 0 doports 0} -0.25 -9.93] \
-    rnull [list sg13g2::rppd {w 0.5 l 2 guard 0 bar 0 doports 0} -0.25 -1.43] \
+    rnull [list sg13g2::rppd {w 0.5 l 8 guard 0 bar 0 doports 0} -0.25 -4.43] \
     cmim  [list sg13g2::cap_cmim {w 16 l 16 doports 0} -8.6 -8.6] \
 ]
 
 # Tie the substrate along the bottom
-set right 48.6
+set right 54.6
 tap psd psc 0.3 0.3 $right 0.9
 
 # Draw the nMOS mirror in common centroid: dummy, MN1, MN2, MN2, MN1, dummy
-set yn 3.5
-set xn {1.2 3.2 5.2 7.2 9.2 11.2}
-set yn_a [expr {$yn - 0.5}]
-set yn_x [expr {$yn + 0.3}]
+set yn 4.5
+set xn {1.7 4.7 7.7 10.7 13.7 16.7}
+set yn_a [expr {$yn - 1.0}]
+set yn_x [expr {$yn + 0.6}]
 lassign $xn xd0 xmn1a xmn2a xmn2b xmn1b xd1
 foreach x $xn name {DN0 MN1a MN2a MN2b MN1b DN1} {
     place $name nhalf $x $yn
-    rect metal1 [expr {$x + 0.56}] 0.6 [expr {$x + 0.82}] [expr {$yn - 0.9}]
+    rect metal1 [expr {$x + 1.06}] 0.6 [expr {$x + 1.32}] [expr {$yn - 1.9}]
 }
 
 # Short the dummies to VSS
 foreach x [list $xd0 $xd1] {
-    rect metal1 [expr {$x - 0.82}] [expr {$yn + 0.7}] [expr {$x + 0.82}] [expr {$yn + 1.205}]
+    rect metal1 [expr {$x - 1.32}] [expr {$yn + 1.6}] [expr {$x + 1.32}] [expr {$yn + 2.205}]
 }
 
 # Join the four gates to both MN1 drains
-rect metal1 [expr {$xmn1a - 0.82}] [expr {$yn + 1.045}] [expr {$xmn1b + 0.48}] [expr {$yn + 1.35}]
+rect metal1 [expr {$xmn1a - 1.32}] [expr {$yn + 2.045}] [expr {$xmn1b + 0.98}] [expr {$yn + 2.35}]
 foreach x [list $xmn1a $xmn1b] {
-    rect metal1 [expr {$x - 0.82}] [expr {$yn + 0.7}] [expr {$x - 0.56}] [expr {$yn + 1.35}]
-    via1 [expr {$x - 0.69}] $yn_a
+    rect metal1 [expr {$x - 1.32}] [expr {$yn + 1.6}] [expr {$x - 1.06}] [expr {$yn + 2.35}]
+    via1 [expr {$x - 1.19}] $yn_a
 }
 foreach x [list $xmn2a $xmn2b] {
-    via1 [expr {$x - 0.69}] $yn_x
+    via1 [expr {$x - 1.19}] $yn_x
 }
 
 # Draw the input pair in common centroid: dummy, M1, M2, M2, M1, dummy
 # M1 fingers take the gate at the top (INP), M2 fingers at the bottom (FB),
-# so that both buses stay on Metal1.
-set yi 6.5
-set xi {2.2 4.0 5.8 7.6 9.4 11.2}
-set yi_tail 7.4
-set yi_x 9.0
-set yi_a 10.6
-rect nwell 0.2 [expr {$yi - 0.5}] 12.2 [expr {$yi + 5.7}]
-tap nsd nsc 0.5 $yi 0.9 [expr {$yi + 5.0}]
+# so that both buses stay on Metal1. The row sits 3.1 um above the mirror row,
+# which keeps the long FB bus 0.22 um (M1.e) from the mirror's gate bar.
+set yi 7.6
+set xi {2.45 4.75 7.05 9.35 11.65 13.95}
+set yi_tail [expr {$yi + 0.9}]
+set yi_x [expr {$yi + 4.5}]
+set yi_a [expr {$yi + 8.1}]
+rect nwell 0.2 [expr {$yi - 0.5}] 15.2 [expr {$yi + 10.7}]
+tap nsd nsc 0.5 $yi 0.9 [expr {$yi + 10.0}]
 via1 0.7 $yi_tail
 foreach x $xi name {DI0 M1a M2a M2b M1b DI1} type {ptop ptop pbot pbot ptop ptop} {
     if {$type eq "ptop"} {
-        place $name $type $x [expr {$yi + 2.595}]
+        place $name $type $x [expr {$yi + 5.095}]
     } else {
-        place $name $type $x [expr {$yi + 2.405}]
+        place $name $type $x [expr {$yi + 4.905}]
     }
-    via1 [expr {$x + 0.44}] $yi_tail
+    via1 [expr {$x + 0.69}] $yi_tail
 }
 lassign $xi xd0 xm1a xm2a xm2b xm1b xd1
 
 # Tie the dummies to TAIL
 foreach x [list $xd0 $xd1] {
-    rect metal1 [expr {$x - 0.57}] [expr {$yi + 4.8}] [expr {$x + 0.57}] [expr {$yi + 5.3}]
+    rect metal1 [expr {$x - 0.82}] [expr {$yi + 9.8}] [expr {$x + 0.82}] [expr {$yi + 10.3}]
 }
 
 # Connect drains and gates
-via1 [expr {$xm1a - 0.44}] $yi_x
-via1 [expr {$xm1b - 0.44}] $yi_x
-via1 [expr {$xm2a - 0.44}] $yi_a
-via1 [expr {$xm2b - 0.44}] $yi_a
-hwire metal2 0.55 [expr {$xd1 + 0.59}] $yi_tail
-hwire metal2 [expr {$xm1a - 0.59}] 9.55 $yi_x
-hwire metal2 [expr {$xm2a - 0.59}] 10.45 $yi_a
-set inp_bus [list [expr {$xm1a - 0.23}] [expr {$yi + 5.14}] [expr {$xm1b + 0.23}] [expr {$yi + 5.44}]]
+set xx 12.0
+set xa 13.2
+via1 [expr {$xm1a - 0.69}] $yi_x
+via1 [expr {$xm1b - 0.69}] $yi_x
+via1 [expr {$xm2a - 0.69}] $yi_a
+via1 [expr {$xm2b - 0.69}] $yi_a
+hwire metal2 0.55 [expr {$xd1 + 0.84}] $yi_tail
+hwire metal2 [expr {$xm1a - 0.84}] [expr {$xx + 0.15}] $yi_x
+hwire metal2 [expr {$xm2a - 0.84}] [expr {$xa + 0.15}] $yi_a
+set inp_bus [list [expr {$xm1a - 0.48}] [expr {$yi + 10.14}] [expr {$xm1b + 0.48}] [expr {$yi + 10.44}]]
 rect metal1 {*}$inp_bus
-rect metal1 [expr {$xm2a - 0.23}] [expr {$yi - 0.44}] 12.2 [expr {$yi - 0.14}]
+rect metal1 [expr {$xm2a - 0.48}] [expr {$yi - 0.44}] 15.2 [expr {$yi - 0.14}]
 
 # Run X and A between the pair and the mirror
-set xx 9.4
-set xa 10.3
-hwire metal2 [expr {$xmn2a - 0.84}] [expr {$xx + 0.15}] $yn_x
-hwire metal2 [expr {$xmn1a - 0.84}] [expr {$xa + 0.15}] $yn_a
+hwire metal2 [expr {$xmn2a - 1.34}] [expr {$xx + 0.15}] $yn_x
+hwire metal2 [expr {$xmn1a - 1.34}] [expr {$xa + 0.15}] $yn_a
 via2 $xx $yn_x
 via2 $xx $yi_x
 via2 $xa $yn_a
@@ -113,7 +114,7 @@ via2 $xa $yi_a
 vwire metal3 $xa [expr {$yn_a - 0.15}] [expr {$yi_a + 0.15}]
 
 # Draw the output device MN3
-set xm 13.5
+set xm 19.5
 set ym 9.5
 place MN3 nout $xm $ym
 rect metal1 [expr {$xm + 0.56}] 0.6 [expr {$xm + 0.82}] [expr {$ym - 7.9}]
@@ -126,27 +127,27 @@ via2 $xm $yx
 vwire metal3 $xx [expr {$yn_x - 0.15}] [expr {$yx + 0.15}]
 
 # Place RZ and CC beside MN3
-set xz 15.6
-set yz 15.5
-set xc 25.2
+set xz 21.6
+set yz 12.5
+set xc 31.2
 set yc 10.5
 place RZ rnull $xz $yz
 place CC cmim $xc $yc
 
 # Route X to the top of RZ
 hwire metal3 [expr {$xx - 0.15}] [expr {$xz + 0.15}] $yx
-vwire metal3 $xz [expr {$yz + 1.1}] [expr {$yx + 0.15}]
-via2 $xz [expr {$yz + 1.24}]
+vwire metal3 $xz [expr {$yz + 4.1}] [expr {$yx + 0.15}]
+via2 $xz [expr {$yz + 4.24}]
 
 # Stack Z from the foot of RZ up to the bottom plate
-set yzb [expr {$yz - 1.24}]
+set yzb [expr {$yz - 4.24}]
 via2 $xz $yzb
 via3 $xz $yzb
 via4 $xz $yzb
 rect metal5 [expr {$xz - 0.2}] [expr {$yzb - 0.3}] [expr {$xc - 8.0}] [expr {$yzb + 0.3}]
 
 # Bring the top plate down through TopVia1 to the OUT trunk
-set xo 34.6
+set xo 40.6
 rect metal6 [expr {$xc + 7.0}] [expr {$yc - 0.82}] [expr {$xo + 0.82}] [expr {$yc + 0.82}]
 rect metal5 [expr {$xo - 0.45}] [expr {$yc - 0.45}] [expr {$xo + 0.45}] [expr {$yc + 0.45}]
 rect via5 [expr {$xo - 0.31}] [expr {$yc - 0.31}] [expr {$xo + 0.31}] [expr {$yc + 0.31}]
@@ -161,7 +162,7 @@ via2 $xo 2.2
 # Draw the divider in common centroid: dummy, T, B, T, T, B, T, dummy
 set yr 11.6
 set xr {}
-for {set j 0} {$j < 8} {incr j} { lappend xr [expr {38.4 + 1.4 * $j}] }
+for {set j 0} {$j < 8} {incr j} { lappend xr [expr {44.4 + 1.4 * $j}] }
 foreach x $xr name {DR0 RT3 RB0 RT2 RT1 RB1 RT0 DR1} {
     place $name rdiv $x $yr
 }
@@ -214,13 +215,15 @@ via2 [lindex $xr 1] $ybot
 # Return FB from the tap to the M2 gates
 set yfb [expr {$yi - 0.29}]
 set xfb [expr {([lindex $xr 5] + [lindex $xr 6]) / 2.0}]
-via1 12.05 $yfb
-hwire metal2 11.9 [expr {$xfb + 0.15}] $yfb
+via1 15.05 $yfb
+hwire metal2 14.9 [expr {$xfb + 0.15}] $yfb
 vwire metal2 $xfb [expr {$ybot - 0.15}] [expr {$yfb + 0.15}]
 via1 $xfb $ybot
 
 # Draw the pMOS mirror row: dummy, 16 units of MB, MT and MO, dummy
-set yp 23.0
+# Its VDD well stays 1.9 um above the TAIL well of the pair, over the 1.8 um
+# that NW.b1 asks between wells of different nets.
+set yp 23.6
 set xp0 1.4
 set pitch 2.0
 set order {D O O T O O T O B B O T O O T O O D}

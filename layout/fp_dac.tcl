@@ -22,37 +22,90 @@ proc tap {diff cont x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Read the tap table
+set table_path ../../spice/fp_dac_taps.txt
+set table [open $table_path]
+while {[gets $table line] >= 0} {
+    set words [regexp -all -inline {\S+} [lindex [split $line "#"] 0]]
+    switch -- [lindex $words 0] {
+        "" - steepest {}
+        units { set units [lindex $words 1] }
+        unit { lassign [lrange $words 1 2] width length }
+        default { set tap_of([lindex $words 0]) [lindex $words 1] }
+    }
+}
+close $table
+set taps {}
+for {set code 0} {$code < 64} {incr code} {
+    if {![info exists tap_of($code)]} { error "$table_path gives no tap for code $code" }
+    lappend taps $tap_of($code)
+}
+puts "fp_dac: $units units of $width x $length um, taps [lindex $taps 0] to [lindex $taps end]"
+
 # List the generators, each with its origin's offset from the corner of its paint
-# MOS origins sit at the middle of the bottom diffusion edge, the rppd origin at
-# the middle of the bottom poly edge.
+# MOS origins sit at the middle of the bottom diffusion edge.
 set mos {nf 1 viasrc 0 viadrn 0 viagate 0 doports 0}
 array set kind [list \
     top   [list sg13g2::sg13_lv_nmos [concat $mos w 0.3 l 0.13 topc 1 botc 0] -0.405 -0.18] \
     bot   [list sg13g2::sg13_lv_nmos [concat $mos w 0.3 l 0.13 topc 0 botc 1] -0.405 -0.37] \
     ninv  [list sg13g2::sg13_lv_nmos [concat $mos w 0.5 l 0.13 topc 1 botc 0] -0.405 -0.18] \
     pinv  [list sg13g2::sg13_lv_pmos [concat $mos w 1 l 0.13 topc 1 botc 0] -0.715 -0.31] \
-    unit  [list sg13g2::rppd {w 1 l 1.5 guard 0 bar 0 doports 0} -0.5 0] \
     cmim  [list sg13g2::cap_cmim {w 25 l 25 doports 0} 0 0] \
 ]
 
-# Set the grid: string pitch, switch rows and the inverter column
-# A 2 um string pitch keeps the SalBlock of adjacent units 0.6 um apart,
-# because Sal.b asks 0.42 um and the units are 1.4 um wide in SalBlock.
-set pitch 2.0
+# Set the string pitch
+# The units are painted as one poly row with a contact head between
+# neighbours, rather than placed as rppd cells, because every cell brings
+# two heads of its own and 0.52 um of space, which about doubles the row.
+# Each Cont must sit exactly 0.20 um from the SalBlock (Rppd.c), so a shared
+# head is 0.56 um and an end head 0.43 um long.
+set head 0.56
+set pitch [expr {$length + $head}]
+
+# Set the grid: switch rows, leaf spacing and the inverter column
 set row_pitch 2.6
+set leaf_spacing 2.0
+set track_pitch 0.6
 set y5 3.0
 set y0 [expr {$y5 + 5 * $row_pitch}]
-set yr [expr {$y0 + 2.8}]
 set xn -0.5
 set xp [expr {$xn - 1.8}]
 set x_left [expr {$xp - 2.0}]
-set x_string [expr {65 * $pitch}]
-set xo [expr {$x_string + 2.0}]
-set xc [expr {$xo + 1.5}]
 proc row_y {level} {
     global y5 row_pitch
     expr {$y5 + (5 - $level) * $row_pitch}
 }
+
+# Place each leaf under its tap's head, pushed right where taps crowd
+# Head h sits h pitches right of the first dummy's outer head, so S[j] is head j + 1.
+set last_leaf -1e9
+set run 0
+set tracks 0
+foreach tap $taps {
+    set x_tap [expr {($tap + 1) * $pitch}]
+    set x_leaf [expr {max($x_tap, $last_leaf + $leaf_spacing)}]
+    if {$x_leaf > $x_tap + 0.001} {
+        lappend leaf_track $run
+        incr run
+        set tracks [expr {max($tracks, $run)}]
+    } else {
+        lappend leaf_track -1
+        set run 0
+    }
+    lappend tap_x $x_tap
+    lappend leaf_x $x_leaf
+    set last_leaf $x_leaf
+}
+if {$tracks > 0} { puts "fp_dac: taps closer than $leaf_spacing um, $tracks jog tracks" }
+
+# Set the string row above the leaves, raised by any jog tracks
+set y_string [expr {$y0 + 2.8 + $tracks * $track_pitch}]
+set y_string_top [expr {$y_string + $width}]
+set y_head_via [expr {$y_string + 0.25}]
+set last_head [expr {$units + 2}]
+set x_string [expr {max($last_head * $pitch + 0.15, $last_leaf + 1.0)}]
+set xo [expr {$x_string + 2.0}]
+set xc [expr {$xo + 1.5}]
 
 # Tie the substrate above and below the switch tree
 set vss_low [list $x_left [expr {$y5 - 2.3}] [expr {$x_string + 0.6}] [expr {$y5 - 1.7}]]
@@ -65,37 +118,38 @@ set vss_pin [list $x_left [expr {$y5 - 2.7}] [expr {$x_left + 2.0}] [expr {$y5 -
 rect metal1 {*}$vss_pin
 set y_vss [expr {$y0 + 1.8}]
 
-# Draw the string: dummy, RU[0] to RU[63], dummy
-for {set u 0} {$u < 66} {incr u} {
-    set x [expr {$u * $pitch}]
-    if {$u == 0 || $u == 65} {
-        place RD$u unit $x $yr
-        stub $x [expr {$y_vss - 0.15}] [expr {$yr + 2.355}]
-        cut1 $x $y_vss
-    } else {
-        place RU[expr {$u - 1}] unit $x $yr
+# Draw the string: dummy, RU[0] to RU[units - 1], dummy
+for {set h 0} {$h <= $last_head} {incr h} {
+    set x [expr {$h * $pitch}]
+    set x1 [expr {$h == 0 ? $x - 0.15 : $x - $head / 2}]
+    set x2 [expr {$h == $last_head ? $x + 0.15 : $x + $head / 2}]
+    rect poly $x1 $y_string $x2 $y_string_top
+    rect metal1 [expr {$x - 0.145}] [expr {$y_string + 0.02}] [expr {$x + 0.145}] [expr {$y_string_top - 0.02}]
+    rect pc [expr {$x - 0.08}] [expr {$y_string + 0.07}] [expr {$x + 0.08}] [expr {$y_string_top - 0.07}]
+    if {$h < $last_head} {
+        rect ppolyres [expr {$x + $head / 2}] $y_string [expr {$x + $pitch - $head / 2}] $y_string_top
     }
 }
 
-# Join the units at alternate ends, so that tap k lies in the gap after unit k
-# Odd taps join the bottom pads and even taps the top pads.
-set pad_low [list [expr {$yr + 0.005}] [expr {$yr + 0.375}]]
-set pad_high [list [expr {$yr + 1.985}] [expr {$yr + 2.355}]]
-for {set tap 1} {$tap < 64} {incr tap} {
-    if {$tap % 2} { lassign $pad_low y1 y2 } else { lassign $pad_high y1 y2 }
-    rect metal2 [expr {$tap * $pitch - 0.43}] $y1 [expr {($tap + 1) * $pitch + 0.43}] $y2
+# Short each dummy across its heads, onto VREFL and VREFH
+foreach h [list 0 [expr {$units + 1}]] {
+    set x [expr {$h * $pitch}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y_string + 0.02}] [expr {$x + $pitch + 0.145}] [expr {$y_string_top - 0.02}]
 }
-lassign $pad_high y1 y2
-rect metal2 [expr {0.5 * $pitch - 0.1}] $y1 [expr {$pitch + 0.43}] $y2
-set vrefl_pin [list [expr {$pitch - 0.4}] [expr {$yr + 2.0}] [expr {$pitch + 0.4}] [expr {$yr + 2.9}]]
-set vrefh_pin [list [expr {64 * $pitch - 0.4}] [expr {$yr + 2.0}] [expr {64 * $pitch + 0.4}] [expr {$yr + 2.9}]]
-rect metal2 {*}$vrefl_pin
-rect metal2 {*}$vrefh_pin
 
-# Center the switches, level 0 under the taps and each higher level between its pair
-for {set i 0} {$i < 64} {incr i} {
-    set x [expr {($i + 0.5) * $pitch}]
+# Bring VREFL and VREFH up on Metal2 pads above their heads
+foreach {name h} [list VREFL 1 VREFH [expr {$units + 1}]] {
+    set x [expr {$h * $pitch}]
+    cut1 $x $y_head_via
+    rect metal2 [expr {$x - 0.4}] [expr {$y_head_via - 0.145}] [expr {$x + 0.4}] [expr {$y_string_top + 0.9}]
+    set ref_pin($name) [list [expr {$x - 0.4}] [expr {$y_string_top + 0.05}] [expr {$x + 0.4}] [expr {$y_string_top + 0.9}]]
+}
+
+# Center the switches, level 0 on the leaf columns and each higher level between its pair
+set i 0
+foreach x $leaf_x {
     if {$i % 2} { lappend center(0) [expr {$x - 0.255}] } else { lappend center(0) [expr {$x + 0.255}] }
+    incr i
 }
 for {set level 1} {$level < 6} {incr level} {
     set center($level) {}
@@ -132,15 +186,22 @@ for {set level 0} {$level < 6} {incr level} {
         cut1 $up $y_via
         cut1 $down $y_via
 
-        # Run the upper strip to its tap or to the node above
+        # Run the upper strip to the node above, or for a leaf to its tap
         if {$level > 0} {
-            set y_top [expr {$y + 1.6}]
-        } elseif {$count % 2} {
-            set y_top [expr {$yr + 0.19}]
+            stub $up [expr {$y_via - 0.145}] [expr {$y + 1.6}]
         } else {
-            set y_top [expr {$yr + 2.17}]
+            set x_tap [lindex $tap_x $count]
+            set track [lindex $leaf_track $count]
+            if {$track < 0} {
+                stub $up [expr {$y_via - 0.145}] [expr {$y_head_via + 0.145}]
+            } else {
+                set y_track [expr {$y + 1.2 + $track * $track_pitch}]
+                stub $up [expr {$y_via - 0.145}] [expr {$y_track + 0.15}]
+                rect metal2 [expr {$x_tap - 0.1}] [expr {$y_track - 0.15}] [expr {$up + 0.1}] [expr {$y_track + 0.15}]
+                stub $x_tap [expr {$y_track - 0.15}] [expr {$y_head_via + 0.145}]
+            }
+            cut1 $x_tap $y_head_via
         }
-        stub $up [expr {$y_via - 0.145}] $y_top
 
         # Run the lower strip down to the node below
         stub $down [expr {$y - 1.3}] [expr {$y_via + 0.145}]
@@ -177,13 +238,11 @@ for {set level 0} {$level < 6} {incr level} {
     rect metal1 [expr {$xp + 0.125}] [expr {$y - 0.8}] $x_end [expr {$y - 0.5}]
 }
 
-# Tie the inverter sources to VSS on one Metal2 column
+# Tie the inverter sources to both tap strips on one Metal2 column
 set x_vss [expr {$xn + 0.255}]
 stub $x_vss [expr {$y5 - 2.15}] [expr {$y_vss + 0.15}]
 cut1 $x_vss [expr {$y5 - 2.0}]
-
-# Meet the first dummy's tie, which already holds the upper cut
-rect metal2 [expr {$x_vss - 0.1}] [expr {$y_vss - 0.15}] 0.15 [expr {$y_vss + 0.15}]
+cut1 $x_vss $y_vss
 
 # Run OUT along the bottom channel to the capacitor
 set y_out [expr {$y5 - 1.15}]
@@ -215,8 +274,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin VDD metal1 {*}$vdd_tap
 pin VSS metal1 {*}$vss_pin
-pin VREFH metal2 {*}$vrefh_pin
-pin VREFL metal2 {*}$vrefl_pin
+pin VREFH metal2 {*}$ref_pin(VREFH)
+pin VREFL metal2 {*}$ref_pin(VREFL)
 for {set level 0} {$level < 6} {incr level} {
     lassign $rail_d($level) x1 y1 x2 y2
     pin D$level metal1 [expr {$xp + 0.4}] $y1 [expr {$xn - 0.4}] $y2

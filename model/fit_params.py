@@ -121,7 +121,7 @@ def read_tap_file(path):
     """The tap table's string units, units below each code's tap and steepest code."""
     if not os.path.isfile(path):
         raise FitError(f"missing tap table {path}")
-    units, steepest, taps = None, None, {}
+    units, unit, steepest, taps = None, None, None, {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split("#")[0].split()
@@ -129,20 +129,25 @@ def read_tap_file(path):
                 continue
             if len(words) == 2 and words[0] == "units" and units is None and words[1].isdigit():
                 units = int(words[1])
+            elif len(words) == 3 and words[0] == "unit" and unit is None:
+                try:
+                    unit = (float(words[1]), float(words[2]))
+                except ValueError:
+                    raise FitError(f"{path}:{number}: garbled unit line: {line.strip()}")
             elif len(words) == 2 and words[0] == "steepest" and steepest is None and words[1].isdigit():
                 steepest = int(words[1])
             elif len(words) == 2 and all(word.isdigit() for word in words) and int(words[0]) not in taps:
                 taps[int(words[0])] = int(words[1])
             else:
                 raise FitError(f"{path}:{number}: garbled or repeated line: {line.strip()}")
-    if units is None or steepest is None or sorted(taps) != list(range(CODES)):
-        raise FitError(f"{path} needs a units line, a steepest line and one tap for each of the {CODES} codes")
+    if units is None or unit is None or steepest is None or sorted(taps) != list(range(CODES)):
+        raise FitError(f"{path} needs units, unit and steepest lines and one tap for each of the {CODES} codes")
     table = np.array([taps[code] for code in range(CODES)])
     if table[0] < 0 or table[-1] >= units or np.any(np.diff(table) <= 0):
         raise FitError(f"{path}: the taps must rise through the string's {units} units")
     if not 0 < steepest < CODES:
         raise FitError(f"{path}: steepest code {steepest} is outside 1 to {CODES - 1}")
-    return {"units": units, "taps": table, "steepest": steepest}
+    return {"units": units, "unit": unit, "taps": table, "steepest": steepest}
 
 
 def read_taps(path):

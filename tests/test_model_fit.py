@@ -74,22 +74,32 @@ def test_control_fit_fails_on_bad_input():
 
 
 def test_tap_table_of_the_drawn_string():
-    units, taps = fit.read_taps(fit.os.path.join(fit.os.path.dirname(fit.__file__), "..", "spice",
-                                                 "fp_dac_taps.txt"))
-    assert units == 64 and list(taps) == list(range(64))
+    table = fit.read_tap_file(fit.os.path.join(fit.os.path.dirname(fit.__file__), "..", "spice",
+                                               "fp_dac_taps.txt"))
+    print(f"{table['units']} units, taps {table['taps'][0]} to {table['taps'][-1]}")
+    assert table["taps"][0] == 0 and table["taps"][-1] < table["units"]
+    assert np.all(np.diff(table["taps"]) > 0) and 0 < table["steepest"] < 64
 
 
 def test_tap_table_fails_on_a_missing_or_garbled_file(tmp_path):
-    lines = ["units 64"] + [f"{code} {code}" for code in range(64)]
+    lines = ["units 70", "unit 3 0.5", "steepest 37"] + [f"{code} {code}" for code in range(64)]
+    path = tmp_path / "good.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert fit.read_tap_file(path)["unit"] == (3.0, 0.5)
     cases = {
         "missing_code": lines[:-1],
         "repeated_code": lines + ["5 5"],
-        "falling": lines[:10] + ["9 3"] + lines[11:],
-        "past_the_string": lines[:-1] + ["63 64"],
-        "garbled": lines[:5] + ["4 four"] + lines[6:],
+        "falling": lines[:12] + ["9 3"] + lines[13:],
+        "past_the_string": lines[:-1] + ["63 70"],
+        "garbled": lines[:7] + ["4 four"] + lines[8:],
         "no_units": lines[1:],
+        "no_unit_size": lines[:1] + lines[2:],
+        "garbled_unit_size": lines[:1] + ["unit 3 wide"] + lines[2:],
+        "no_steepest": lines[:2] + lines[3:],
+        "steepest_past_the_codes": lines[:2] + ["steepest 64"] + lines[3:],
     }
     for name, content in cases.items():
+        print(f"garbled table: {name}")
         path = tmp_path / f"{name}.txt"
         path.write_text("\n".join(content) + "\n")
         with pytest.raises(fit.FitError):

@@ -186,3 +186,11 @@ def test_phase_of_control_inside_and_beyond_the_curve():
 def test_phase_of_control_rejects_a_folded_curve():
     with pytest.raises(rf.MeasurementError):
         step_post.phase_of_control(np.array([0.4]), np.array([0.3, 0.6, 0.5]), np.array([0, 1, 2]))
+
+
+def test_half_steps_take_the_nearer_neighbour():
+    print("control curve with a narrow gap between codes 1 and 2")
+    bounds = step_post.half_steps([0.3, 0.31, 0.312, 0.33])
+    assert np.allclose(bounds, [0.005, 0.001, 0.001, 0.009])
+    with pytest.raises(rf.MeasurementError):
+        step_post.half_steps([0.3, 0.3, 0.31])

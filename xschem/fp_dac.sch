@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {fp_dac} -400 -300 0 0 0.5 0.5 {}
-T {Code k selects tap k, so OUT = VREFL + k (VREFH - VREFL)/64. Tap 0 is VREFL itself, and the top resistor to VREFH is never tapped.} -400 120 0 0 0.2 0.2 {}
+T {Code k selects tap k, units(k) units above VREFL, so OUT = VREFL + units(k) (VREFH - VREFL)/448. Tap 0 is VREFL itself, and the units above tap 63 are never tapped.} -400 120 0 0 0.2 0.2 {}
 T {Every on switch carries the logic rail on its gate, so supply ripple couples into the string through the gate capacitance.} -400 140 0 0 0.2 0.2 {}
 T {The low string impedance and the narrow switches keep that ripple at OUT near -59 dB at 1 MHz.} -400 160 0 0 0.2 0.2 {}
-T {456 ohm units, 29 k string, 8.2 uW charged at 1.2 V; a longer unit raises the coupled ripple} 30 -10 0 0 0.2 0.2 {}
+T {67 ohm units, 29.8 k string; the taps follow spice/fp_dac_taps.txt} 30 -10 0 0 0.2 0.2 {}
 T {narrow switches, 0.78 V gate drive or more at 1.08 V; only a PMOS gate loads OUT} 360 -10 0 0 0.2 0.2 {}
 T {bit 1} 660 190 0 0 0.2 0.2 {}
 T {bit 2} 960 -10 0 0 0.2 0.2 {}
@@ -29,11 +29,11 @@ C {iopin.sym} -400 10 0 0 {name=p8 lab=D3}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=D4}
 C {iopin.sym} -400 70 0 0 {name=p10 lab=D5}
 C {iopin.sym} -400 100 0 0 {name=p11 lab=OUT}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RU[63:0] w=1e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=p12 lab=VREFH,T[63:1]}
-C {lab_pin.sym} 0 30 0 0 {name=p13 lab=T[63:1],VREFL}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RU[447:0] w=3e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=p12 lab=VREFH,S[447:1]}
+C {lab_pin.sym} 0 30 0 0 {name=p13 lab=S[447:1],VREFL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MS0[63:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=p14 lab=T[63],T[62],T[61],T[60],T[59],T[58],T[57],T[56],T[55],T[54],T[53],T[52],T[51],T[50],T[49],T[48],T[47],T[46],T[45],T[44],T[43],T[42],T[41],T[40],T[39],T[38],T[37],T[36],T[35],T[34],T[33],T[32],T[31],T[30],T[29],T[28],T[27],T[26],T[25],T[24],T[23],T[22],T[21],T[20],T[19],T[18],T[17],T[16],T[15],T[14],T[13],T[12],T[11],T[10],T[9],T[8],T[7],T[6],T[5],T[4],T[3],T[2],T[1],VREFL}
+C {lab_pin.sym} 320 -30 0 1 {name=p14 lab=S[441],S[395],S[377],S[365],S[356],S[348],S[341],S[335],S[329],S[324],S[319],S[314],S[309],S[304],S[299],S[294],S[289],S[285],S[281],S[277],S[273],S[269],S[265],S[261],S[257],S[253],S[249],S[245],S[241],S[236],S[231],S[226],S[221],S[216],S[212],S[208],S[204],S[200],S[196],S[192],S[188],S[184],S[180],S[176],S[172],S[168],S[164],S[159],S[154],S[149],S[144],S[139],S[133],S[127],S[120],S[113],S[105],S[97],S[88],S[77],S[64],S[48],S[28],VREFL}
 C {lab_pin.sym} 280 0 0 0 {name=p15 lab=D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B,D0,D0B}
 C {lab_pin.sym} 320 30 0 1 {name=p16 lab=N1[31],N1[31],N1[30],N1[30],N1[29],N1[29],N1[28],N1[28],N1[27],N1[27],N1[26],N1[26],N1[25],N1[25],N1[24],N1[24],N1[23],N1[23],N1[22],N1[22],N1[21],N1[21],N1[20],N1[20],N1[19],N1[19],N1[18],N1[18],N1[17],N1[17],N1[16],N1[16],N1[15],N1[15],N1[14],N1[14],N1[13],N1[13],N1[12],N1[12],N1[11],N1[11],N1[10],N1[10],N1[9],N1[9],N1[8],N1[8],N1[7],N1[7],N1[6],N1[6],N1[5],N1[5],N1[4],N1[4],N1[3],N1[3],N1[2],N1[2],N1[1],N1[1],N1[0],N1[0]}
 C {lab_pin.sym} 320 0 0 1 {name=p17 lab=VSS}

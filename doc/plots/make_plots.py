@@ -108,6 +108,31 @@ def cascade(folders, output):
            "fencephase2, stages on the extracted core, cascaded (cascade bench)", output)
 
 
+def accuracy(spec, output):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), sharex="col")
+    for corner in CORNERS:
+        single = rf.phase_by_code(rf.read_code_sweep(os.path.join(spec, "sparams", corner)), 60.5e9)
+        double = rf.phase_by_code(cascade_states(os.path.join(spec, "cascade", corner)), 60.5e9)
+        for column, phase in enumerate((single, double)):
+            phase = np.abs(phase - phase[0])
+            axes[0, column].plot(np.arange(phase.size), phase, label=corner)
+            axes[1, column].plot(np.arange(1, phase.size), np.diff(phase), label=corner)
+    for column, (name, limit, xlabel) in enumerate((("fencephase", 3, "code"),
+                                                    ("fencephase2", 4, "phase word P"))):
+        axes[1, column].axhline(limit, color="black", linewidth=0.8)
+        axes[0, column].set_title(f"{name}, 60.5 GHz", fontsize=9)
+        axes[1, column].set_xlabel(xlabel)
+        for row in axes[:, column]:
+            row.grid(True)
+    axes[0, 0].set_ylabel("relative phase (deg)")
+    axes[1, 0].set_ylabel("step from the code below (deg)")
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle("tap table of spice/fp_dac_taps.txt, extracted core (sparams and cascade benches)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}")
+
+
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 if __name__ == "__main__":
@@ -122,5 +147,6 @@ if __name__ == "__main__":
               os.path.join(here, "model.png"))
         cascade([(corner, os.path.join(spec, "cascade", corner)) for corner in CORNERS],
                 os.path.join(here, "cascade_phase_loss.png"))
+        accuracy(spec, os.path.join(here, "phase_accuracy.png"))
     except (rf.MeasurementError, OSError) as error:
         sys.exit(f"make_plots: {error}")
