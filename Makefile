@@ -36,7 +36,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) spic
 build/xschem/fp_dac.spice build/layout/fp_dac.gds: spice/fp_dac_taps.txt
 
 # draw the core blocks, one Magic script each
-layout: $(LAYOUTS) build/extracted/fp_varactor_rf.spice
+layout: $(LAYOUTS) build/extracted/fp_varactor_rf.spice build/extracted/fp_dac_lumped.spice
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rhigh_layers.py layout/rppd_extblock.py
 	@mkdir -p build/layout
@@ -48,6 +48,11 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rhigh_layers.py layout/
 build/extracted/fp_varactor_rf.spice: build/layout/fp_varactor.gds layout/add_rfmode.py
 	signoff extract signoff/fp_varactor.toml fp_varactor -D rf_netlist=
 	$(PYTHON) layout/add_rfmode.py build/extracted/fp_varactor.spice $@
+
+# extract the DAC and fold each rppd body node into its unit's ends
+build/extracted/fp_dac_lumped.spice: build/layout/fp_dac.gds layout/dac_body_nodes.py
+	signoff extract signoff/fp_dac.toml fp_dac
+	$(PYTHON) layout/dac_body_nodes.py build/extracted/fp_dac.spice $@
 
 # shortest benches of both products at the crossings outside the corners, recorded whatever they give
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_lowv_hot

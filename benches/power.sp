@@ -57,6 +57,9 @@ Xdut rfin rfout vdd 0 code0 code1 code2 code3 code4 code5 vrefh vrefl vgb ibias 
 
 .control
 save i(vdd) i(vrefh) i(vgb) i(vsense_ctrl) v(code0) v(code5) v(vdd)
+* Solve the clocked transient on Sparse 1.3, because KLU took over 15 minutes for it
+* with the drawn DAC, while Sparse finds the operating point at typical quickly.
+option sparse
 tran 1n 4u 0 5n
 let supply = v(vdd)
 meas tran vsupply find supply at=4u

@@ -74,6 +74,9 @@ Xdut rfin rfout vdd 0 codea0 codea1 codea2 codea3 codea4 codea5 codeb0 codeb1 co
 
 .control
 save i(vdd) i(vrefh) i(vgb) i(vsense_ctrl) v(codea0) v(codea5) v(codeb0) v(codeb5) v(vdd)
+* Solve the clocked transient on Sparse 1.3, because KLU took over 15 minutes for it
+* with the drawn DAC, while Sparse finds the operating point at typical quickly.
+option sparse
 tran 1n 2.8u 0 5n
 let supply = v(vdd)
 meas tran vsupply find supply at=2.8u

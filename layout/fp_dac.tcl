@@ -63,9 +63,13 @@ set head 0.56
 set pitch [expr {$length + $head}]
 
 # Set the grid: switch rows, leaf spacing and the inverter column
-set row_pitch 2.6
+# The rows stand 3.3 um apart and the rails 0.15 um further from their switches
+# than the contacts need, to leave each node wire room for a VSS shield below it.
+set row_pitch 3.3
 set leaf_spacing 2.0
 set track_pitch 0.6
+set rail_offset 0.15
+set node_half 0.1
 set y5 3.0
 set y0 [expr {$y5 + 5 * $row_pitch}]
 set xn -0.5
@@ -74,6 +78,12 @@ set x_left [expr {$xp - 2.0}]
 proc row_y {level} {
     global y5 row_pitch
     expr {$y5 + (5 - $level) * $row_pitch}
+}
+
+# Set the middle of the channel below a row, where its node wires run
+proc channel_y {level} {
+    global row_pitch
+    expr {[row_y $level] + 0.15 - $row_pitch / 2.0}
 }
 
 # Place each leaf under its tap's head, pushed right where taps crowd
@@ -169,7 +179,7 @@ for {set level 0} {$level < 6} {incr level} {
             set y_via [expr {$y - 0.15}]
             set up [expr {$c + 0.255}]
             set down [expr {$c - 0.255}]
-            rect metal1 [expr {$c - 0.13}] [expr {$y + 0.44}] [expr {$c + 0.13}] [expr {$y + 0.8}]
+            rect metal1 [expr {$c - 0.13}] [expr {$y + 0.44}] [expr {$c + 0.13}] [expr {$y + 0.8 + $rail_offset}]
             foreach s [list $up $down] {
                 rect metal1 [expr {$s - 0.13}] [expr {$y - 0.3}] [expr {$s + 0.13}] [expr {$y + 0.23}]
             }
@@ -178,24 +188,26 @@ for {set level 0} {$level < 6} {incr level} {
             set y_via [expr {$y + 0.45}]
             set up [expr {$c - 0.255}]
             set down [expr {$c + 0.255}]
-            rect metal1 [expr {$c - 0.13}] [expr {$y - 0.5}] [expr {$c + 0.13}] [expr {$y - 0.14}]
+            rect metal1 [expr {$c - 0.13}] [expr {$y - 0.5 - $rail_offset}] [expr {$c + 0.13}] [expr {$y - 0.14}]
             foreach s [list $up $down] {
                 rect metal1 [expr {$s - 0.13}] [expr {$y + 0.07}] [expr {$s + 0.13}] [expr {$y + 0.6}]
             }
         }
         cut1 $up $y_via
         cut1 $down $y_via
+        lappend cross_high($level) $up
+        lappend cross_low($level) $down
 
         # Run the upper strip to the node above, or for a leaf to its tap
         if {$level > 0} {
-            stub $up [expr {$y_via - 0.145}] [expr {$y + 1.6}]
+            stub $up [expr {$y_via - 0.145}] [expr {[channel_y [expr {$level - 1}]] + $node_half}]
         } else {
             set x_tap [lindex $tap_x $count]
             set track [lindex $leaf_track $count]
             if {$track < 0} {
                 stub $up [expr {$y_via - 0.145}] [expr {$y_head_via + 0.145}]
             } else {
-                set y_track [expr {$y + 1.2 + $track * $track_pitch}]
+                set y_track [expr {$y + 1.2 + $rail_offset + $track * $track_pitch}]
                 stub $up [expr {$y_via - 0.145}] [expr {$y_track + 0.15}]
                 rect metal2 [expr {$x_tap - 0.1}] [expr {$y_track - 0.15}] [expr {$up + 0.1}] [expr {$y_track + 0.15}]
                 stub $x_tap [expr {$y_track - 0.15}] [expr {$y_head_via + 0.145}]
@@ -203,10 +215,11 @@ for {set level 0} {$level < 6} {incr level} {
             cut1 $x_tap $y_head_via
         }
 
-        # Run the lower strip down to the node below
-        stub $down [expr {$y - 1.3}] [expr {$y_via + 0.145}]
+        # Run the lower strip down to the node below, midway between the rails
+        set y_node [channel_y $level]
+        stub $down [expr {$y_node - $node_half}] [expr {$y_via + 0.145}]
         if {$count % 2} {
-            rect metal2 [expr {$down_even - 0.1}] [expr {$y - 1.3}] [expr {$down + 0.1}] [expr {$y - 1.0}]
+            rect metal2 [expr {$down_even - 0.1}] [expr {$y_node - $node_half}] [expr {$down + 0.1}] [expr {$y_node + $node_half}]
         } else {
             set down_even $down
         }
@@ -226,16 +239,27 @@ for {set level 0} {$level < 6} {incr level} {
     place MIP$level pinv $xp [expr {$y - 0.5}]
 
     # Join both drains to the DkB rail, the pMOS source to the well tap
-    rect metal1 [expr {$xp + 0.125}] [expr {$y - 0.8}] [expr {$xp + 0.385}] [expr {$y - 0.43}]
-    rect metal1 [expr {$xn - 0.385}] [expr {$y - 0.8}] [expr {$xn - 0.125}] [expr {$y + 0.07}]
+    rect metal1 [expr {$xp + 0.125}] [expr {$y - 0.8 - $rail_offset}] [expr {$xp + 0.385}] [expr {$y - 0.43}]
+    rect metal1 [expr {$xn - 0.385}] [expr {$y - 0.8 - $rail_offset}] [expr {$xn - 0.125}] [expr {$y + 0.07}]
     rect metal1 [expr {$xp - 1.55}] [expr {$y - 0.1}] [expr {$xp - 0.125}] [expr {$y + 0.2}]
     cut1 [expr {$xn + 0.255}] [expr {$y + 0.25}]
 
     # Run the Dk and DkB rails out to the last switch of the level
     set x_end [expr {[lindex $center($level) end] + 0.5}]
-    set rail_d($level) [list [expr {$xp - 0.13}] [expr {$y + 0.8}] $x_end [expr {$y + 1.1}]]
+    set rail_d($level) [list [expr {$xp - 0.13}] [expr {$y + 0.8 + $rail_offset}] $x_end [expr {$y + 1.1 + $rail_offset}]]
     rect metal1 {*}$rail_d($level)
-    rect metal1 [expr {$xp + 0.125}] [expr {$y - 0.8}] $x_end [expr {$y - 0.5}]
+    rect metal1 [expr {$xp + 0.125}] [expr {$y - 0.8 - $rail_offset}] $x_end [expr {$y - 0.5 - $rail_offset}]
+    foreach x [list $xn $xp] { rect metal1 [expr {$x - 0.13}] [expr {$y + 0.7}] [expr {$x + 0.13}] [expr {$y + 0.8 + $rail_offset}] }
+
+    # Neck each rail to 0.16 um where a stub crosses it
+    foreach x $cross_high($level) {
+        box values [expr {$x - 0.25}] [expr {$y + 0.96 + $rail_offset}] [expr {$x + 0.25}] [expr {$y + 1.1 + $rail_offset}]
+        erase metal1
+    }
+    foreach x $cross_low($level) {
+        box values [expr {$x - 0.25}] [expr {$y - 0.8 - $rail_offset}] [expr {$x + 0.25}] [expr {$y - 0.66 - $rail_offset}]
+        erase metal1
+    }
 }
 
 # Tie the inverter sources to both tap strips on one Metal2 column
@@ -244,8 +268,20 @@ stub $x_vss [expr {$y5 - 2.15}] [expr {$y_vss + 0.15}]
 cut1 $x_vss [expr {$y5 - 2.0}]
 cut1 $x_vss $y_vss
 
+# Shield the node wires from the rails with VSS on Metal1
+# Each strip keeps 0.25 um from the rails, because M1.e asks 0.22 um beside a long wide line.
+set shield_half [expr {($row_pitch - 1.9) / 2.0 - $rail_offset - 0.25}]
+for {set level 0} {$level < 5} {incr level} {
+    set y_node [channel_y $level]
+    rect metal1 [expr {$x_vss - 0.15}] [expr {$y_node - $shield_half}] [expr {$x_string + 0.6}] [expr {$y_node + $shield_half}]
+    cut1 $x_vss $y_node
+}
+
+# Widen the lower tap strip under OUT
+rect metal1 0 [expr {$y5 - 1.7}] [expr {$x_string + 0.6}] [expr {$y5 - 1.05 - $rail_offset}]
+
 # Run OUT along the bottom channel to the capacitor
-set y_out [expr {$y5 - 1.15}]
+set y_out [channel_y 5]
 set out_wire [list [expr {[lindex $center(5) 0] + 0.155}] [expr {$y_out - 0.15}] [expr {$xo + 0.2}] [expr {$y_out + 0.15}]]
 rect metal2 {*}$out_wire
 via2 $xo $y_out
