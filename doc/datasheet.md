@@ -59,7 +59,7 @@ Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak
 
 Each transient lasts 0.6 ns, while the gate reaches VGB through about 76 ns of rhigh and the control node reaches the buffer through the filter's 0.2 us. The P1dB figure is therefore taken with the operating point's charge frozen on the gate and the control node. In the steady state no mean current flows in either resistor, so the window means of gate and control node return to their small-signal values. The bench measures how far they have moved at the 1 dB point (about -5 mV on the gate and +6 mV on the control node), reruns the bracket end with VGB 20 mV up for the gain slope at full drive, and prints the resulting shift of P1dB. The steady state compresses earlier, by 0.2 to 0.6 dB. A check at typical, code 63, that preset the charge so that the window ran at the steady state gave 3.65 dBm, 0.26 dB under the frozen-charge figure (`doc/notes/p1db_steady_state.md`).
 
-The largest step between adjacent codes is the slope of the C-V transition times one LSB, against an ideal 1.5 degrees. Centring the transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the step, so VGB stays at 1.00 V.
+The largest step between adjacent codes is held under 3 deg at every corner by the DAC's tap table (see Phase accuracy). Centring the C-V transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the steps, so VGB stays at 1.00 V.
 
 The project's own rows hold at every corner on the extracted run as well: gate bias within 0.10 mV of VGB, VGB current at most 4.6 nA, range at least 88.1 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 41.7 dB, no falling DAC step, the varactor's Q ratio at most 0.11, the RF path within its three rows, and no code off by over half an LSB through the controller gates.
 
@@ -87,15 +87,17 @@ The record ends with exit status 1 for one reason. `make crossings` applies ever
 | Block | Size (um) | Matching | Wiring from extraction | Own row, three corners |
 |---|---|---|---|---|
 | fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split, capacitor strapped to VSS under its edge | 8.3 fF on RF (see below), 58.6 fF all nets | Q ratio 0.098 to 0.101 (at most 0.5) |
-| fp_dac | 164.0 x 26.2 | 64 equal rppd units in one row with a shorted dummy at each end, one row of switches a tree level under the string, the bit inverters at the left | 302.1 fF, all nets, most of it on the gate rails and VSS | no falling step over 64 codes at each corner |
-| fp_buffer | 48.4 x 25.3 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror MN1 MN2 MN2 MN1 between dummies, divider T B T T B T between dummies | 87.6 fF, all nets | rejection at 1 MHz 56.3 to 57.4 dB (at least 38); closed-loop gain 2.973 to 2.983 (at least 2.94 and at most 3.06, CI run at d4cc703) |
+| fp_dac | 511.2 x 26.2 | 448 equal rppd units end to end in one row on shared contact heads, with a shorted dummy at each end, each leaf switch under its tap and each tree level midway between its pair, node wires between the gate rails over VSS shields, the bit inverters at the left | {DACFF} fF, all nets, most of it on the shields, the gate rails and VSS | no falling step over 64 codes at each corner |
+| fp_buffer | 54.4 x 25.9 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror MN1 MN2 MN2 MN1 between dummies, divider T B T T B T between dummies | 87.6 fF, all nets | rejection at 1 MHz 56.3 to 57.4 dB (at least 38); closed-loop gain 2.973 to 2.983 (at least 2.94 and at most 3.06, CI run at d4cc703) |
 | fp_filter | 50.6 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
 
 Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS, its LEF view and its row on the extraction). The figures in the table are from the CI run at commit 49c0335, and the layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at that commit.
 
 Each layout script also writes the block's LEF view into `build/layout/<block>.lef` with Magic's `lef write -hide`: the pins on their own metal, every other shape as obstruction, and the block's size. The configurations name these files, so `signoff run` checks that every pin sits on its net's metal and that no metal is left outside a pin or an obstruction. Place the blocks in the chip's floorplan from these views.
 
-The drawn DAC couples more of the VDD ripple into its output than its schematic. The switch tree's gate rails carry the logic rail (the gate of every on switch is at VDD) and run beside the tree's nodes, so the extraction adds rail-to-node capacitance. At typical the control-node ripple for 50 mV at 1 MHz rises from 160 to 197 uV and the phase deviation from 0.063 to 0.077 deg, and the buffer rejection row falls from 46.0 to 44.2 dB (`ripple` and `psrr` at typical, schematic DAC against drawn DAC, rest of the core extracted in both). The ripple row keeps a margin of more than three.
+The drawn DAC couples more of the VDD ripple into its output than its schematic. The switch tree's gate rails carry the logic rail (the gate of every on switch is at VDD) and run the length of the 448-unit string beside the tree's nodes, so the extraction adds rail-to-node capacitance. The node wires therefore run in the middle of each channel over a Metal1 VSS shield, which brought the capacitance from the rails that are at VDD at code 32 to the tree's nodes from 36.7 to 21.0 fF. At typical the buffer rejection row reads 44.2 dB with the schematic DAC and 42.6 dB with the drawn one (`psrr` at typical, rest of the core extracted in both, `doc/notes/dac_tap_table_layout.md`).
+
+Magic gives each rppd body a node that only capacitors reach. `layout/dac_body_nodes.py` folds each body's capacitance evenly onto its unit's two ends in `build/extracted/fp_dac_lumped.spice`, which `signoff/fencephase.toml` simulates through the cell's `extracted` key, because the 450 floating nodes slowed the clocked transients by more than ten times (`doc/notes/dac_string_solver_time.md`). `signoff/fp_dac.toml` signs the block off on Magic's own extraction.
 
 ![fp_varactor layout](plots/layout_fp_varactor.png)
 
@@ -183,7 +185,7 @@ The model serves the four frequencies that its parameter file holds a set for, a
 | two-port | with the loads on ports 2 and 3 and S_LL = [S22 S23; S32 S33], Sij' = Sij + [Si2 Si3] Gamma (I - S_LL Gamma)^-1 [S2j S3j]^T for i, j in 1 and 4 |
 | outputs | S11 = S11', S21 = S41', S22 = S44', phase_deg = arg S21 + (d arg S21 / d vctl) H(ripple_hz) ripple_v, loss_db = -20 log10 abs(S21) |
 
-units(code) is the tap table: the number of string units below each code's tap, read from the parameter file. The uniform string gives units(code) = code, and a string with other taps needs a new table only. The string ends carry the drop of every string on the shared references, one for fencephase and two for fencephase2. body is the shift of the C-V curve in control voltage per volt of VGB. Fitted at two gate biases, it is about 0.9 where a one-for-one shift would be 1.
+units(code) is the tap table: the number of string units below each code's tap, read from the parameter file, which copies `spice/fp_dac_taps.txt`. The string ends carry the drop of every string on the shared references, one for fencephase and two for fencephase2. body is the shift of the C-V curve in control voltage per volt of VGB. Fitted at two gate biases, it is about 0.9 where a one-for-one shift would be 1.
 
 H is the magnitude of the transfer from VDD to the control node, interpolated log-log between its values at 1 and 10 MHz and held outside them. The ripple term is quasi-static. It scales ripple_v by the rejection at ripple_hz but ignores the filter's delay, so drive ripple_v with the peak to read the peak deviation, as the logic bench does. The resistance peak in the C-V transition is a term of its own. Refitted with rs_peak held at 0, the model erred by 0.67 to 1.75 deg over the corners instead of 0.44 to 0.89 deg, on the load before its capacitors became cap_rfcmim (`doc/notes/model_load_fit.md`).
 
@@ -200,7 +202,7 @@ The model bench writes one file per corner. The values below are from the five f
 | vrefh, vrefl, reference_ohm | V, ohm | 0.30, 0.10, 100 | the same | bench condition |
 | string_ohm | kohm | 29.1 | 26.7 to 31.7 | DC sweep of DAC, buffer and filter over 64 codes, with the references' current |
 | strings | | 1, and 2 in fencephase2's files | | the circuit described |
-| dac_units, tap lines | | 64, units(code) = code | | `spice/fp_dac_taps.txt` |
+| dac_units, tap lines | | 448, 64 taps | | `spice/fp_dac_taps.txt` |
 | gain | | 2.978 | 2.974 to 2.983 | same sweep, against the tap table's DAC voltage |
 | offset | mV | -4.08 | -4.50 to -3.96 | same sweep, untrimmed buffer offset included |
 | vgb_fit | V | 1.00 | 1.00 | bench condition |
@@ -433,7 +435,6 @@ For chip-level logic simulation, place `fencephase2_model` (see Real-number mode
 - The stretch row on input P1dB is missed at four corners, at 1.44 to 3.90 dBm against 4 dBm, and met at slow_hot (4.70 dBm). These are frozen-charge figures, and the steady state lies 0.2 to 0.6 dB lower. The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
 - The gate side of the varactor's RF path is 2.2 ohm typical and 3.9 ohm with the high-end values, against its 0.5 ohm budget. The loss rows are met with the whole path included.
 - C1 is simulated as cap_rfcmim below the 7 um side that the kit states for that model. Against cap_cmim with the kit's terms at 7 um added by hand, no row of either product moves by more than half its margin at slow_hot and fast_hot (`doc/notes/c1_model_range.md`).
-- The largest step between adjacent codes is 3.3 to 5.0 deg at 60.5 GHz (extracted), over the 3 deg that the plan aimed at. It is printed and is not a row of the specification.
 - The models serve 57, 60, 60.5 and 64 GHz only, and their ripple term is quasi-static. Use the Touchstone files for other frequencies.
 - The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
 
