@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {fp_dac} -400 -300 0 0 0.5 0.5 {}
+T {Written by xschem/fp_dac_sch.py from spice/fp_dac_taps.txt, so edit those two files instead.} -400 -260 0 0 0.2 0.2 {}
 T {Code k selects tap k, units(k) units above VREFL, so OUT = VREFL + units(k) (VREFH - VREFL)/448. Tap 0 is VREFL itself, and the units above tap 63 are never tapped.} -400 120 0 0 0.2 0.2 {}
 T {Every on switch carries the logic rail on its gate, so supply ripple couples into the string through the gate capacitance.} -400 140 0 0 0.2 0.2 {}
-T {The low string impedance and the narrow switches keep that ripple at OUT near -59 dB at 1 MHz.} -400 160 0 0 0.2 0.2 {}
+T {The low string impedance, the narrow switches and the VSS shields under the node wires keep that ripple small at OUT.} -400 160 0 0 0.2 0.2 {}
 T {67 ohm units, 29.8 k string; the taps follow spice/fp_dac_taps.txt} 30 -10 0 0 0.2 0.2 {}
 T {narrow switches, 0.78 V gate drive or more at 1.08 V; only a PMOS gate loads OUT} 360 -10 0 0 0.2 0.2 {}
 T {bit 1} 660 190 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 # fencephase
 
-fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz receive path of a phased-array radio, in IHP SG13G2. The RF signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. One control voltage sets both varactors. It comes from a 6-bit rppd string DAC, a two-stage Miller buffer and an rhigh/cap_cmim filter, all on the 1.2 V rail that the digital logic shares. The buffer is ground-referenced (PMOS input pair, nMOS output stage, PMOS current sources held to VDD by the IBIAS mirror), so ripple on the shared rail stays off the control node.
+fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz receive path of a phased-array radio, in IHP SG13G2. The RF signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. One control voltage sets both varactors. It comes from a 6-bit rppd string DAC, whose 64 taps follow a tap table on 448 equal units so that no phase step between codes exceeds 3 deg at any corner, a two-stage Miller buffer and an rhigh/cap_cmim filter, all on the 1.2 V rail that the digital logic shares. The buffer is ground-referenced (PMOS input pair, nMOS output stage, PMOS current sources held to VDD by the IBIAS mirror), so ripple on the shared rail stays off the control node.
 
 ```
  RFIN ──► fp_hybrid.IN            THRU ─► fp_load A (Cdc, L2, C1, L1, fp_varactor) ─┐
@@ -13,25 +13,27 @@ fencephase is a continuous reflective-type phase shifter for the 57 to 64 GHz re
 
 ## Results
 
-The varactor, DAC, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid and coils stay schematic. The drawn varactor's RF path, which the capacitance-only extraction leaves at 0 ohm, is counted from the kit's extraction values of each corner and simulated in series. The figures are from `signoff run signoff/fencephase.toml` at commit 49c0335, the run that `.ci/run` makes, on a clean clone (14 min 44 s for the whole of `.ci/run` on 8 cores). They are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts. The typical column is tt, 1.20 V and 27 C, and the worst column is the worst of the five corners.
+The varactor, DAC, buffer and filter are drawn in Magic and simulated as their extraction inside the schematic top level. The hybrid and coils stay schematic. The drawn varactor's RF path, which the capacitance-only extraction leaves at 0 ohm, is counted from the kit's extraction values of each corner and simulated in series. The figures are from `signoff run signoff/fencephase.toml` at commit dfd7f5e, the run that `.ci/run` makes, on a clean clone (23 min 32 s for the whole of `.ci/run` on 8 cores). They are the runs of `doc/datasheet.md`, which gives every corner, the mismatch and crossing runs, the model and the layouts. The typical column is tt, 1.20 V and 27 C, and the worst column is the worst of the five corners.
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
-| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 100.7 / 95.3 / 91.8 deg | 96.7 / 92.1 / 88.3 deg |
+| Phase range at 57 / 60.5 / 64 GHz | sparams | at least 80 deg | 100.5 / 95.1 / 91.5 deg | 96.2 / 91.6 / 88.3 deg |
 | Steps against the phase direction | sparams | 0 | 0 | 0 |
 | Insertion loss, worst code, 57 to 64 GHz | sparams | at most 9 dB | 7.99 dB | 8.60 dB (slow_hot) |
-| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 2.06 dB | 2.72 dB (fast_cold) |
+| Loss variation across codes at 60 GHz | sparams | at most 4 dB | 2.02 dB | 2.70 dB (fast_cold) |
 | Input return loss, every code | sparams | at least 10 dB | 21.7 dB (21.6 dB worst of 10 mismatch seeds) | 18.8 dB (fast_cold) |
-| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.077 deg | 0.083 deg (slow_hot) |
-| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.037 deg | 0.052 deg (fast_cold) |
-| Full-scale settling to 1 deg | step | at most 2 us | 0.66 us | 1.12 us (slow_cold) |
-| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.3 deg | 92.1 deg (slow_hot) |
-| Model phase at 60 GHz against the transistors, worst code (CI run at 3b894fa) | model | at most 4 deg | 0.64 deg | 0.88 deg (fast_cold) |
-| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 82.9 deg | 82.4 deg |
+| Phase deviation, 50 mV ripple at 1 MHz, mid code | ripple | at most 0.3 deg | 0.098 deg | 0.105 deg (slow_hot) |
+| Phase deviation at 10 MHz (stretch) | ripple | at most 0.3 deg | 0.044 deg | 0.067 deg (fast_cold) |
+| Full-scale settling to 1 deg | step | at most 2 us | 0.67 us | 1.17 us (slow_cold) |
+| Span between settled codes 0 and 63, controller acting | step | at least 80 deg | 95.1 deg | 91.6 deg (slow_hot) |
+| Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.59 deg | 0.85 deg (fast_cold) |
+| Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.9 deg | 81.5 deg (fast_hot) |
+| Largest phase step between codes at 60.5 GHz (own row) | sparams | at most 3 deg | 2.91 deg | 2.93 deg (fast_hot) |
+| Phase sigma at code 37 over 10 mismatch seeds (own row) | sparams | at most 2 deg | 1.16 deg | |
 | Power, string current and clocked controller included | power | at most 0.4 mW | 0.120 mW | |
-| Input P1dB at 60 GHz, frozen charge (stretch) | p1db | at least 4 dBm | 3.90 dBm (missed, code 63) | 1.44 dBm (missed, slow_cold) |
+| Input P1dB at 60 GHz, frozen charge (stretch) | p1db | at least 4 dBm | 4.07 dBm | 0.68 dBm (missed, slow_cold) |
 
-Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The CI run at 3b894fa (19 min 3 s) gave every figure of the table again to the digits shown. The project's own model rows at 57 and 64 GHz and at VGB 0.98 and 1.02 V hold within 1.5 deg at every corner in that run. The stretch row on P1dB is missed at four corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
+Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The project's own model rows at 57 and 64 GHz and at VGB 0.98 and 1.02 V hold within 1.5 deg at every corner in that run. The stretch row on P1dB is missed at three corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
 
 ## fencephase2
 
@@ -39,29 +41,30 @@ fencephase2 (`spice/fencephase2.spice`) cascades two fencephase stages for 180 d
 
 Each stage takes its own load through fp_load's parameters, set on `.param` lines of `spice/fencephase2.spice`: stage A has L1 125 pH, C1 4.7 um and L2 100 pH, and stage B has L1 210 pH, C1 4.9 um and L2 110 pH. Stage A's loss at code 63 lies under its loss at code 0 and stage B's the other way round, so the pair's loss variation is about the larger stage's own. Alone, each stage carries more loss than the single stage's 9 dB row, and fencephase itself keeps the single stage's load. `doc/notes/cascade_load_stage_pair.md` gives the choice and the two other attempts.
 
-The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, simulates the interstage net as a two-port and cascades the 127 states in scikit-rf. The interstage net is the subcircuit fp_interstage, which holds the estimated wire and a 10 kohm rhigh to VSS, because RFIN and RFOUT of each stage are open at DC and the net would otherwise float. A third deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade equals the connected pair by construction, so the two rows on their difference (0.001 deg and 0.0001 dB) check the cascade's bookkeeping only and make no claim on interaction between the stages on the chip. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit 3b894fa, the run that `.ci/run` makes, on a clean clone (19 min 3 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of c433b66) give at least 187.8 deg at 64 GHz and at most 15.19 dB and 3.60 dB.
+The `cascade` bench steps both stages, uncoupled and each on its own ports, through 64 codes, simulates the interstage net as a two-port and cascades the 127 states in scikit-rf. The interstage net is the subcircuit fp_interstage, which holds the estimated wire and a 10 kohm rhigh to VSS, because RFIN and RFOUT of each stage are open at DC and the net would otherwise float. A third deck runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade equals the connected pair by construction, so the two rows on their difference (0.001 deg and 0.0001 dB) check the cascade's bookkeeping only and make no claim on interaction between the stages on the chip. The `ripple2` bench puts 50 mV of VDD ripple on both control paths at P = 32 and P = 95. The table gives the project's own rows, from `signoff run signoff/fencephase.toml` at commit dfd7f5e, the run that `.ci/run` makes, on a clean clone (23 min 32 s for the whole of `.ci/run` on 8 cores), with the varactor, DAC, buffer and filter extracted and the hybrid schematic. The worst column is the worst of the five corners. The crossings of `make crossings` (`doc/runs/crossings.txt`, the tree of 2b58445) give at least 187.0 deg at 64 GHz, at most 15.21 dB and 3.57 dB, and steps of at most 3.89 deg.
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
-| Phase range at 57 / 60.5 / 64 GHz, 127 states | cascade | at least 180 deg | 217.8 / 208.3 / 201.3 deg (216.1 / 206.5 / 199.4 deg least of 10 mismatch seeds) | 212.1 / 201.1 / 191.7 deg |
+| Phase range at 57 / 60.5 / 64 GHz, 127 states | cascade | at least 180 deg | 217.3 / 207.9 / 200.9 deg (216.8 / 207.3 / 200.2 deg least of 10 mismatch seeds) | 211.1 / 201.0 / 191.6 deg |
 | Steps against the phase direction | cascade | 0 | 0 | 0 |
-| Insertion loss, worst state, 57 to 64 GHz | cascade | at most 18 dB | 14.41 dB | 16.71 dB (slow_hot) |
-| Loss variation across states at 60 GHz | cascade | at most 4 dB | 3.09 dB | 3.69 dB (slow_cold) |
-| Input return loss, every state | cascade | at least 10 dB | 21.4 dB (21.28 dB worst of 10 mismatch seeds) | 19.1 dB (fast_cold) |
-| Cascade bookkeeping against the connected pair, phase / loss | cascade | at most 0.001 deg / 0.0001 dB | 9e-7 deg / 4e-8 dB | 4e-6 deg / 2e-7 dB |
-| Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.092 deg | 0.115 deg (slow_hot) |
-| Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.044 deg | 0.061 deg (fast_cold) |
+| Largest phase step between states at 60.5 GHz (own row) | cascade | at most 4 deg | 3.60 deg | 3.86 deg (fast_hot) |
+| Insertion loss, worst state, 57 to 64 GHz | cascade | at most 18 dB | 14.45 dB | 16.78 dB (slow_hot) |
+| Loss variation across states at 60 GHz | cascade | at most 4 dB | 3.10 dB | 3.73 dB (slow_hot) |
+| Input return loss, every state | cascade | at least 10 dB | 21.4 dB (21.22 dB worst of 10 mismatch seeds) | 19.1 dB (fast_cold) |
+| Cascade bookkeeping against the connected pair, phase / loss | cascade | at most 0.001 deg / 0.0001 dB | 8e-7 deg / 6e-8 dB | 4e-6 deg / 3e-7 dB |
+| Phase deviation, 50 mV ripple at 1 MHz, P = 32 and 95 | ripple2 | at most 0.3 deg | 0.119 deg | 0.147 deg (slow_hot) |
+| Phase deviation at 10 MHz (stretch) | ripple2 | at most 0.3 deg | 0.053 deg | 0.077 deg (fast_cold) |
 
-The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, and `power2` clocks the controller through a load and an update at P = 0 and P = 126. Their figures come from the same CI run at 3b894fa:
+The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, and `power2` clocks the controller through a load and an update at P = 0 and P = 126. Their figures come from the same CI run at dfd7f5e:
 
 | Row | Bench | Limit | Typical | Worst of five corners |
 |---|---|---|---|---|
-| Settling to 1 deg, P = 0 to 126 to 0, 0 to 95, 95 to 127 | step2 | at most 2 us | 1.00 us (P = 0 to 95) | 1.55 us (slow_cold, P = 0 to 95) |
-| Span between settled P = 0 and 126, controller acting | step2 | at least 180 deg | 208.3 deg | 201.1 deg (fast_hot) |
-| Settled P = 127 against P = 126 | step2 | at most 1 deg | 4e-5 deg | 0.0021 deg (slow_cold) |
+| Settling to 1 deg, P = 0 to 126 to 0, 0 to 95, 95 to 127 | step2 | at most 2 us | 1.01 us (P = 0 to 95) | 1.50 us (slow_cold, P = 0 to 95) |
+| Span between settled P = 0 and 126, controller acting | step2 | at least 180 deg | 207.9 deg | 201.0 deg (fast_hot) |
+| Settled P = 127 against P = 126 | step2 | at most 1 deg | 4e-5 deg | 0.0020 deg (slow_cold) |
 | Power, both control paths and the clocked controller | power2 | at most 0.4 mW | 0.236 mW | |
 
-Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. For chip-level simulation, `fencephase2_model` in `model/fencephase_model.sv` places the single stage's model twice, each instance on its own stage's parameter file, and cascades them with the interstage two-port. The model bench holds it to the transistor stages within 4 deg over the 127 states at 60 GHz, at VGB 1.00 V and 20 mV either side (own rows `model2`, `model2_vgb_low` and `model2_vgb_high`, at most 1.79 deg at fast_cold with VGB at 1.02 V in the CI run at 3b894fa).
+Each buffer drives the single stage's filter and varactors, so its phase margin is the single stage's `buffer_pm` row. For chip-level simulation, `fencephase2_model` in `model/fencephase_model.sv` places the single stage's model twice, each instance on its own stage's parameter file, and cascades them with the interstage two-port. The model bench holds it to the transistor stages within 4 deg over the 127 states at 60 GHz, at VGB 1.00 V and 20 mV either side (own rows `model2`, `model2_vgb_low` and `model2_vgb_high`, at most 1.86 deg at fast_cold with VGB at 1.02 V in the CI run at dfd7f5e).
 
 ## Setting up
 
@@ -119,9 +122,9 @@ The first comment lines of each file name the code or phase word, the corner and
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics (fp_varactor, fp_hybrid, fp_dac, fp_buffer, fp_filter) |
+| xschem/ | leaf schematics (fp_varactor, fp_hybrid, fp_dac, fp_buffer, fp_filter), with fp_dac written from the tap table by `xschem/fp_dac_sch.py` |
 | layout/ | Magic scripts of the drawn core (fp_varactor, fp_dac, fp_buffer, fp_filter), the paint procedures and resistor-layer steps they share, the rfmode=1 marker of the varactor's extraction and the count of its RF path |
-| spice/ | fp_load, the fencephase and fencephase2 top levels and the coil models |
+| spice/ | fp_load, the fencephase and fencephase2 top levels, the coil models and the DAC's tap table (written by `benches/dac_taps.py`) |
 | benches/ | ngspice decks, their post scripts, the model bench and the Touchstone writer |
 | rtl/, tb/, model/ | both controllers, their benches, the real-number model, its fitting code and its typical parameters |
 | flow/ | OpenROAD configuration and constraints shared by both controllers, run script, gate netlist scripts |

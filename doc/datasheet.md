@@ -2,9 +2,9 @@
 
 fencephase shifts the phase of a 57 to 64 GHz receive signal continuously over about 100 degrees from a 6-bit code. The signal enters a lumped quadrature hybrid, reflects from two identical varactor loads and leaves at the isolated port. The code sets a DAC voltage, which a ground-referenced two-stage buffer amplifies by 3 and an rhigh/cap_cmim filter smooths before it reaches the source and drain of both varactors. Every analog block runs from the 1.2 V rail that the digital logic shares.
 
-The core is drawn: the varactor cell (placed by both loads), the DAC, the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, each with a LEF view for the chip's floorplan, and every bench simulates their extraction inside the schematic top level. The hybrid and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog models `fencephase_model` and `fencephase2_model`, which are fitted to the block runs at each corner. They agree with the transistors within 1.5 deg at 57, 60 and 64 GHz and at VGB 0.98 to 1.02 V for fencephase, and within 1.8 deg over the 127 states of fencephase2. Every figure below says which netlist and which run it comes from.
+The core is drawn: the varactor cell (placed by both loads), the DAC, the buffer and the filter are Magic layouts, clean in the kit's DRC and matched by LVS, each with a LEF view for the chip's floorplan, and every bench simulates their extraction inside the schematic top level. The hybrid and the lumped coils stay schematic. For chip-level simulation you use the real-number SystemVerilog models `fencephase_model` and `fencephase2_model`, which are fitted to the block runs at each corner. They agree with the transistors within 1.5 deg at 57, 60 and 64 GHz and at VGB 0.98 to 1.02 V for fencephase, and within 1.9 deg over the 127 states of fencephase2. Every figure below says which netlist and which run it comes from.
 
-The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit 49c0335 (SIGNOFF PASS), with the varactor, DAC, buffer and filter extracted. The CI run at 3b894fa (19 min 3 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS in every configuration) gave every single-stage figure of the corner table again to the digits shown, and the model's figures, the planted faults and fencephase2's results come from that run. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
+The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/run` makes, here on a clean clone at commit dfd7f5e (23 min 32 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS in every configuration), with the varactor, DAC, buffer and filter extracted. Figures from other runs name their run. The drawn varactor's RF path is in series at each corner's extraction values (2.66 ohm at typical, 4.61 ohm at the slow corners and 1.59 ohm at the fast ones). The schematic runs were not repeated with this load, so this edition gives the extracted figures only.
 
 ## Ports and conditions
 
@@ -13,13 +13,13 @@ The figures come from `signoff run signoff/fencephase.toml`, the run that `.ci/r
 | RFIN, RFOUT | 50 ohm | open at DC, because the hybrid's coils end on the loads' series DC blocks |
 | VDD, VSS | 1.08 to 1.32 V | shared with the logic |
 | CODE[5:0] | VDD logic | from fencephase_ctrl |
-| VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches; ripple at 1 MHz at most 0.78 mV peak on each |
-| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (4.6 nA at fast_hot); ripple at 1 MHz at most 1.0 mV peak |
+| VREFH, VREFL | 0.30 V, 0.10 V | DAC references, through 100 ohm in the testbenches; ripple at 1 MHz at most 0.72 mV peak on each |
+| VGB | 1.00 V plus or minus 20 mV | varactor gate bias, the same at every corner; draws leakage only (4.5 nA at fast_hot); ripple at 1 MHz at most 0.96 mV peak |
 | IBIAS | 10 uA | drawn out of the pin, so every PMOS bias tracks VDD; the source must show at least 300 kohm at 1 MHz |
 
-The IBIAS source resistance matters because a finite resistance lets VDD ripple move the bias current. The `psrr` bench replaces the testbench mirror with an ideal 10 uA and an AC shunt. With 100 kohm the buffer's rejection at 1 MHz falls to 36.8 dB at slow_hot, under the 38 dB that the ripple budget needs, and with 300 kohm it stays at 41.9 dB or more at every corner and crossing. The testbench mirror (two 2u/2u sg13_lv nMOS) shows 415 to 690 kohm. These figures are from the `psrr` bench with the buffer and filter extracted, at the five corners of the `signoff run` at commit 7d76327 and at the four crossings of `make crossings` on the same tree.
+The IBIAS source resistance matters because a finite resistance lets VDD ripple move the bias current. The `psrr` bench replaces the testbench mirror with an ideal 10 uA and an AC shunt. With 100 kohm the buffer's rejection at 1 MHz falls to 34.0 dB at slow_hot, under the 38 dB that the ripple budget needs, and with 300 kohm it stays at 38.5 dB or more at every corner and crossing. The testbench mirror (two 2u/2u sg13_lv nMOS) shows 415 to 690 kohm. These figures are from the `psrr` bench with the core extracted, at the five corners of the CI run at commit dfd7f5e and at the four crossings of `make crossings` on the tree of 2b58445.
 
-The references and the gate bias reach the varactors as directly as VDD does, so their ripple limits are those that give the 0.3 deg of the ripple row at code 32. The `ripple` bench takes the phase slope against the gate (VGB at 0.99 and 1.01 V) and against the control node (codes 31 and 33) at 60 GHz, and the 1 MHz transfer from each source to both gates and both control nodes. It prints the peak ripple that gives 0.3 deg as `ripple_limit_vgb_mv`, `ripple_limit_vrefh_mv` and `ripple_limit_vrefl_mv`. The limits in the table are the lowest over the five corners of the run at commit 49c0335 (extracted): 1.02 mV for VGB at typical, and 0.78 mV for each of VREFH and VREFL at fast_cold. At code 32 the DAC output is the mean of the two references, so their limits are equal. Ripple on both references together, in phase, halves each limit.
+The references and the gate bias reach the varactors as directly as VDD does, so their ripple limits are those that give the 0.3 deg of the ripple row at code 32. The `ripple` bench takes the phase slope against the gate (VGB at 0.99 and 1.01 V) and against the control node (codes 31 and 33) at 60 GHz, and the 1 MHz transfer from each source to both gates and both control nodes. It prints the peak ripple that gives 0.3 deg as `ripple_limit_vgb_mv`, `ripple_limit_vrefh_mv` and `ripple_limit_vrefl_mv`. The limits in the table are the lowest over the five corners of the CI run at commit dfd7f5e (extracted): 0.967 mV for VGB at typical, and 0.721 and 0.734 mV for VREFH and VREFL at fast_cold. Code 32 sits a little above the middle of the string in the tap table, so the two limits differ slightly. Ripple on both references together, in phase, halves each limit.
 
 The controller (fencephase_ctrl) has a shadow and an active code register. CODE_IN is taken into the shadow register at a rising CLK edge while LOAD is high, and the shadow is copied to CODE at a rising edge while UPDATE is high. RST_N clears both registers asynchronously to code 0.
 
@@ -35,50 +35,73 @@ Each cell is the extracted figure from the run named at the top. The corners are
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Range at 57 GHz (deg) | at least 80 | 100.7 | 100.5 | 96.7 | 102.1 | 99.5 |
-| Range at 60.5 GHz (deg) | at least 80 | 95.3 | 96.2 | 92.1 | 95.9 | 93.2 |
-| Range at 64 GHz (deg) | at least 80 | 91.8 | 94.0 | 89.6 | 91.2 | 88.3 |
+| Range at 57 GHz (deg) | at least 80 | 100.5 | 100.2 | 96.2 | 102.0 | 99.4 |
+| Range at 60.5 GHz (deg) | at least 80 | 95.1 | 95.8 | 91.6 | 95.9 | 93.1 |
+| Range at 64 GHz (deg) | at least 80 | 91.5 | 93.6 | 89.1 | 91.2 | 88.3 |
 | Steps against the phase direction | 0 | 0 | 0 | 0 | 0 | 0 |
-| Insertion loss, worst (dB) | at most 9 | 7.99 | 8.58 | 8.60 | 7.67 | 7.70 |
-| Loss variation at 60 GHz (dB) | at most 4 | 2.06 | 2.48 | 2.45 | 2.72 | 2.11 |
+| Insertion loss, worst (dB) | at most 9 | 7.99 | 8.58 | 8.60 | 7.68 | 7.70 |
+| Loss variation at 60 GHz (dB) | at most 4 | 2.02 | 2.48 | 2.45 | 2.70 | 2.07 |
 | Input return loss (dB) | at least 10 | 21.7 | 24.0 | 24.0 | 18.8 | 18.9 |
 | RF path of the varactor (ohm, own row) | 2.9, 5.0, 1.75 | 2.66 | 4.61 | 4.61 | 1.59 | 1.59 |
-| Largest step between codes at 60.5 GHz (deg, printed) | | 4.2 | 4.8 | 3.3 | 5.0 | 3.6 |
-| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.077 | 0.071 | 0.083 | 0.067 | 0.046 |
-| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.037 | 0.019 | 0.026 | 0.052 | 0.037 |
-| Full-scale settling to 1 deg (us) | at most 2 | 0.66 | 1.12 | 0.92 | 0.42 | 0.38 |
-| Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.3 | 96.2 | 92.1 | 95.9 | 93.2 |
-| Model phase error at 60 GHz, worst code (deg, CI run at 3b894fa) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.51 |
-| Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.978 | 2.983 | 2.976 | 2.980 | 2.974 |
-| Buffer phase margin (deg) | at least 55 | 82.9 | 83.6 | 83.5 | 82.4 | 82.5 |
+| Largest step between codes at 60.5 GHz (deg, own row) | at most 3 | 2.91 | 2.92 | 2.84 | 2.92 | 2.93 |
+| Ripple phase at 1 MHz (deg) | at most 0.3 | 0.098 | 0.077 | 0.105 | 0.088 | 0.058 |
+| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.044 | 0.017 | 0.023 | 0.067 | 0.043 |
+| Full-scale settling to 1 deg (us) | at most 2 | 0.67 | 1.17 | 0.95 | 0.42 | 0.41 |
+| Span, codes 0 and 63, controller acting (deg) | at least 80 | 95.1 | 95.8 | 91.6 | 95.9 | 93.1 |
+| Model phase error at 60 GHz, worst code (deg) | at most 4 | 0.59 | 0.66 | 0.39 | 0.85 | 0.47 |
+| Buffer gain, fitted (own row) | 2.94 to 3.06 | 2.977 | 2.980 | 2.973 | 2.979 | 2.972 |
+| Buffer phase margin (deg) | at least 55 | 83.9 | 86.2 | 84.5 | 83.0 | 81.5 |
 | Power, controller clocked (mW) | at most 0.4 | 0.120 | | | | |
-| Input P1dB at 60 GHz, frozen charge (dBm, stretch) | at least 4 | **3.90** | **1.44** | 4.70 | **2.88** | **2.28** |
-| Estimated shift of P1dB to the steady state (dB, printed) | | -0.32 | -0.62 | -0.21 | -0.27 | -0.38 |
+| Input P1dB at 60 GHz, frozen charge (dBm, stretch) | at least 4 | 4.07 | **0.68** | 4.88 | **3.03** | **2.40** |
+| Estimated shift of P1dB to the steady state (dB, printed) | | -0.24 | -0.60 | -0.22 | -0.23 | -0.36 |
 
-Bold figures miss their limit. P1dB is a stretch row and gates nothing. The peak gate swing at 4 dBm is 0.27, 0.46 and 0.57 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. Code 63 compresses first at every corner but slow_cold, where code 32 does. The `p1db` bench runs a -10 dBm reference and a 4 dBm transient at codes 0, 32 and 63, then brackets the 1 dB point from the compression it measures, 10 to 15 transients a corner.
+Bold figures miss their limit. P1dB is a stretch row and gates nothing, and it is missed at three corners. The peak gate swing at 4 dBm is 0.27, 0.46 and 0.57 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. Code 63 compresses first at every corner but slow_cold, where code 32 does. The `p1db` bench runs a -10 dBm reference and a 4 dBm transient at codes 0, 32 and 63, then brackets the 1 dB point from the compression it measures, 10 to 15 transients a corner.
 
 Each transient lasts 0.6 ns, while the gate reaches VGB through about 76 ns of rhigh and the control node reaches the buffer through the filter's 0.2 us. The P1dB figure is therefore taken with the operating point's charge frozen on the gate and the control node. In the steady state no mean current flows in either resistor, so the window means of gate and control node return to their small-signal values. The bench measures how far they have moved at the 1 dB point (about -5 mV on the gate and +6 mV on the control node), reruns the bracket end with VGB 20 mV up for the gain slope at full drive, and prints the resulting shift of P1dB. The steady state compresses earlier, by 0.2 to 0.6 dB. A check at typical, code 63, that preset the charge so that the window ran at the steady state gave 3.65 dBm, 0.26 dB under the frozen-charge figure (`doc/notes/p1db_steady_state.md`).
 
 The largest step between adjacent codes is held under 3 deg at every corner by the DAC's tap table (see Phase accuracy). Centring the C-V transition with VGB would need about 1.15 V, above the lowest supply, and would not shrink the steps, so VGB stays at 1.00 V.
 
-The project's own rows hold at every corner on the extracted run as well: gate bias within 0.10 mV of VGB, VGB current at most 4.6 nA, range at least 88.1 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 41.7 dB, no falling DAC step, the varactor's Q ratio at most 0.11, the RF path within its three rows, and no code off by over half an LSB through the controller gates.
+The project's own rows hold at every corner on the extracted run as well: gate bias within 0.10 mV of VGB, VGB current at most 4.5 nA, range at least 87.8 deg with VGB at 0.98 V and 1.02 V with no reversal, hybrid isolation at least 29.0 dB, buffer rejection at 1 MHz at least 39.9 dB (slow_hot), no falling DAC step, the varactor's Q ratio at most 0.11, the RF path within its three rows, and no code off by over half the step to its nearer neighbouring code through the controller gates.
 
 ![Relative phase and insertion loss against code at typical](plots/phase_loss.png)
 
-The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 197 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the `signoff run` at commit 49c0335 by `make plots` (`doc/plots/make_plots.py`).
+The plot above shows the relative phase and loss of every code at 57, 60.5 and 64 GHz. The step plot below drives codes 0, 63 and 0 through the controller gates, and the ripple plot shows the 238 uV that 50 mV of VDD ripple at 1 MHz leaves on both control nodes at code 32. All three are drawn from the typical run folders of the CI run at commit dfd7f5e by `make plots` (`doc/plots/make_plots.py`).
 
 ![Full-scale step through the controller at typical](plots/step.png)
 
 ![Control-node ripple for 50 mV on VDD at 1 MHz](plots/ripple.png)
 ## Mismatch
 
-Ten fixed-seed samples at typical (`signoff run` at 49c0335, extracted) give ranges of 100.5 to 101.1, 95.1 to 95.8 and 91.5 to 92.2 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 7.98 to 8.00 dB and a return loss of 21.6 dB or more.
+Ten fixed-seed samples at typical (CI run at dfd7f5e, extracted) give ranges of 100.3 to 100.8, 94.9 to 95.4 and 91.3 to 91.8 deg at 57, 60.5 and 64 GHz, no reversal, a worst loss of 7.98 to 8.00 dB and a return loss of 21.6 dB or more.
 
-The buffer offset is untrimmed. Over the ten samples of the run at 7d76327 (the buffer then had its A-B mirror) the control voltage at code 32 lies between 0.573 and 0.605 V (nominal 0.593 V, standard deviation 12.1 mV), which moves the phase at code 32 relative to code 0 between 40.5 and 52.1 deg at 60.5 GHz (nominal 47.7 deg, standard deviation 4.3 deg). The range is not affected, because the offset shifts every code alike, but a chip-level calibration of the code map has to absorb this spread.
+The buffer offset is untrimmed and moves every code alike, so it leaves the range alone but moves the phase of a given code. Over the same samples the control voltage at code 37 lies between 626.4 and 636.3 mV (standard deviation 3.0 mV), and the phase at code 37 relative to code 0 between 61.3 and 65.3 deg at 60.5 GHz (standard deviation 1.16 deg, own row at most 2 deg). See Phase accuracy.
+
+## Phase accuracy
+
+For beam steering without a calibration table, two figures count: the largest phase step between adjacent codes, and how far the phase of one code moves from part to part. The phase against control voltage follows the varactor's C-V transition, which is steep in the middle and moves from about 0.52 V at slow_cold to 0.67 V at fast_hot. On a uniform string the largest step was therefore 3.3 to 5.0 deg for fencephase, and a table made linear at typical would not hold at the other corners.
+
+The DAC string is 448 equal rppd units (w 3 um, l 0.5 um, 29.8 kohm in all at typical) in one row, and its 64 taps sit at the unit boundaries of `spice/fp_dac_taps.txt`. The taps crowd where the steepest of the five corners' curves is steep, 4 units apart there and up to 46 units apart at the flat ends, and the range stays within 0.5 deg of the uniform string's. One table serves fencephase and both stages of fencephase2. The table is written by `benches/dac_taps.py` from the sparams and cascade runs at the five corners, and the DAC's schematic (`xschem/fp_dac_sch.py` writes it), its layout script, the model and the tests read it. If a change moves the control voltage of a code by more than about one unit (1.3 mV at the control node), for example a new buffer offset or gain, make the table again from new runs (`doc/notes/dac_tap_rounding.md`).
+
+| Corner | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| fencephase, largest step (deg, own row at most 3) | 2.91 | 2.92 | 2.84 | 2.92 | 2.93 |
+| fencephase, rms from a straight line (deg) | 4.1 | 11.3 | 4.1 | 6.2 | 6.6 |
+| fencephase2, largest step over 127 states (deg, own row at most 4) | 3.60 | 3.77 | 3.66 | 3.74 | 3.86 |
+| fencephase2, rms from a straight line (deg) | 8.0 | 13.5 | 7.4 | 9.4 | 7.2 |
+| fencephase, largest step on the uniform string (deg, CI run at 3b894fa) | 4.18 | 4.75 | 3.35 | 5.02 | 3.59 |
+| fencephase2, largest step on the uniform string (deg, CI run at 3b894fa) | 5.36 | 6.60 | 4.67 | 6.05 | 4.35 |
+| fencephase, rms from a straight line on the uniform string (deg, CI run at 3b894fa) | 8.9 | 12.7 | 7.5 | 10.7 | 8.9 |
+| fencephase2, rms from a straight line on the uniform string (deg, CI run at 3b894fa) | 14.1 | 17.0 | 12.8 | 15.3 | 11.6 |
+
+All figures are at 60.5 GHz on the extracted core. The table's figures come from the CI run at dfd7f5e, and the uniform string's from the cascade and sparams runs of the CI run at 3b894fa.
+
+Mismatch moves every code alike through the buffer's offset. Over the ten fixed-seed samples at typical of the CI run at dfd7f5e, the relative phase at code 37, the table's steepest code, has a standard deviation of 1.16 deg (own row at most 2 deg), and the control voltage there one of 3.0 mV. The CI run at 3b894fa, with the former buffer, gave 3.81 deg and 9.26 mV over its ten samples. The buffer's input pair and nMOS mirror now have four times their former gate area. Split over ten samples on the former string (`doc/notes/buffer_offset_area.md`), the string's share of the control voltage's spread is 0.38 mV and the buffer's fell from 9.15 to 4.71 mV. Ten samples give a standard deviation only to about 25 %. A Monte Carlo of the buffer alone over 200 seeds gives 9.0 mV before and 5.0 mV after, because the divider's share did not fall, so expect nearer 2 deg than 1.2 deg over many parts.
+
+![Phase and step against code at the five corners](plots/phase_accuracy.png)
 
 ## Crossings
 
-`make crossings` was last run on the tree of commit c433b66, with the drawn DAC and the re-placed buffer. It runs the shortest bench of each block and the whole-circuit benches of both products at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. The crossings take the RF path at the extraction values of their passives, low-end with bcs and high-end with wcs. Every row of the specification holds there. The worst figures of fencephase are a range of 86.4 deg (ss_bcs_hot, 64 GHz), a loss of 8.46 dB (ff_wcs_cold), a ripple phase of 0.113 deg (ss_bcs_cold), a settling time of 0.85 us (ff_wcs_cold), a span of 91.4 deg through the controller (ss_bcs_hot) and a buffer rejection of 42.4 dB (ss_bcs_hot). fencephase2 keeps its own rows there: at least 187.8 deg at 64 GHz (ss_bcs_hot), at most 15.19 dB and 3.60 dB of loss variation (ff_wcs_cold), at least 19.3 dB of return loss and at most 0.149 deg of ripple phase at 1 MHz (ss_bcs_cold). Two mismatch seeds at each crossing, each drawing both stages apart, lower the range by up to 2.4 deg (185.3 deg at ss_bcs_hot) and move the variation by less than 0.06 dB.
+`make crossings` was last run on the tree of commit 2b58445, with the 448-unit tap table, the enlarged buffer pair and mirror and the shielded DAC tree. It runs the shortest bench of each block and the whole-circuit benches of both products at four crossings outside the locked corners (ss with bcs passives at 1.08 V, -20 and 85 C; ff with wcs passives at 1.32 V, -20 C; ff with bcs passives at 1.08 V, 85 C) on the drawn core, and records the output in `doc/runs/crossings.txt`. The crossings take the RF path at the extraction values of their passives, low-end with bcs and high-end with wcs. Every row of the specification holds there, and so do the steps of the tap table. The worst figures of fencephase are a range of 86.0 deg (ss_bcs_hot, 64 GHz), a loss of 8.46 dB (ff_wcs_cold), a ripple phase of 0.148 deg (ss_bcs_hot), a settling time of 0.86 us (ff_wcs_cold), a span of 91.0 deg through the controller (ss_bcs_hot), a buffer rejection of 40.3 dB (ss_bcs_hot) and a largest step of 2.97 deg (ff_wcs_cold). fencephase2 keeps its own rows there: at least 187.0 deg at 64 GHz (ss_bcs_hot), at most 15.21 dB and 3.57 dB of loss variation (ff_wcs_cold), at least 19.3 dB of return loss (ff_lowv_hot), at most 0.180 deg of ripple phase at 1 MHz (ss_bcs_hot), settling within 1.46 us (ff_wcs_cold) and a largest step of 3.89 deg (ff_lowv_hot). Two mismatch seeds at each crossing, each drawing both stages apart, lower the range by up to 0.8 deg (186.2 deg at ss_bcs_hot) and move the variation by less than 0.03 dB.
 
 The record ends with exit status 1 for one reason. `make crossings` applies every row at every crossing, so the rows `rf_path_typical` and `rf_path_fast` read as missed at ff_wcs_cold. That crossing carries the high-end values of its wcs passives, 4.61 ohm, which is the figure that `rf_path_slow` holds to 5.0 ohm.
 
@@ -87,11 +110,11 @@ The record ends with exit status 1 for one reason. `make crossings` applies ever
 | Block | Size (um) | Matching | Wiring from extraction | Own row, three corners |
 |---|---|---|---|---|
 | fp_varactor | 47.6 x 36.0 | 16 units on one gate line in two halves, gates contacted at both ends, RF stack in the split, capacitor strapped to VSS under its edge | 8.3 fF on RF (see below), 58.6 fF all nets | Q ratio 0.098 to 0.101 (at most 0.5) |
-| fp_dac | 511.2 x 26.2 | 448 equal rppd units end to end in one row on shared contact heads, with a shorted dummy at each end, each leaf switch under its tap and each tree level midway between its pair, node wires between the gate rails over VSS shields, the bit inverters at the left | {DACFF} fF, all nets, most of it on the shields, the gate rails and VSS | no falling step over 64 codes at each corner |
-| fp_buffer | 54.4 x 25.9 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror MN1 MN2 MN2 MN1 between dummies, divider T B T T B T between dummies | 87.6 fF, all nets | rejection at 1 MHz 56.3 to 57.4 dB (at least 38); closed-loop gain 2.973 to 2.983 (at least 2.94 and at most 3.06, CI run at d4cc703) |
+| fp_dac | 511.2 x 26.2 | 448 equal rppd units end to end in one row on shared contact heads, with a shorted dummy at each end, each leaf switch under its tap and each tree level midway between its pair, node wires between the gate rails over VSS shields, the bit inverters at the left | 1441.8 fF, all nets, most of it on the shields, the gate rails and VSS | no falling step over 64 codes at each corner |
+| fp_buffer | 54.4 x 25.9 | common-centroid input pair with dummies, PMOS mirror row with end dummies, nMOS mirror MN1 MN2 MN2 MN1 between dummies, divider T B T T B T between dummies | 99.7 fF, all nets | rejection at 1 MHz 60.5 to 61.5 dB (at least 38); closed-loop gain 2.973 to 2.981 (at least 2.94 and at most 3.06) |
 | fp_filter | 50.6 x 47.6 | 2 x 2 array of equal cap_cmim units, RA and RB side by side | 23.4 fF, all nets | settling 0.41 to 1.02 us (at most 1.3) |
 
-Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS, its LEF view and its row on the extraction). The figures in the table are from the CI run at commit 49c0335, and the layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at that commit.
+Each block is signed off alone by `signoff run signoff/<block>.toml` (typical, slow_cold and fast_hot, DRC, LVS, its LEF view and its row on the extraction). The fp_dac and fp_buffer figures in the table are from the CI run at commit dfd7f5e, the others from the CI run at commit 49c0335, whose varactor and filter are drawn as now. The layout plots below are drawn by `doc/plots/layout_plots.py` from the GDS that `make layout` writes at commit dfd7f5e.
 
 Each layout script also writes the block's LEF view into `build/layout/<block>.lef` with Magic's `lef write -hide`: the pins on their own metal, every other shape as obstruction, and the block's size. The configurations name these files, so `signoff run` checks that every pin sits on its net's metal and that no metal is left outside a pin or an obstruction. Place the blocks in the chip's floorplan from these views.
 
@@ -135,7 +158,7 @@ Magic gives the first varactor unit the whole CTL Metal1 area as its source area
 
 ## Block figures at typical
 
-From the block benches in the same `signoff run` at typical (the hybrid schematic, the DAC, buffer and filter extracted).
+From the block benches of the CI run at dfd7f5e at typical (the hybrid schematic, the DAC, buffer and filter extracted).
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -143,10 +166,10 @@ From the block benches in the same `signoff run` at typical (the hybrid schemati
 | fp_hybrid | isolation, 57 to 64 GHz | 33.9 dB (29.0 dB or more at every corner) | hybrid |
 | fp_hybrid | pass loss | 0.45 dB | hybrid |
 | fp_hybrid | quadrature error | 3.2 deg | hybrid |
-| fp_dac | output span | 0.1007 to 0.2962 V, no falling step | dac |
-| fp_dac | string power | 8.2 uW | dac |
-| fp_buffer with fp_filter | rejection of VDD at 1 / 10 MHz, control node | 48.1 / 54.3 dB | psrr |
-| fp_buffer | rejection of VDD at 1 / 10 MHz, buffer output | 44.2 / 32.0 dB | psrr |
+| fp_dac | output span | 0.1007 to 0.2962 V, no falling step, each code within 0.026 unit of the tap table | dac |
+| fp_dac | string power | 8.0 uW | dac |
+| fp_buffer with fp_filter | rejection of VDD at 1 / 10 MHz, control node | 46.4 / 53.3 dB | psrr |
+| fp_buffer | rejection of VDD at 1 / 10 MHz, buffer output | 42.6 / 31.0 dB | psrr |
 | fencephase_ctrl | supply power, clocked at 20 ns through a load and an update | 11.7 uW | power |
 
 ## Real-number model
@@ -195,21 +218,21 @@ The file is plain text. Each line holds a name, a number and an optional comment
 
 The file is named by the module parameter PARAM_FILE (default `model/typical.params`). A plusarg overrides it, and its name is the module parameter PLUSARG (default `fencephase_params`), so you give each instance its own plusarg when two of them must read different files. Every instance prints the file it loaded, with its hierarchical name.
 
-The model bench writes one file per corner. The values below are from the five files of the CI run at 3b894fa (extracted core).
+The model bench writes one file per corner. The values below are from the five files of the CI run at dfd7f5e (extracted core).
 
 | Parameter | Unit | Typical | Over the corners | Taken from |
 |---|---|---|---|---|
 | vrefh, vrefl, reference_ohm | V, ohm | 0.30, 0.10, 100 | the same | bench condition |
-| string_ohm | kohm | 29.1 | 26.7 to 31.7 | DC sweep of DAC, buffer and filter over 64 codes, with the references' current |
+| string_ohm | kohm | 29.8 | 27.5 to 32.0 | DC sweep of DAC, buffer and filter over 64 codes, with the references' current |
 | strings | | 1, and 2 in fencephase2's files | | the circuit described |
 | dac_units, tap lines | | 448, 64 taps | | `spice/fp_dac_taps.txt` |
-| gain | | 2.978 | 2.974 to 2.983 | same sweep, against the tap table's DAC voltage |
-| offset | mV | -4.08 | -4.50 to -3.96 | same sweep, untrimmed buffer offset included |
+| gain | | 2.977 | 2.972 to 2.980 | same sweep, against the tap table's DAC voltage |
+| offset | mV | 2.26 | 1.56 to 3.34 | same sweep, untrimmed buffer offset included |
 | vgb_fit | V | 1.00 | 1.00 | bench condition |
 | body | | 0.896 | 0.890 to 0.902 | one load at VGB 1.05 V, varactor branch held |
-| cv_min, cv_slope, cv_channel, v0, vw, q_knee | | v0 0.342 V | v0 0.254 to 0.415 V | fit of the whole load |
-| rs_on, rs_off, rs_peak, v_peak, w_peak | ohm, V | 11.0, 16.7, 5.2, 0.48, 0.14 | rs_peak 4.6 to 5.6 | fit of the whole load, RF path included |
-| c_dispersion, r_dispersion | | -0.19, -0.56 | -0.22 to -0.18, -0.60 to -0.51 | fit over 57, 60.5 and 64 GHz |
+| cv_min, cv_slope, cv_channel, v0, vw, q_knee | | v0 0.341 V | v0 0.253 to 0.414 V | fit of the whole load |
+| rs_on, rs_off, rs_peak, v_peak, w_peak | ohm, V | 11.1, 16.8, 5.1, 0.48, 0.14 | rs_peak 4.4 to 5.6 | fit of the whole load, RF path included |
+| c_dispersion, r_dispersion | | -0.19, -0.57 | -0.21 to -0.18, -0.61 to -0.52 | fit over 57, 60.5 and 64 GHz |
 | fit_frequency | GHz | 60.5 | 60.5 | fixed |
 | l1, l2 | pH | 165, 120 | drawn | `.param` line of `spice/fp_load.spice`, or of `spice/fencephase2.spice` for its stages |
 | coil_q, q_frequency | | 15 at 60.5 GHz | fixed | coil model |
@@ -234,25 +257,25 @@ The `model` bench of `signoff/fencephase.toml` (`benches/model_bench.py`) fits a
 
 The gain and offset are fitted to the control voltage against the tap table's DAC voltage. The DC block's two-port and C1 are measured on the probed load at each frequency of a set (`doc/notes/model_load_two_port.md`). The varactor branch is fitted at 57, 60.5 and 64 GHz at VGB 1.00 V, and body from the load at 1.05 V with the branch held. The fitting code is `model/fit_params.py`. The bench then runs the model in Icarus (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) and compares it with the transistors. The operating points of the decks follow `doc/notes/model_bench_operating_points.md`.
 
-The figures below are from the CI run at 3b894fa (`.ci/run` on a clean clone, extracted core). The first row is the specification's, rows marked own are the project's, and the rest are printed.
+The figures below are from the CI run at dfd7f5e (`.ci/run` on a clean clone, extracted core). The first row is the specification's, rows marked own are the project's, and the rest are printed.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Phase error at 60 GHz, worst of 64 codes (deg) | at most 4 | 0.64 | 0.70 | 0.42 | 0.88 | 0.51 |
-| Phase error at 57 GHz (deg, own row) | at most 4 | 1.10 | 1.32 | 1.09 | 1.04 | 0.84 |
-| Phase error at 64 GHz (deg, own row) | at most 4 | 1.18 | 1.29 | 0.83 | 1.44 | 0.94 |
-| Phase error at 60 GHz, VGB 0.98 V (deg, own row) | at most 4 | 0.65 | 0.72 | 0.44 | 0.88 | 0.51 |
-| Phase error at 60 GHz, VGB 1.02 V (deg, own row) | at most 4 | 0.70 | 0.75 | 0.44 | 0.89 | 0.52 |
-| S11 and S22 at 60 GHz, largest vector difference (own row) | at most 0.01 | 3.4e-4 | 4.3e-4 | 2.8e-4 | 7.0e-4 | 3.8e-4 |
+| Phase error at 60 GHz, worst of 64 codes (deg) | at most 4 | 0.59 | 0.66 | 0.39 | 0.85 | 0.47 |
+| Phase error at 57 GHz (deg, own row) | at most 4 | 1.11 | 1.30 | 1.08 | 1.06 | 0.87 |
+| Phase error at 64 GHz (deg, own row) | at most 4 | 1.14 | 1.22 | 0.78 | 1.43 | 0.91 |
+| Phase error at 60 GHz, VGB 0.98 V (deg, own row) | at most 4 | 0.60 | 0.67 | 0.40 | 0.85 | 0.47 |
+| Phase error at 60 GHz, VGB 1.02 V (deg, own row) | at most 4 | 0.76 | 0.80 | 0.49 | 0.88 | 0.59 |
+| S11 and S22 at 60 GHz, largest vector difference (own row) | at most 0.01 | 3.3e-4 | 4.1e-4 | 2.7e-4 | 6.8e-4 | 3.9e-4 |
 | Loss error at 60 GHz, worst of 64 codes (dB) | | 0.10 | 0.11 | 0.07 | 0.13 | 0.07 |
-| Worst loss at 60 GHz, model / transistors (dB) | | 7.54 / 7.56 | 8.31 / 8.28 | 8.33 / 8.29 | 7.07 / 7.15 | 7.14 / 7.17 |
-| Control voltage, worst of 64 codes (mV) | | 0.067 | 0.143 | 0.429 | 0.041 | 0.272 |
-| Load fit at VGB 1.00 V, reflection phase over the codes' control voltages (deg) | | 1.08 | 1.35 | 1.10 | 1.29 | 0.85 |
-| Load fit at VGB 1.05 V with body (deg) | | 1.59 | 2.13 | 1.65 | 1.56 | 1.03 |
+| Worst loss at 60 GHz, model / transistors (dB) | | 7.54 / 7.56 | 8.32 / 8.28 | 8.34 / 8.29 | 7.07 / 7.15 | 7.14 / 7.17 |
+| Control voltage, worst of 64 codes (mV) | | 0.274 | 0.228 | 0.342 | 0.264 | 0.329 |
+| Load fit at VGB 1.00 V, reflection phase over the codes' control voltages (deg) | | 1.09 | 1.34 | 1.09 | 1.27 | 0.81 |
+| Load fit at VGB 1.05 V with body (deg) | | 1.59 | 2.17 | 1.66 | 1.60 | 1.07 |
 | Body coefficient | | 0.896 | 0.896 | 0.890 | 0.902 | 0.896 |
-| Ripple phase at 1 MHz, model / `ripple` bench (deg) | | 0.081 / 0.077 | 0.069 / 0.071 | 0.084 / 0.083 | 0.070 / 0.067 | 0.046 / 0.046 |
-| Ripple phase at 10 MHz, model / `ripple` bench (deg) | | 0.039 / 0.037 | 0.018 / 0.019 | 0.026 / 0.026 | 0.054 / 0.052 | 0.036 / 0.037 |
-| Bench CPU time (s) | | 125 | 144 | 147 | 142 | 157 |
+| Ripple phase at 1 MHz, model / `ripple` bench (deg) | | 0.103 / 0.098 | 0.075 / 0.077 | 0.105 / 0.105 | 0.093 / 0.088 | 0.057 / 0.058 |
+| Ripple phase at 10 MHz, model / `ripple` bench (deg) | | 0.046 / 0.044 | 0.017 / 0.017 | 0.023 / 0.023 | 0.071 / 0.067 | 0.043 / 0.043 |
+| Bench CPU time (s) | | 299 | 284 | 297 | 295 | 247 |
 
 The specification holds the phase error at 60 GHz to 4 deg at every corner, and the project holds the other frequencies and gate biases to the same. The model's ripple figure uses the local slope at the control voltage of code 32 and the AC rejection, while the `ripple` bench uses the slope between codes 31 and 33 and the transient amplitude, which explains the few percent between them. The band edges carry up to about twice the error at 60 GHz. The varactor's change with frequency rests on one dispersion term each for capacitance and resistance. The bench also runs the model's equations in Python and holds the Icarus model to them (within 4e-9 deg, printed as `model_equation_mismatch_deg`), which checks only that the two are the same equations.
 
@@ -266,14 +289,14 @@ The bench compares each stage's S11 and S22 with the transistors before it compa
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Stage A phase error at 60 GHz, worst of 64 codes (deg) | | 0.75 | 0.85 | 0.50 | 1.09 | 0.61 |
-| Stage B phase error at 60 GHz, worst of 64 codes (deg) | | 0.66 | 0.74 | 0.43 | 1.06 | 0.51 |
-| Each stage's S11 and S22, largest vector difference (own row) | at most 0.01 | 3.6e-4 | 4.8e-4 | 3.1e-4 | 7.5e-4 | 4.1e-4 |
-| Phase error over 127 states, VGB 1.00 V (deg, own row) | at most 4 | 1.10 | 1.01 | 0.56 | 1.58 | 0.90 |
-| Phase error over 127 states, VGB 0.98 V (deg, own row) | at most 4 | 0.98 | 0.99 | 0.59 | 1.36 | 0.82 |
-| Phase error over 127 states, VGB 1.02 V (deg, own row) | at most 4 | 1.47 | 1.54 | 0.93 | 1.79 | 1.10 |
-| Loss error over 127 states (dB) | | 0.14 | 0.17 | 0.12 | 0.16 | 0.09 |
-| Control voltage with both strings on the references, worst code (mV) | | 0.065 | 0.137 | 0.412 | 0.041 | 0.263 |
+| Stage A phase error at 60 GHz, worst of 64 codes (deg) | | 0.73 | 0.79 | 0.46 | 1.06 | 0.56 |
+| Stage B phase error at 60 GHz, worst of 64 codes (deg) | | 0.62 | 0.68 | 0.40 | 1.04 | 0.49 |
+| Each stage's S11 and S22, largest vector difference (own row) | at most 0.01 | 3.5e-4 | 4.6e-4 | 3.0e-4 | 7.3e-4 | 4.1e-4 |
+| Phase error over 127 states, VGB 1.00 V (deg, own row) | at most 4 | 1.08 | 0.96 | 0.47 | 1.60 | 0.91 |
+| Phase error over 127 states, VGB 0.98 V (deg, own row) | at most 4 | 0.89 | 0.90 | 0.49 | 1.37 | 0.75 |
+| Phase error over 127 states, VGB 1.02 V (deg, own row) | at most 4 | 1.60 | 1.66 | 1.02 | 1.86 | 1.26 |
+| Loss error over 127 states (dB) | | 0.14 | 0.17 | 0.12 | 0.15 | 0.08 |
+| Control voltage with both strings on the references, worst code (mV) | | 0.267 | 0.222 | 0.331 | 0.257 | 0.317 |
 
 ### Icarus and Verilator
 
@@ -319,17 +342,17 @@ For array simulation at RF, `make touchstone CORNER=typical` writes the two-port
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The five faults of `signoff/fencephase.toml` were caught in the CI run at commit 3b894fa, with the figures below, in 122 s for the faults stage. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well (divider figures from the CI run at d4cc703). The divider slip is planted a second time in `signoff/fencephase.toml`, where the model bench's fit shows it. Its fitted gain falls to 2.483 at typical, and the committed typical parameter files, which no longer describe the circuit, then differ from the run's fit by 61.5 deg (row `model_params_committed`, typical only, so the faulted run is one model bench).
+Each fault is a patch that `signoff run` applies to a copy of the project, where the named check must fail while it passes without the patch. The five faults of `signoff/fencephase.toml` were caught in the CI run at commit dfd7f5e, with the figures below, in 259 s for the faults stage. The divider and Miller plate faults belong to `signoff/fp_buffer.toml`, which `.ci/run` runs as well (figures from the same CI run). The divider slip is planted a second time in `signoff/fencephase.toml`, where the model bench's fit shows it. Its fitted gain falls to 2.482 at typical, and the committed typical parameter files, which no longer describe the circuit, then differ from the run's fit by 61.5 deg (row `model_params_committed`, typical only, so the faulted run is one model bench).
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/miller_on_mirror.patch` | Miller capacitor returned to the mirror node instead of the nulling resistor, schematic and layout | row buffer_pm, -77.2 to -72.0 deg at the five corners |
-| `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain of `signoff/fp_buffer.toml`, 2.479 to 2.487 at its three corners on the extracted buffer (CI run at d4cc703); the model bench's fitted gain moves with it, so the model row alone cannot see it |
+| `tests/faults/miller_on_mirror.patch` | Miller capacitor returned to the mirror node instead of the nulling resistor, schematic and layout | row buffer_pm, -76.2 to -68.7 deg at the five corners |
+| `tests/faults/divider_three_over_two.patch` | buffer divider drawn and netlisted with three strips over two, so the gain falls to 2.5 while DRC and LVS stay clean | own row buffer_gain of `signoff/fp_buffer.toml`, 2.479 to 2.485 at its three corners on the extracted buffer; the model bench's fitted gain moves with it, so the model row alone cannot see it |
 | `tests/faults/miller_plate_open.patch` | Metal5 strap stops short of the Miller capacitor | LVS of fp_buffer in `signoff/fp_buffer.toml` |
 | `tests/faults/vss_strap_single_cut.patch` | the varactor capacitor's VSS strap keeps its metal but only one cut a level, while DRC and LVS stay clean | own row rf_path_typical, 38.5 ohm against at most 2.9 ohm |
-| `tests/faults/divider_three_over_two.patch`, fault `divider_in_the_model_fit` | the same slip in `signoff/fencephase.toml` | own row model_params_committed, 61.5 deg against at most 0.1 deg, with the model bench's fitted gain at 2.483 |
+| `tests/faults/divider_three_over_two.patch`, fault `divider_in_the_model_fit` | the same slip in `signoff/fencephase.toml` | own row model_params_committed, 61.5 deg against at most 0.1 deg, with the model bench's fitted gain at 2.482 |
 | `tests/faults/shadow_on_update.patch` | shadow register takes CODE_IN on UPDATE instead of LOAD | row logic_bench, 70 failures in the logic bench |
-| `tests/faults/phase_word_no_hold.patch` | fencephase2_ctrl maps P = 127 without the hold at 126, so CODEB wraps to 0 | row logic_bench, 14 failures in the logic bench (7 on RTL, 7 on gates, one of each from the check around fencephase2_model, where P = 127 gives 6.5 deg against 115.8 deg at P = 126) |
+| `tests/faults/phase_word_no_hold.patch` | fencephase2_ctrl maps P = 127 without the hold at 126, so CODEB wraps to 0 | row logic_bench, 14 failures in the logic bench (7 on RTL, 7 on gates, one of each from the check around fencephase2_model, where P = 127 gives 6.7 deg against 116.0 deg at P = 126) |
 
 ## fencephase2, two stages for 180 degrees
 
@@ -383,44 +406,45 @@ The single stage's load gives 88.3 deg at 64 GHz at fast_hot and 86.3 deg at the
 
 ### Results
 
-Every row is from the CI run at commit 3b894fa (`signoff run signoff/fencephase.toml` on a clean clone, 19 min 3 s for the whole of `.ci/run` on 8 cores), with the interstage net's DC return of fp_interstage in place. The power row averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
+Every row is from the CI run at commit dfd7f5e (`signoff run signoff/fencephase.toml` on a clean clone, 23 min 32 s for the whole of `.ci/run` on 8 cores). The power row averages VDD, both strings, VGB and the controller over 10 clock periods at P = 0 and at P = 126, each with a load and an update. The controller takes 19.6 uW of the 0.236 mW. Every run simulates the varactor, DAC, buffer and filter as their extraction, with the hybrid and coils schematic. The rows are the project's own (`signoff/fencephase.toml`).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Range at 57 GHz, 127 states (deg) | at least 180 | 217.8 | 220.3 | 212.1 | 218.3 | 212.5 |
-| Range at 60.5 GHz (deg) | at least 180 | 208.3 | 213.1 | 204.7 | 207.1 | 201.1 |
-| Range at 64 GHz (deg) | at least 180 | 201.3 | 209.3 | 200.7 | 197.9 | 191.7 |
+| Range at 57 GHz, 127 states (deg) | at least 180 | 217.3 | 219.5 | 211.1 | 218.1 | 212.4 |
+| Range at 60.5 GHz (deg) | at least 180 | 207.9 | 212.3 | 203.7 | 207.0 | 201.0 |
+| Range at 64 GHz (deg) | at least 180 | 200.9 | 208.5 | 199.6 | 197.7 | 191.6 |
 | Steps against the phase direction | 0 | 0 | 0 | 0 | 0 | 0 |
-| Range at 57 / 60.5 / 64 GHz, least of 10 mismatch samples (deg) | at least 180 | 216.1 / 206.5 / 199.4 | | | | |
-| Insertion loss, worst state, 57 to 64 GHz (dB) | at most 18 | 14.41 | 15.96 | 16.71 | 13.83 | 13.95 |
-| Loss variation at 60 GHz (dB) | at most 4 | 3.10 | 3.69 | 3.68 | 3.59 | 2.97 |
-| Input return loss (dB) | at least 10 | 21.4 | 22.6 | 22.6 | 19.1 | 19.2 |
+| Range at 57 / 60.5 / 64 GHz, least of 10 mismatch samples (deg) | at least 180 | 216.8 / 207.3 / 200.2 | | | | |
+| Largest step between states at 60.5 GHz (deg, own row) | at most 4 | 3.60 | 3.77 | 3.66 | 3.74 | 3.86 |
+| Insertion loss, worst state, 57 to 64 GHz (dB) | at most 18 | 14.45 | 16.03 | 16.78 | 13.83 | 13.94 |
+| Loss variation at 60 GHz (dB) | at most 4 | 3.10 | 3.69 | 3.73 | 3.54 | 2.94 |
+| Input return loss (dB) | at least 10 | 21.4 | 22.6 | 22.6 | 19.1 | 19.3 |
 | Interstage net's own loss, fp_interstage (dB, printed) | | 0.032 | 0.026 | 0.030 | 0.036 | 0.043 |
-| Ripple phase, 50 mV at 1 MHz, P = 32 and 95 (deg) | at most 0.3 | 0.092 | 0.102 | 0.115 | 0.079 | 0.059 |
-| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.044 | 0.027 | 0.036 | 0.061 | 0.047 |
-| Settling to 1 deg, worst step (us) | at most 2 | 1.00 | 1.55 | 1.22 | 0.72 | 0.54 |
-| Span, settled P = 0 and 126, controller acting (deg) | at least 180 | 208.3 | 213.1 | 204.7 | 207.1 | 201.1 |
-| Settled P = 127 against P = 126 (deg) | at most 1 | 4e-5 | 0.0021 | 3e-4 | 9e-7 | 5e-8 |
+| Ripple phase, 50 mV at 1 MHz, P = 32 and 95 (deg) | at most 0.3 | 0.119 | 0.111 | 0.147 | 0.102 | 0.072 |
+| Ripple phase at 10 MHz (deg, stretch) | at most 0.3 | 0.053 | 0.024 | 0.032 | 0.077 | 0.054 |
+| Settling to 1 deg, worst step (us) | at most 2 | 1.01 | 1.50 | 1.23 | 0.74 | 0.55 |
+| Span, settled P = 0 and 126, controller acting (deg) | at least 180 | 207.9 | 212.3 | 203.7 | 207.0 | 201.0 |
+| Settled P = 127 against P = 126 (deg) | at most 1 | 4e-05 | 0.002 | 0.0003 | 1e-06 | 5e-08 |
 | Power, both control paths and the clocked controller (mW) | at most 0.4 | 0.236 | | | | |
 
 The `step2` bench drives P = 0, 126, 0, 95 and 127 through the gates of fencephase2_ctrl in one transient of the connected pair, on the supply ramp. It reads each stage's control voltage and takes the phase at 60.5 GHz from both stages' S-parameters at that voltage, cascaded with the two-port of fp_interstage. The settling of each step is:
 
 | Step | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| P = 0 to 126 (us) | 0.48 | 0.64 | 0.61 | 0.37 | 0.45 |
-| P = 126 to 0 (us) | 0.80 | 1.32 | 1.09 | 0.52 | 0.46 |
-| P = 0 to 95 (us) | 1.00 | 1.55 | 1.22 | 0.72 | 0.54 |
-| P = 95 to 127 (us) | 0.28 | 0.31 | 0.38 | 0.21 | 0.32 |
+| P = 0 to 126 (us) | 0.47 | 0.65 | 0.60 | 0.37 | 0.50 |
+| P = 126 to 0 (us) | 0.83 | 1.38 | 1.13 | 0.53 | 0.47 |
+| P = 0 to 95 (us) | 1.01 | 1.50 | 1.23 | 0.74 | 0.55 |
+| P = 95 to 127 (us) | 0.27 | 0.31 | 0.37 | 0.21 | 0.36 |
 
-The step to P = 95 settles slowest, because it leaves stage B at mid code, where one degree is about 2.5 mV on its control node, while a full-scale step ends at a flat end of each stage's curve. Every settled state holds the control voltages of its mapped codes within half an LSB (own row `step2_codes`).
+The step to P = 95 settles slowest, because it leaves stage B at mid code, where one degree is about 2.5 mV on its control node, while a full-scale step ends at a flat end of each stage's curve. Every settled state holds the control voltages of its mapped codes within half the step to their nearer neighbouring codes (own row `step2_codes`).
 
-At the four crossings (`signoff sim crossings/fencephase_crossings.toml step2` at each, on the tree of commit 1d87681, before fp_interstage) the worst settling is 1.43 us (ff_wcs_cold) and the smallest span 197.0 deg (ss_bcs_hot), with P = 127 within 0.002 deg of P = 126. The crossings of the cascade and ripple2 benches are given under Crossings above. A mismatch sample draws each stage apart in the cascade bench. Ten samples at typical keep the range at 64 GHz between 199.4 and 201.7 deg with no step against the phase direction, and the input return loss between 21.28 and 21.50 dB (CI run at 3b894fa, rows with `_mismatch` in their names). Two seeds at each crossing lower the range by up to 2.4 deg (`make crossings` on the tree of c433b66).
+At the four crossings (`make crossings` on the tree of commit 2b58445) the worst settling is 1.46 us (ff_wcs_cold) and the smallest span 196.2 deg (ss_bcs_hot), with P = 127 within 0.0022 deg of P = 126. The crossings of the cascade and ripple2 benches are given under Crossings above. A mismatch sample draws each stage apart in the cascade bench. Ten samples at typical keep the range at 64 GHz between 200.2 and 201.3 deg with no step against the phase direction, and the input return loss between 21.22 and 21.49 dB (CI run at dfd7f5e, rows with `_mismatch` in their names). Two seeds at each crossing lower the range by up to 0.8 deg (`make crossings` on the tree of 2b58445).
 
-The cascade bench also runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade of the parts equals the connected pair by construction, so its two rows (at most 0.001 deg and 0.0001 dB, 4e-6 deg and 2e-7 dB at worst over the corners) check the cascade's bookkeeping and make no claim on interaction between the stages on the chip. In the ten mismatch samples, which those rows do not judge, the difference reaches 0.0024 deg and 0.0028 dB, so the decks do not draw exactly the same circuit there.
+The cascade bench also runs the connected fencephase2 at P = 0, 32, 63, 64, 95 and 126. For a linear circuit at one operating point the cascade of the parts equals the connected pair by construction, so its two rows (at most 0.001 deg and 0.0001 dB, 4e-6 deg and 3e-7 dB at worst over the corners) check the cascade's bookkeeping and make no claim on interaction between the stages on the chip. In the ten mismatch samples, which those rows do not judge, the difference reaches 0.0025 deg and 0.0029 dB, so the decks do not draw exactly the same circuit there.
 
 ![Relative phase and insertion loss of fencephase2 against the phase word](plots/cascade_phase_loss.png)
 
-The plot shows the relative phase of the 127 states at 57, 60.5 and 64 GHz at typical, and the loss at 60.5 GHz at the five corners. It is drawn by the `cascade` step of `doc/plots/make_plots.py` from the cascade folders of the CI run at 3b894fa (extracted core). Stage A's loss peaks at about P = 17 to 31 and stage B's at about P = 90 to 108, depending on the corner. Between them the flat top of stage A's curve makes the phase change slowly from about P = 45 to 63.
+The plot shows the relative phase of the 127 states at 57, 60.5 and 64 GHz at typical, and the loss at 60.5 GHz at the five corners. It is drawn by the `cascade` step of `doc/plots/make_plots.py` from the cascade folders of the CI run at dfd7f5e (extracted core). Stage A's loss peaks at about P = 17 to 31 and stage B's at about P = 90 to 108, depending on the corner. Between them the flat top of stage A's curve makes the phase change slowly from about P = 45 to 63.
 
 ### Using fencephase2 in a chip
 
@@ -436,6 +460,7 @@ For chip-level logic simulation, place `fencephase2_model` (see Real-number mode
 - The gate side of the varactor's RF path is 2.2 ohm typical and 3.9 ohm with the high-end values, against its 0.5 ohm budget. The loss rows are met with the whole path included.
 - C1 is simulated as cap_rfcmim below the 7 um side that the kit states for that model. Against cap_cmim with the kit's terms at 7 um added by hand, no row of either product moves by more than half its margin at slow_hot and fast_hot (`doc/notes/c1_model_range.md`).
 - The models serve 57, 60, 60.5 and 64 GHz only, and their ripple term is quasi-static. Use the Touchstone files for other frequencies.
-- The buffer offset is untrimmed, so the phase of a given code moves by a few degrees from part to part (see Mismatch).
+- The buffer offset is untrimmed, so the phase of a given code moves from part to part. Over the ten fixed-seed samples of CI the phase at code 37 has a standard deviation of 1.16 deg, but ten samples give a standard deviation only to about 25 %. A Monte Carlo of the buffer alone over 200 seeds gives 5.0 mV at its output (`doc/notes/buffer_offset_area.md`), which at about 0.39 deg per mV at code 37 would be near 2 deg, the row's limit. A real half of the former spread also needs more area in the divider strips, whose share did not fall.
+- The tap table fits the present control path. A change that moves the control voltage of a code by more than about one string unit (1.3 mV at the control node) needs the table made again from new runs, as the buffer's new offset did (`doc/notes/dac_tap_rounding.md`).
 
 No row of the specification is open, and `signoff/pending` is empty.
