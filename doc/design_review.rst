@@ -326,4 +326,4 @@ The landed fencephase2, its benches and the model were read again for faults bet
      - The phase against code is S-shaped, so the largest step between codes was 3.3 to 5.0 deg for fencephase and 4.35 to 6.61 deg over fencephase2's 127 states at 60.5 GHz. The C-V transition moves from 0.52 V (slow_cold) to 0.67 V (fast_hot), so a table made linear at typical would give 14 deg steps at fast_hot. The buffer's offset moved the control voltage by 9.3 mV sigma over the ten mismatch samples, 3.8 deg at the steepest code.
      - beyond the specification: accuracy for beam steering without calibration
      - The string keeps equal rppd units in one row, 448 of them, and its 64 taps sit at unit boundaries chosen by ``spice/fp_dac_taps.txt``. ``benches/dac_taps.py`` places them from the sparams and cascade runs at the five corners so that no curve of either product steps by more than its row allows. The schematic (``xschem/fp_dac_sch.py``), the layout script, the model and the tests read the table. Rounding the taps to whole units needed about 450 units rather than the 120 to 200 of the first estimate (``doc/notes/dac_tap_rounding.md``). The buffer's input pair and nMOS mirror have four times their gate area, which halves their share of the offset (``doc/notes/buffer_offset_area.md``).
-     - Own rows ``phase_step`` (at most 3 deg, every corner), ``cascade_phase_step`` (at most 4 deg, every corner) and ``phase_spread_mismatch`` (sigma at most 2 deg over the ten mismatch samples at typical, code 37). The ``dac`` bench lists every code's voltage against the table.
+     - Own rows ``phase_step`` (at most 3 deg, every corner, 2.84 to 2.93 deg), ``cascade_phase_step`` (at most 4 deg, every corner, 3.60 to 3.86 deg) and ``phase_spread_mismatch`` (sigma at most 2 deg over the ten mismatch samples at typical, code 37, 1.16 deg), all in the CI run at dfd7f5e on the extracted core. The ``dac`` bench lists every code's voltage against the table.
