@@ -10,8 +10,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit_params
 import rfmeasure as rf
-
-TAP_TABLE = os.path.join(ROOT, "spice", "fp_dac_taps.txt")
 CODES = 64
 
 
@@ -43,7 +41,7 @@ def table_levels(levels, taps):
 
 def main(folder):
     levels = read_levels(os.path.join(folder, "dac_levels.txt"))
-    table = fit_params.read_tap_file(TAP_TABLE)
+    table = fit_params.read_tap_file(fit_params.TAP_TABLE)
     expected, unit = table_levels(levels, table["taps"])
 
     # list every code against the table

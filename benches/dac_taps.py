@@ -158,7 +158,7 @@ def main():
     parser.add_argument("--units", type=int, required=True)
     parser.add_argument("--unit", type=float, nargs=2, metavar=("W", "L"), required=True)
     parser.add_argument("--source", required=True, help="the runs and their taps, in words, for the table's header")
-    parser.add_argument("--out", default=os.path.join(ROOT, "spice", "fp_dac_taps.txt"))
+    parser.add_argument("--out", default=fit_params.TAP_TABLE)
     options = parser.parse_args()
 
     curves = read_runs(options.run)

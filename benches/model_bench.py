@@ -21,7 +21,6 @@ BAND_EDGES = (57e9, 64e9)
 # codes whose control voltages the circuit decks print
 BIAS_CODES = (0, 32, 63)
 STRINGS = {"fencephase": 1, "fencephase2": 2}
-TAP_TABLE = os.path.join(ROOT, "spice", "fp_dac_taps.txt")
 MODEL_FILES = [os.path.join(ROOT, "model", "fencephase_model.sv")]
 # the committed typical files, which the logic benches read
 COMMITTED = {name: os.path.join(ROOT, "model", f"typical{suffix}.params")
@@ -47,7 +46,7 @@ def control(folder):
         raise rf.MeasurementError(f"control_dc.dat holds {len(dc)} codes, not {fit.CODES}")
     vdac, vctla, vctlb, top, bottom, current = dc[:, 1], dc[:, 3], dc[:, 4], dc[:, 5], dc[:, 6], dc[:, 7]
     string_ohm = float(np.mean((top - bottom) / np.abs(current)))
-    units, taps = fit.read_taps(TAP_TABLE)
+    units, taps = fit.read_taps(fit.TAP_TABLE)
     params, dac_error, control_error = fit.fit_control(vdac, 0.5 * (vctla + vctlb), string_ohm, taps, units)
     ripple = rf.read_columns(os.path.join(folder, "control_ripple.dat"), 7)
     if len(ripple) != 2 or abs(ripple[0, 0] - 1e6) > 1 or abs(ripple[1, 0] - 10e6) > 1:

@@ -12,8 +12,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit_params
 
-TAP_TABLE = os.path.join(ROOT, "spice", "fp_dac_taps.txt")
-
 
 def main(folder):
     print("reading 64 codes", flush=True)
@@ -27,7 +25,7 @@ def main(folder):
     rf.print_figure("max_step_deg", rf.largest_step(phase))
     rf.print_figure("line_rms_deg", rf.line_deviation_rms(phase))
     rf.print_figure("phase_code32_deg", phase[32] - phase[0])
-    steepest = fit_params.read_tap_file(TAP_TABLE)["steepest"]
+    steepest = fit_params.read_tap_file(fit_params.TAP_TABLE)["steepest"]
     print(f"steepest code of the tap table: {steepest}", flush=True)
     rf.print_figure("phase_steep_deg", phase[steepest] - phase[0])
 

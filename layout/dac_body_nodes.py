@@ -38,6 +38,10 @@ def main():
     bodies = [node for node in ties if node not in terminals]
     print(f"{len(resistors)} rppd units, {len(bodies)} nodes tied only through 1e15 ohm", flush=True)
 
+    # Expect one body node a unit, so that a change in Magic's output cannot pass unfolded
+    if len(bodies) != len(resistors):
+        fail(f"{len(bodies)} body nodes for {len(resistors)} rppd units")
+
     # Couple each body node to the unit whose two ends it sees most
     coupling = collections.defaultdict(float)
     for number in capacitors:

@@ -18,6 +18,10 @@ SET_FREQUENCIES = (57e9, 60e9, 60.5e9, 64e9)
 FREQUENCY_TOLERANCE = 1e6
 CODES = 64
 
+# the DAC's tap table, which the schematic, the layout and the benches read too
+TAP_TABLE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                         "spice", "fp_dac_taps.txt")
+
 # The load's passive elements are linear and wrdata writes 11 digits, so their
 # checks hold to about 1e-10. A coil value off by 0.1 % breaks reciprocity by 1e-3.
 ELEMENT_TOLERANCE = 1e-6

@@ -74,3 +74,8 @@ def test_missing_extraction_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_body_count_other_than_unit_count_fails(tmp_path):
+    result, _ = run(tmp_path, NETLIST.replace("Rfloat2 body2 0 1e15\n", ""))
+    assert result.returncode != 0 and "2 body nodes for 3 rppd units" in result.stderr

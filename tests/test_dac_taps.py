@@ -78,21 +78,14 @@ def test_table_levels_follow_the_taps():
     assert np.allclose(expected, levels)
 
 
-def test_dac_levels_fail_on_a_short_or_garbled_list(tmp_path):
+def test_dac_levels_fail_on_a_short_or_garbled_list(tmp_path, each_fails):
     good = [f"{code} {0.1 + 0.003 * code}" for code in range(64)]
     cases = {"short": good[:-1], "repeated": good + ["3 0.2"], "garbled": good[:5] + ["5 volts"] + good[6:],
              "not_a_number": good[:5] + ["5 nan"] + good[6:]}
     path = tmp_path / "good.txt"
     path.write_text("\n".join(good) + "\n")
     assert dac_post.read_levels(path)[63] == pytest.approx(0.1 + 0.003 * 63)
-    for name, content in cases.items():
-        print(f"level list: {name}")
-        path = tmp_path / f"{name}.txt"
-        path.write_text("\n".join(content) + "\n")
-        with pytest.raises(rf.MeasurementError):
-            dac_post.read_levels(path)
-    with pytest.raises(rf.MeasurementError):
-        dac_post.read_levels(tmp_path / "none.txt")
+    each_fails(cases, dac_post.read_levels, rf.MeasurementError, "level list")
 
 
 def test_committed_schematic_is_the_generators_output(tmp_path):

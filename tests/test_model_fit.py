@@ -74,14 +74,13 @@ def test_control_fit_fails_on_bad_input():
 
 
 def test_tap_table_of_the_drawn_string():
-    table = fit.read_tap_file(fit.os.path.join(fit.os.path.dirname(fit.__file__), "..", "spice",
-                                               "fp_dac_taps.txt"))
+    table = fit.read_tap_file(fit.TAP_TABLE)
     print(f"{table['units']} units, taps {table['taps'][0]} to {table['taps'][-1]}")
     assert table["taps"][0] == 0 and table["taps"][-1] < table["units"]
     assert np.all(np.diff(table["taps"]) > 0) and 0 < table["steepest"] < 64
 
 
-def test_tap_table_fails_on_a_missing_or_garbled_file(tmp_path):
+def test_tap_table_fails_on_a_missing_or_garbled_file(tmp_path, each_fails):
     lines = ["units 70", "unit 3 0.5", "steepest 37"] + [f"{code} {code}" for code in range(64)]
     path = tmp_path / "good.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -98,14 +97,7 @@ def test_tap_table_fails_on_a_missing_or_garbled_file(tmp_path):
         "no_steepest": lines[:2] + lines[3:],
         "steepest_past_the_codes": lines[:2] + ["steepest 64"] + lines[3:],
     }
-    for name, content in cases.items():
-        print(f"garbled table: {name}")
-        path = tmp_path / f"{name}.txt"
-        path.write_text("\n".join(content) + "\n")
-        with pytest.raises(fit.FitError):
-            fit.read_taps(path)
-    with pytest.raises(fit.FitError):
-        fit.read_taps(tmp_path / "none.txt")
+    each_fails(cases, fit.read_taps, fit.FitError, "garbled table")
 
 
 def series_rlc(resistance, inductance, capacitance, frequency):

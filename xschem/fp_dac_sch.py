@@ -105,7 +105,7 @@ def schematic(table):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", default=os.path.join(ROOT, "spice", "fp_dac_taps.txt"))
+    parser.add_argument("--table", default=fit_params.TAP_TABLE)
     parser.add_argument("--out", default=os.path.join(ROOT, "xschem", "fp_dac.sch"))
     options = parser.parse_args()
     text = schematic(fit_params.read_tap_file(options.table))

@@ -32,15 +32,33 @@ The string is therefore 448 units of w 3 um and l 0.5 um (about 66 ohm, 29.8 koh
 
 ## Attempt 1
 
-The table above (448 units) was simulated with the schematic DAC and the rest of the core extracted, which gives the drawn DAC's DC voltages because the extraction adds capacitance only. `sparams` and `cascade` at the five corners gave a largest step of 2.83 to 2.93 deg for fencephase and 3.61 to 3.79 deg for fencephase2, each within 0.01 deg of the interpolation. The range stayed at 95.3 deg at 60.5 GHz at typical.
+The table above (448 units) was simulated with the schematic DAC and the rest of the core extracted, which gives the drawn DAC's DC voltages because the extraction adds capacitance only (`signoff sim signoff/fencephase.toml sparams` and `cascade` at the five corners, with the fp_dac cell's layout left out of a scratch copy of the configuration). Each figure is within 0.01 deg of the interpolation, and the range stayed at 95.3 deg at 60.5 GHz at typical.
+
+| Corner | fencephase (deg) | fencephase2 (deg) |
+|---|---|---|
+| typical | 2.91 | 3.61 |
+| slow_cold | 2.93 | 3.78 |
+| slow_hot | 2.83 | 3.65 |
+| fast_cold | 2.90 | 3.67 |
+| fast_hot | 2.90 | 3.79 |
 
 ## Attempt 2
 
-The buffer's larger input pair and mirror (`doc/notes/buffer_offset_area.md`) moved its systematic output offset from about -4 to +2 mV, so every code's control voltage rose by about 6 mV, some 4.5 units of the string. On the first table the same runs then gave 2.74 to 3.14 deg for fencephase (3.14 at slow_cold, 3.03 at fast_cold) and 3.47 to 4.04 deg for fencephase2 (4.04 at slow_cold). The table was made again from those runs, whose 64 points a curve already sit densest on the transition.
+The buffer's larger input pair and mirror (`doc/notes/buffer_offset_area.md`) moved its systematic output offset from about -4 to +2 mV, so every code's control voltage rose by about 6 mV, some 4.5 units of the string. On the first table the same runs then gave:
+
+| Corner | fencephase (deg) | fencephase2 (deg) |
+|---|---|---|
+| typical | 2.96 | 3.72 |
+| slow_cold | **3.14** | **4.04** |
+| slow_hot | 2.96 | 3.81 |
+| fast_cold | **3.03** | 3.47 |
+| fast_hot | 2.74 | 3.49 |
+
+Bold figures miss their row. The table was made again from those runs, whose 64 points a curve already sit densest on the transition.
 
 ## Attempt 3
 
-The second table, simulated in the same way, gave:
+The second table, simulated in the same way, gave the figures below. The CI run at dfd7f5e, with the DAC drawn and extracted, gave the same to the digits shown.
 
 | Corner | fencephase (deg) | fencephase2 (deg) |
 |---|---|---|
