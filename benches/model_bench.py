@@ -22,6 +22,8 @@ BAND_EDGES = (57e9, 64e9)
 BIAS_CODES = (0, 32, 63)
 STRINGS = {"fencephase": 1, "fencephase2": 2}
 MODEL_FILES = [os.path.join(ROOT, "model", "fencephase_model.sv")]
+# VDD ripple terms of a parameter file, which the static phase does not show
+RIPPLE_TERMS = ("ripple_h_1mhz", "ripple_h_10mhz")
 # the committed typical files, which the logic benches read
 COMMITTED = {name: os.path.join(ROOT, "model", f"typical{suffix}.params")
              for name, suffix in (("single", ""), ("stage_a", "_stage_a"), ("stage_b", "_stage_b"),
@@ -385,6 +387,12 @@ def main(folder):
                                                 (*stage_files, wires))]
             drift = max(drift, fit.phase_error(*pair))
         rf.print_figure("committed_params_error_deg", drift)
+        # the ripple terms leave the static phase alone, so they are held on their own; the
+        # model's ripple phase is in proportion to them, and moves by the same fraction
+        fitted = {name: fit.read_params(files[name][0])[0] for name in ("single", "stage_a", "stage_b")}
+        rf.print_figure("committed_ripple_error", max(
+            abs(committed[name][0][term] / fitted[name][term] - 1)
+            for name in fitted for term in RIPPLE_TERMS))
     rf.print_figure("cpu_s", rf.bench_cpu_seconds())
 
 
