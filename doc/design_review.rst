@@ -327,3 +327,8 @@ The landed fencephase2, its benches and the model were read again for faults bet
      - beyond the specification: accuracy for beam steering without calibration
      - The string keeps equal rppd units in one row, 448 of them, and its 64 taps sit at unit boundaries chosen by ``spice/fp_dac_taps.txt``. ``benches/dac_taps.py`` places them from the sparams and cascade runs at the five corners so that no curve of either product steps by more than its row allows. The schematic (``xschem/fp_dac_sch.py``), the layout script, the model and the tests read the table. Rounding the taps to whole units needed about 450 units rather than the 120 to 200 of the first estimate (``doc/notes/dac_tap_rounding.md``). The buffer's input pair and nMOS mirror have four times their gate area, which halves their share of the offset (``doc/notes/buffer_offset_area.md``).
      - Own rows ``phase_step`` (at most 3 deg, every corner, 2.84 to 2.93 deg), ``cascade_phase_step`` (at most 4 deg, every corner, 3.60 to 3.86 deg) and ``phase_spread_mismatch`` (sigma at most 2 deg over the ten mismatch samples at typical, code 37, 1.16 deg), all in the CI run at dfd7f5e on the extracted core. The ``dac`` bench lists every code's voltage against the table.
+   * - 52
+     - Committed typical ripple terms were a quarter high; the static-phase row missed them.
+     - stale model
+     - Refitted with ``make model_params``.
+     - Own row ``model_params_committed_ripple`` (at most 2%, typical).
