@@ -218,7 +218,7 @@ The file is plain text. Each line holds a name, a number and an optional comment
 
 The file is named by the module parameter PARAM_FILE (default `model/typical.params`). A plusarg overrides it, and its name is the module parameter PLUSARG (default `fencephase_params`), so you give each instance its own plusarg when two of them must read different files. Every instance prints the file it loaded, with its hierarchical name.
 
-The model bench writes one file per corner. The values below are from the five files of the CI run at dfd7f5e (extracted core).
+The model bench writes one file per corner. The values below are from the five files of the model bench runs at 4639605 on the extracted core: `make model_params` at typical, whose fit `model/typical*.params` copy, and `signoff sim signoff/fencephase.toml model --corner C` at the other four corners.
 
 | Parameter | Unit | Typical | Over the corners | Taken from |
 |---|---|---|---|---|
@@ -236,7 +236,7 @@ The model bench writes one file per corner. The values below are from the five f
 | fit_frequency | GHz | 60.5 | 60.5 | fixed |
 | l1, l2 | pH | 165, 120 | drawn | `.param` line of `spice/fp_load.spice`, or of `spice/fencephase2.spice` for its stages |
 | coil_q, q_frequency | | 15 at 60.5 GHz | fixed | coil model |
-| ripple_h_1mhz, ripple_h_10mhz | | 0.0039, 0.0019 | 0.0037 to 0.0047, 0.0010 to 0.0036 | AC run from VDD to both control nodes at code 32 |
+| ripple_h_1mhz, ripple_h_10mhz | | 0.0047, 0.0021 | 0.0045 to 0.0058, 0.0011 to 0.0040 | AC run from VDD to both control nodes at code 32 |
 | zc1 (each set) | ohm | 0.45 - j73.4 at 57 GHz, 0.45 - j69.5 at 60 GHz, 0.46 - j64.7 at 64 GHz | -j63.3 to -j76.9 at 60 GHz | C1 with its wire, from the probed nodes of the load |
 | cdc_a to cdc_d (each set) | | B = 0.58 + j4.21 ohm, C = j4.01 mS at 60 GHz | B 0.58 + j3.99 to j4.38 ohm at 60 GHz | DC block two-port from RF to L2, least squares over the control sweep |
 | s11 to s44 (each set) | | S41 = -0.018 - j0.025, abs(S11) = abs(S44) = 0.059 at 60 GHz, abs(S44) = 0.073 at 64 GHz | | hybrid four-port with the top level's wire loads, the mean of Sij and Sji |
@@ -300,12 +300,12 @@ The bench compares each stage's S11 and S22 with the transistors before it compa
 
 ### Icarus and Verilator
 
-The model compiles in Icarus and in Verilator. `make model_simulators` runs both sweeps (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) in both simulators on the committed typical files and compares the printed tables line by line (`model/compare_simulators.py`). Verilator builds with `--binary --timing`. On the tree of 3b894fa, both tables agree to the last printed digit:
+The model compiles in Icarus and in Verilator. `make model_simulators` runs both sweeps (`tb/fencephase_model_sweep_tb.sv` and `tb/fencephase2_model_sweep_tb.sv`) in both simulators on the committed typical files and compares the printed tables line by line (`model/compare_simulators.py`). Verilator builds with `--binary --timing`. On the tree of 89507e0, both tables agree to the last printed digit:
 
 | Sweep | Lines compared | Largest difference | Icarus run | Verilator build, run |
 |---|---|---|---|---|
-| fencephase, 64 codes at 57, 60 and 64 GHz and at VGB 0.98 and 1.02 V, and ripple at 1 and 10 MHz | 322 | 0 | 0.27 s | 26.8 s, 0.04 s |
-| fencephase2, both stages at 64 codes and 127 states at three gate biases | 445 | 0 | 0.46 s | 35.2 s, 0.06 s |
+| fencephase, 64 codes at 57, 60 and 64 GHz and at VGB 0.98 and 1.02 V, and ripple at 1 and 10 MHz | 322 | 0 | 0.31 s | 27.2 s, 0.05 s |
+| fencephase2, both stages at 64 codes and 127 states at three gate biases | 445 | 0 | 0.47 s | 39.1 s, 0.09 s |
 
 The tools were Icarus Verilog 13.0 (stable) and Verilator 5.046 (2026-02-28). The comparison's tolerance is 1e-6 in every column. Verilator needs a comment mark after the number on a parameter line for its `$sscanf`, which the reader appends.
 
@@ -336,7 +336,7 @@ fencephase2_model #(
 );
 ```
 
-The same run folder holds all four files of the corner. `model/typical.params`, `model/typical_stage_a.params`, `model/typical_stage_b.params` and `model/typical_interstage.params` are the typical files, copied by `make model_params` from the model bench's run. The logic benches read them, and the model bench's own row `model_params_committed` (typical only) fails when they no longer match the fit, so fit again with `make model_params` after any change to a block.
+The same run folder holds all four files of the corner. `model/typical.params`, `model/typical_stage_a.params`, `model/typical_stage_b.params` and `model/typical_interstage.params` are the typical files, copied by `make model_params` from the model bench's run. The logic benches read them, and the model bench's own rows, typical only, fail when they no longer match the fit: `model_params_committed` on the static phase (at most 0.1 deg) and `model_params_committed_ripple` on the two ripple terms (at most 2%), which leave the static phase alone. Fit again with `make model_params` after any change to a block.
 
 For array simulation at RF, `make touchstone CORNER=typical` writes the two-port S-parameters of every code from the sparams bench, and of every phase word of fencephase2 from the cascade bench, as Touchstone files in `build/touchstone/` (see the README).
 
