@@ -29,11 +29,11 @@ The varactor, DAC, buffer and filter are drawn in Magic and simulated as their e
 | Model phase at 60 GHz against the transistors, worst code | model | at most 4 deg | 0.59 deg | 0.85 deg (fast_cold) |
 | Buffer phase margin, codes 0, 32, 63 | loop | at least 55 deg | 83.9 deg | 81.5 deg (fast_hot) |
 | Largest phase step between codes at 60.5 GHz (own row) | sparams | at most 3 deg | 2.91 deg | 2.93 deg (fast_hot) |
-| Phase sigma at code 37 over 10 mismatch seeds (own row) | sparams | at most 2 deg | 1.16 deg | |
+| Phase sigma at code 37 over 10 mismatch seeds (own row) | sparams | at most 2 deg | 1.16 deg over the ten samples, near 2 deg over many parts (see the datasheet's Known limits) | |
 | Power, string current and clocked controller included | power | at most 0.4 mW | 0.120 mW | |
-| Input P1dB at 60 GHz, frozen charge (stretch) | p1db | at least 4 dBm | 4.07 dBm | 0.68 dBm (missed, slow_cold) |
+| Input P1dB at 60 GHz, frozen charge (stretch) | p1db | at least 4 dBm | 4.07 dBm, on the limit (3.83 dBm in the steady state, missed) | 0.68 dBm (missed, slow_cold) |
 
-Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The project's own model rows at 57 and 64 GHz and at VGB 0.98 and 1.02 V hold within 1.5 deg at every corner in that run. The stretch row on P1dB is missed at three corners and gates nothing. Its transients keep the operating point's charge on the gate and control node, and the bench estimates that the steady state compresses 0.2 to 0.6 dB earlier. The schematic runs were not repeated with the present load.
+Every row of the specification holds at all five corners on the extracted core, and the run ends in SIGNOFF PASS. The project's own model rows at 57 and 64 GHz and at VGB 0.98 and 1.02 V hold within 1.5 deg at every corner in that run. The stretch row on input P1dB is met only at slow_hot. With frozen charge it reads 4.07 dBm at typical, on the limit, and 0.68 to 3.03 dBm at the other three corners. The p1db bench's estimated steady-state shift of 0.2 to 0.6 dB puts typical at 3.83 dBm. Stretch rows gate nothing. The schematic runs were not repeated with the present load.
 
 ## fencephase2
 

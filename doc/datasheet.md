@@ -55,7 +55,7 @@ Each cell is the extracted figure from the run named at the top. The corners are
 | Input P1dB at 60 GHz, frozen charge (dBm, stretch) | at least 4 | 4.07 | **0.68** | 4.88 | **3.03** | **2.40** |
 | Estimated shift of P1dB to the steady state (dB, printed) | | -0.24 | -0.60 | -0.22 | -0.23 | -0.36 |
 
-Bold figures miss their limit. P1dB is a stretch row and gates nothing, and it is missed at three corners. The peak gate swing at 4 dBm is 0.27, 0.46 and 0.57 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. Code 63 compresses first at every corner but slow_cold, where code 32 does. The `p1db` bench runs a -10 dBm reference and a 4 dBm transient at codes 0, 32 and 63, then brackets the 1 dB point from the compression it measures, 10 to 15 transients a corner.
+Bold figures miss their limit. P1dB is a stretch row and gates nothing. It is met only at slow_hot, with typical on the limit (see Known limits). The peak gate swing at 4 dBm is 0.27, 0.46 and 0.57 V at codes 0, 32 and 63 at typical, a large part of the C-V transition, and the wider swing of the longer-channel varactor lowered P1dB from the 5.3 dBm of the first cut. Code 63 compresses first at every corner but slow_cold, where code 32 does. The `p1db` bench runs a -10 dBm reference and a 4 dBm transient at codes 0, 32 and 63, then brackets the 1 dB point from the compression it measures, 10 to 15 transients a corner.
 
 Each transient lasts 0.6 ns, while the gate reaches VGB through about 76 ns of rhigh and the control node reaches the buffer through the filter's 0.2 us. The P1dB figure is therefore taken with the operating point's charge frozen on the gate and the control node. In the steady state no mean current flows in either resistor, so the window means of gate and control node return to their small-signal values. The bench measures how far they have moved at the 1 dB point (about -5 mV on the gate and +6 mV on the control node), reruns the bracket end with VGB 20 mV up for the gain slope at full drive, and prints the resulting shift of P1dB. The steady state compresses earlier, by 0.2 to 0.6 dB. A check at typical, code 63, that preset the charge so that the window ran at the steady state gave 3.65 dBm, 0.26 dB under the frozen-charge figure (`doc/notes/p1db_steady_state.md`).
 
@@ -456,7 +456,7 @@ For chip-level logic simulation, place `fencephase2_model` (see Real-number mode
 
 ## Known limits of this release
 
-- The stretch row on input P1dB is missed at four corners, at 1.44 to 3.90 dBm against 4 dBm, and met at slow_hot (4.70 dBm). These are frozen-charge figures, and the steady state lies 0.2 to 0.6 dB lower. The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
+- The stretch row on input P1dB is met only at slow_hot. With frozen charge it reads 4.07 dBm at typical, on the limit, and 0.68 to 3.03 dBm at the other three corners. The p1db bench's estimated steady-state shift of 0.2 to 0.6 dB puts typical at 3.83 dBm. At slow_hot it reads 4.88 dBm. The gate swing at 4 dBm covers a large part of the C-V transition, and the longer-channel varactor that the loss rows needed swings wider than the first cut, which gave 5.3 dBm at typical. Stretch rows gate nothing.
 - The gate side of the varactor's RF path is 2.2 ohm typical and 3.9 ohm with the high-end values, against its 0.5 ohm budget. The loss rows are met with the whole path included.
 - C1 is simulated as cap_rfcmim below the 7 um side that the kit states for that model. Against cap_cmim with the kit's terms at 7 um added by hand, no row of either product moves by more than half its margin at slow_hot and fast_hot (`doc/notes/c1_model_range.md`).
 - The models serve 57, 60, 60.5 and 64 GHz only, and their ripple term is quasi-static. Use the Touchstone files for other frequencies.
