@@ -389,10 +389,9 @@ def main(folder):
         rf.print_figure("committed_params_error_deg", drift)
         # the ripple terms leave the static phase alone, so they are held on their own; the
         # model's ripple phase is in proportion to them, and moves by the same fraction
-        fitted = {name: fit.read_params(files[name][0])[0] for name in ("single", "stage_a", "stage_b")}
         rf.print_figure("committed_ripple_error", max(
-            abs(committed[name][0][term] / fitted[name][term] - 1)
-            for name in fitted for term in RIPPLE_TERMS))
+            abs(committed[name][0][term] / files[name][1][term] - 1)
+            for name in ("single", "stage_a", "stage_b") for term in RIPPLE_TERMS))
     rf.print_figure("cpu_s", rf.bench_cpu_seconds())
 
 
